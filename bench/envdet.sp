@@ -1,0 +1,108 @@
+* envdet bench: detector pair against drain amplitude and trial steps
+
+.param fc=2.405g
+.param a0=0.58
+.param h3=0.023
+.param h5=0.006
+.param tlevel=50n
+.param tdelay=2.5n
+
+* supply and references
+vdd vdd 0 {vdd}
+vss vss 0 0
+rbias det_bias bias_src 1k
+vbias bias_src 0 1.3
+rref det_ref ref_src 1k
+vref ref_src 0 1.52
+
+* chip reference current through the DAC's reference device
+iref iref 0 10u
+xpref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* drain amplitude steps at trial timing, in dB about a0
+* level k starts at k*tlevel + tdelay, one clk_logic delay after a strobe
+vdb gain_db 0 pwl(0 0 102.5n 0 102.52n -3 152.5n -3 152.52n 0 202.5n 0 202.52n 3
++ 252.5n 3 252.52n 0 302.5n 0 302.52n -1 352.5n -1 352.52n 1 402.5n 1 402.52n 0 500n 0)
+
+* drain swing with the quad's third and fifth harmonics, through 50 ohm
+bdrain drain_src 0 v = v(vdd) + a0*pow(10, v(gain_db)/20)*(sin(2*pi*fc*time)
++ + h3*sin(6*pi*fc*time + 0.7) + h5*sin(10*pi*fc*time + 1.9))
+rdrain drain_src rf 50
+
+xdet rf det_bias det_ref iref outp outn vdd vss bocage_envdet
+
+* comparator input load, strobed at 40 MHz
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
+rclk clk_src clk 50
+xcmp outp outn clk vdd vss strongarm_input
+
+* stand-in for the comparator's StrongARM input stage
+.subckt strongarm_input inp inn clk vdd vss
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin1 dp inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin2 dn inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xln1 op on dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xln2 on op dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp1 op on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp2 on op vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpo1 op clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpo2 on clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1 dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd2 dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends strongarm_input
+
+.options method=gear maxord=2
+.control
+set num_threads=1
+save v(outp) v(outn) v(rf) v(vdd)
+tran 2p 500n 0 4p
+
+let vd = v(outp) - v(outn)
+let trf = 1/2.405e9
+
+* settled level and value at the strobe for each step
+let starts = vector(8)
+let starts = 52.5e-9 + 50e-9*starts
+let worst = 0
+let settled = vector(8)
+let k = 1
+while k < 8
+  let ts = starts[k] + 22.5e-9 - trf
+  let te = starts[k] + 22.5e-9
+  meas tran at_strobe avg vd from=$&ts to=$&te
+  let ts = starts[k] + 47.5e-9 - trf
+  let te = starts[k] + 47.5e-9
+  meas tran at_end avg vd from=$&ts to=$&te
+  let settled[k] = at_end
+  let residual = abs(at_strobe - at_end)
+  if residual > worst
+    let worst = residual
+  end
+  let k = k + 1
+end
+
+* transfer figures, in mV
+let residual_mv = worst*1000
+let slope_mv_per_db = (settled[6] - settled[5])*1000/2
+let vdiff_m3db_mv = settled[1]*1000
+let vdiff_0db_mv = settled[7]*1000
+let vdiff_p3db_mv = settled[3]*1000
+let trip_db = -settled[7]*1000/slope_mv_per_db
+* ripple between the clock edges of the last level
+meas tran vd_max max vd from=440n to=449n
+meas tran vd_min min vd from=440n to=449n
+let ripple_mv = (vd_max - vd_min)*1000
+meas tran rf_peak max v(rf) from=480n to=500n
+meas tran vdd_mean avg v(vdd) from=480n to=500n
+let drain_peak_mv = (rf_peak - vdd_mean)*1000
+
+echo residual_mv = $&residual_mv
+echo slope_mv_per_db = $&slope_mv_per_db
+echo vdiff_m3db_mv = $&vdiff_m3db_mv
+echo vdiff_0db_mv = $&vdiff_0db_mv
+echo vdiff_p3db_mv = $&vdiff_p3db_mv
+echo trip_db = $&trip_db
+echo drain_peak_mv = $&drain_peak_mv
+echo ripple_mv = $&ripple_mv
+.endc
+.end
