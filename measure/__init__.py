@@ -1,0 +1,1 @@
+"""Measurements of bocage-tx simulation records."""
