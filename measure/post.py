@@ -1,0 +1,124 @@
+"""Figures of the whole-circuit and mismatch benches from their records.
+
+Run from a bench's folder after ngspice: python3 -m measure.post BENCH
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.calibration import (code_at, cal_time, first_rising_edge, power_track,
+                                 settle_time)
+from measure.records import RecordError, read_wrdata
+from measure.sparam import mu_min, read_sparam, s22_max_db
+from measure.tone import spectrum_lines, tone_power_dbm
+
+F_LO = 2.405e9
+F_TONE = 5e6
+F_MISMATCH_LO = 2.425e9
+F_MISMATCH_TONE = 25e6
+BITS = ["d0", "d1", "d2", "d3", "d4"]
+
+# bench timing, as in the decks
+CORNERS = {"mid_end": 95e-9, "enable": 100.05e-9, "end": 290e-9}
+TYPICAL = {"enable": 75.05e-9, "start": 210e-9, "end": 410e-9}
+MISMATCH = {"start": 20e-9, "end": 60e-9}
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def corners():
+    names = ["rfout", "done", *BITS, "clk_logic", "vdd"]
+    record = read_wrdata(folder() / "corners.dat", names)
+    time, rfout = record["time"], record["rfout"]
+    vdd = float(np.median(record["vdd"][time > 20e-9]))
+    bits = [record[bit] for bit in BITS]
+
+    pout_mid = tone_power_dbm(time, rfout, F_LO, CORNERS["mid_end"], 48)
+    pout_cal = tone_power_dbm(time, rfout, F_LO, CORNERS["end"], 48)
+    code_mid = code_at(time, bits, vdd, CORNERS["mid_end"])
+    done = first_rising_edge(time, record["done"], vdd / 2, CORNERS["enable"], "done")
+    code_cal = code_at(time, bits, vdd, CORNERS["end"])
+
+    ends, powers = power_track(time, rfout, F_LO, CORNERS["enable"], CORNERS["end"], 12)
+    settled = settle_time(ends, powers, pout_cal)
+    emit("pout_mid_dbm", pout_mid)
+    emit("pout_cal_dbm", pout_cal)
+    emit("code_mid", code_mid)
+    emit("code_cal", code_cal)
+    emit("done_ns", (done - CORNERS["enable"]) * 1e9)
+    emit("cal_time_ns", cal_time(CORNERS["enable"], done, settled) * 1e9)
+
+
+def typical():
+    names = ["rfout", "done", *BITS, "vdd", "ivdd"]
+    record = read_wrdata(folder() / "typical.dat", names)
+    time = record["time"]
+    vdd = float(np.median(record["vdd"][time > 20e-9]))
+    bits = [record[bit] for bit in BITS]
+    first_rising_edge(time, record["done"], vdd / 2, TYPICAL["enable"], "done")
+    code_cal = code_at(time, bits, vdd, TYPICAL["start"])
+    if code_at(time, bits, vdd, TYPICAL["end"]) != code_cal:
+        raise RecordError("the code moved during the transmitted period")
+
+    lines = spectrum_lines(time, record["rfout"], F_LO, F_TONE, TYPICAL["start"], TYPICAL["end"])
+    window = (time >= TYPICAL["start"]) & (time <= TYPICAL["end"])
+    supply = -np.trapezoid(record["vdd"][window] * record["ivdd"][window], time[window])
+    supply_mw = supply / (TYPICAL["end"] - TYPICAL["start"]) * 1e3
+    emit("code_cal", code_cal)
+    for name, value in lines.items():
+        emit(f"{name}_dbm", value)
+    emit("image_dbc", lines["wanted"] - lines["image"])
+    emit("lo_dbc", lines["wanted"] - lines["lo"])
+    emit("supply_mw", supply_mw)
+
+
+def mismatch():
+    record = read_wrdata(folder() / "mismatch.dat", ["rfout"])
+    lines = spectrum_lines(record["time"], record["rfout"], F_MISMATCH_LO, F_MISMATCH_TONE,
+                           MISMATCH["start"], MISMATCH["end"])
+    emit("wanted_dbm", lines["wanted"])
+    emit("lo_dbm", lines["lo"])
+    emit("lo_leak_dbc", lines["wanted"] - lines["lo"])
+
+
+def sparam():
+    worst_s22 = -np.inf
+    worst_mu = np.inf
+    for code in (0, 31):
+        network = read_sparam(folder() / f"sparam_code{code}.dat")
+        s22 = s22_max_db(network, 2.40e9, 2.48e9)
+        stability = mu_min(network, 0.1e9, 10e9)
+        emit(f"s22_code{code}_db", s22)
+        emit(f"mu_code{code}", stability)
+        worst_s22 = max(worst_s22, s22)
+        worst_mu = min(worst_mu, stability)
+    emit("s22_max_db", worst_s22)
+    emit("mu_min", worst_mu)
+
+
+BENCHES = {"corners": corners, "typical": typical, "mismatch": mismatch, "sparam": sparam}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m measure.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]]()
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
