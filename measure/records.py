@@ -36,9 +36,12 @@ def read_wrdata(path, names):
     if len(rows) < 2:
         raise RecordError(f"{path}: fewer than two rows")
     data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise RecordError(f"{path}: time goes backwards")
+    # ngspice can write a breakpoint twice, so keep the last row of each time
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise RecordError(f"{path}: time does not increase")
     record = {"time": time}
     for index, name in enumerate(names):
         record[name] = data[:, 2 * index + 1]

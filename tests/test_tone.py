@@ -87,3 +87,17 @@ def test_text_in_record_fails():
 def test_missing_record_fails(tmp_path):
     with pytest.raises(RecordError, match="no such record"):
         read_wrdata(tmp_path / "absent.dat", ["rfout"])
+
+
+def test_repeated_time_keeps_last_row(tmp_path):
+    path = tmp_path / "a.dat"
+    path.write_text("0 0.0\n1e-12 0.1\n1e-12 0.2\n2e-12 0.3\n")
+    record = read_wrdata(path, ["rfout"])
+    assert list(record["rfout"]) == [0.0, 0.2, 0.3]
+
+
+def test_time_going_backwards_fails(tmp_path):
+    path = tmp_path / "a.dat"
+    path.write_text("0 0.0\n2e-12 0.1\n1e-12 0.2\n")
+    with pytest.raises(RecordError, match="backwards"):
+        read_wrdata(path, ["rfout"])

@@ -1,0 +1,51 @@
+* bocage cascode driver
+.subckt bocage_driver rfin drain ibias vdd vss
+
+* couple the sum node to the gate
+* 0.57 pF against the 0.6 pF gate halves the swing, which puts tt near code 9
+* Cc is far below the 2 pF a narrow device would use, because the wide input
+* device has about 8 dB more gm than the level plan needs at 4.25 mA.
+xcc gate rfin sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
+* 2 kohm settles the gate within 0.3 percent 21 ns after a code step
+xrg gate ibias vss sky130_fd_pr__res_high_po w=1 l=5
+
+* damp the gate
+* 23 ohm of gate loss keeps mu above 1 at every code. Without it the input is
+* almost lossless and mu falls to 0.01 near 2 GHz at code 31.
+xrstop gate gate_in vss sky130_fd_pr__res_high_po w=24 l=0.4
+
+* amplify
+* 384/0.15 runs in moderate inversion, which gives the 3 dB of gain above the
+* calibrated code at ss_hot and keeps vdsat well inside the 0.45 V node there
+xin mid gate_in vss vss sky130_fd_pr__nfet_01v8 w=384 l=0.15 nf=96 ad=55.68 as=56.84 pd=27.84 ps=36.42
+* as wide as the input, not four times, to hold the drain near 0.22 pF
+* L of 0.2 halves the RF output conductance that 0.15 would put on the tank
+xcas drain cg mid vss sky130_fd_pr__nfet_01v8 w=384 l=0.2 nf=96 ad=55.68 as=56.84 pd=27.84 ps=36.42
+
+* mirror the DAC current, ratio 48
+* two fingers of the input device's 4 um finger
+xref ref_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+* replica cascode at the same ratio holds the reference drain near the mid node
+xrefcas ibias cg ref_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+
+* bias the cascode gate
+* Seven equal 8.6 kohm segments give 6/7 of VDD at 30 uA. The ratio is above 0.75
+* because this cascode is narrower than four input widths and needs more Vgs.
+xrtop vdd cg vss sky130_fd_pr__res_high_po w=1 l=25.2
+xrbot1 cg cgb1 vss sky130_fd_pr__res_high_po w=1 l=25.2
+xrbot2 cgb1 cgb2 vss sky130_fd_pr__res_high_po w=1 l=25.2
+xrbot3 cgb2 cgb3 vss sky130_fd_pr__res_high_po w=1 l=25.2
+xrbot4 cgb3 cgb4 vss sky130_fd_pr__res_high_po w=1 l=25.2
+xrbot5 cgb4 cgb5 vss sky130_fd_pr__res_high_po w=1 l=25.2
+xrbot6 cgb5 vss vss sky130_fd_pr__res_high_po w=1 l=25.2
+* 4 pF, about 16 ohm at 2.44 GHz, bottom plate on vss
+xcb cg vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* wire loads
+cwire_drain drain vss 25f
+cwire_mid mid vss 10f
+cwire_gate gate vss 6f
+cwire_ibias ibias vss 5f
+* Cc bottom plate, metal3 to substrate
+cwire_cc_bottom rfin vss 7f
+.ends bocage_driver
