@@ -43,7 +43,7 @@ rref ref_src det_ref 1k
 
 * reset released and enable raised on falling clock edges
 vrst rst_src 0 pwl(0 0 50n 0 50.1n {vdd})
-ven en_src 0 pwl(0 0 75n 0 75.1n {vdd})
+ven en_src 0 pwl(0 0 100n 0 100.1n {vdd})
 
 .include $ROOT/spice/bocage_core.spice
 .include $ROOT/spice/bocage_tx.spice
@@ -63,7 +63,7 @@ abridge_out [ddone dc4 dc3 dc2 dc1 dc0] [done d4 d3 d2 d1 d0] toanalog
 .control
 set num_threads=1
 save v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(vdd) i(vdd)
-tran 4p 410n 0 4p
+tran 4p 450n 0 4p
 wrdata typical.dat v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(vdd) i(vdd)
 .endc
 .end

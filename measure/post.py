@@ -23,7 +23,7 @@ BITS = ["d0", "d1", "d2", "d3", "d4"]
 
 # bench timing, as in the decks
 CORNERS = {"mid_end": 95e-9, "enable": 100.05e-9, "end": 290e-9}
-TYPICAL = {"enable": 75.05e-9, "start": 210e-9, "end": 410e-9}
+TYPICAL = {"enable": 100.05e-9, "start": 250e-9, "end": 450e-9}
 MISMATCH = {"start": 20e-9, "end": 60e-9}
 
 

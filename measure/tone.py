@@ -50,7 +50,8 @@ def spectrum_lines(time, voltage, lo_frequency, baseband_frequency, start, stop,
     """Output lines of a single-sideband upconverter in dBm.
 
     The wanted line is at lo + baseband, the image at lo - baseband, the LO line at lo,
-    the counter-intermodulation line at lo - 3 baseband, and the LO harmonics at 2 lo and 3 lo.
+    the counter-intermodulation line at lo - 3 baseband, and the second and third harmonics of
+    the wanted line.
     """
     period = 1 / baseband_frequency
     cycles = (stop - start) / period
@@ -61,8 +62,8 @@ def spectrum_lines(time, voltage, lo_frequency, baseband_frequency, start, stop,
         "image": lo_frequency - baseband_frequency,
         "lo": lo_frequency,
         "counter_im3": lo_frequency - 3 * baseband_frequency,
-        "harmonic2": 2 * lo_frequency,
-        "harmonic3": 3 * lo_frequency,
+        "harmonic2": 2 * (lo_frequency + baseband_frequency),
+        "harmonic3": 3 * (lo_frequency + baseband_frequency),
     }
     return {name: power_dbm(line_amplitude(time, voltage, frequency, start, stop), load)
             for name, frequency in lines.items()}

@@ -56,6 +56,17 @@ def test_spectrum_lines_find_each_line():
     assert lines["counter_im3"] == pytest.approx(power_dbm(0.001), abs=0.5)
 
 
+def test_harmonics_of_the_wanted_line():
+    time, voltage = sampled(200e-9, 2e-12,
+                            (0.30, F_LO + F_BB, 0.0),
+                            (0.02, 2 * (F_LO + F_BB), 0.0),
+                            (0.005, 3 * (F_LO + F_BB), 0.0),
+                            (0.1, 2 * F_LO, 0.0))
+    lines = spectrum_lines(time, voltage, F_LO, F_BB, 0.0, 200e-9)
+    assert lines["harmonic2"] == pytest.approx(power_dbm(0.02), abs=0.05)
+    assert lines["harmonic3"] == pytest.approx(power_dbm(0.005), abs=0.2)
+
+
 def test_swapped_sidebands_are_told_apart():
     time, voltage = sampled(200e-9, 3e-12, (0.30, F_LO - F_BB, 0.0), (0.003, F_LO + F_BB, 0.0))
     lines = spectrum_lines(time, voltage, F_LO, F_BB, 0.0, 200e-9)

@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. Each finding below
+gives the failing case, its severity, the fix and the test or run that covers it, with the state
+of that run on the schematic. Cases C1 to C3 came from a second reading of the plan and the
+specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - R1
+     - Cascode gate at 0.65 VDD puts the input device in triode at 1.62 V, so the search rails at code 31 at both slow corners.
+     - blocking
+     - Cascode gate divider at 0.8 VDD with MIM bypass, input device wide enough for its saturation voltage at ss_hot and code 31.
+     - corners bench prints ``mid_node_v`` and the code at ss_cold and ss_hot. The slow-and-cold crossing at code 31 with -4 dBm drive and the model's op1db at ss_cold are not built yet (pending).
+   * - R2
+     - DAC span too small for ss_hot, so the search pins at code 31 and the output is open loop.
+     - serious
+     - I_LSB 0.25 mA, tt near the lower codes, search at least one code from each rail.
+     - corners bench rows ``code_low`` and ``code_high`` (1 to 30) at four corners. The model's span print is not built yet.
+   * - R3
+     - Detector tail at the strobe gives a false "above" after a large downward trial step.
+     - serious
+     - Strobe on the rising CLK edge, logic on clk_logic, about 21 ns a trial, detector settling checked at trial timing.
+     - envdet bench row ``det_residual`` (at most 1 mV) at four corners, passing (0.56 mV worst, ss_hot).
+   * - R4
+     - Match loss left out of the level plan, so the mid code lands 0.8 dB low.
+     - serious
+     - Level plan carries 280 ohm at the drain and 0.58 V peak for -6 dBm.
+     - corners bench ``pout_mid`` and the code at tt. The model fit is not built yet.
+   * - R5
+     - Device voltages above 1.98 V at ff_cold with the old cascode ratio, and switch gates up to 2.02 V.
+     - serious
+     - Cascode gate at 0.8 VDD, LO gate bias at 0.39 VDD, rule restated as peak Vgs, Vgd and Vds within 1.98 V at the calibrated level with junctions excluded.
+     - corners bench row ``peak_device`` (at most 1.98 V) at four corners.
+   * - R6
+     - Power error budget exceeded on the low side.
+     - serious
+     - About 0.4 V peak on the diode, tt trip near -5.7 dBm, summed budget in the plan.
+     - ``pout_cal`` at four corners. The model's 3-sigma shift is not built yet.
+   * - R7
+     - cal_time as the start of the final band alone passes a search that is slow or never moves.
+     - serious
+     - cal_time is the later of DONE rising and the start of the final 0.25 dB band, and a record with no DONE edge gives no figure.
+     - corners bench ``cal_time`` at four corners, and the tests ``test_settles_before_done_takes_done``, ``test_done_before_settling_takes_settling`` and ``test_record_without_done_edge_fails``, passing.
+   * - R8
+     - S22 bench without the detector divider on the drain reads 3 dB better than the product.
+     - serious
+     - sparam bench on bocage_core with biased detectors plus bocage_match.
+     - sparam bench at four corners, on the schematic core until the layout is drawn.
+   * - R9
+     - A bin-based tone power over 48.1 LO periods reads 0.14 dB low.
+     - minor
+     - Power by correlation at exactly fLO over the last 48 whole periods.
+     - tests ``test_whole_periods_reject_off_bin_tone``, ``test_spur_forty_megahertz_away_does_not_enter`` and ``test_garbled_spectrum_record_fails``, passing.
+   * - R10
+     - LO harmonics of the quad's staircase move the detected peak with the baseband phase, so the tone run can calibrate one code away from the DC carrier.
+     - minor
+     - Typical bench prints its code beside the corners bench's tt code, and the detector tap is low-passed if they differ by more than one code.
+     - typical ``code_cal`` against corners ``code_cal`` at tt, and the envdet bench with 2.3 percent third and 0.6 percent fifth harmonic.
+   * - C1
+     - The binding rows can all pass on the schematic core while the drawn core, with more drain capacitance, misses S22 and output power.
+     - serious
+     - Once the core is drawn, the typical, corners and sparam benches and the model fit load the extracted bocage_core and fail without it, and the core gets a configuration of kind analog.
+     - not built yet (layout and extraction are pending).
+   * - C2
+     - Calibrating before the LO and carrier are present ends at code 31 with DONE high, and the output then runs about 3 dB high.
+     - serious
+     - The LO and a constant-envelope baseband at nominal level must run for at least 80 ns before EN rises and stay until DONE (see the pin table in the README).
+     - corners bench starts the LO at 10 ns and raises EN at 100 ns. No bench enables without a carrier.
+   * - C3
+     - EN arrives with no defined timing to the delayed logic clock, so flops can disagree on it.
+     - serious
+     - EN and the release of RST_N are launched on the falling CLK edge, half a period from the clk_logic edges that sample them. The flow constraints must state this with the 1.5 to 4 ns clock delay.
+     - benches launch EN and RST_N on falling CLK edges. The flow and its constraints are not built yet (pending).
