@@ -11,7 +11,7 @@ include logic.mk
 
 .PHONY: all venv test envdet typical corners mismatch sparam check pending clean
 
-all: venv logic
+all: venv cosim
 
 venv: $(VENV)/.done
 
