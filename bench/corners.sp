@@ -52,7 +52,7 @@ rload rfout 0 50
 
 * calibration logic
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
-.model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+.model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p
 .model cal d_cosim simulation="$ROOT/build/bocage_cal_cosim.so" delay=200p
 abridge_in [cmp en_src rst_src clk_logic] [dcmp den drst dclk] tologic
 alogic [dcmp den drst dclk] [ddone dc4 dc3 dc2 dc1 dc0] cal

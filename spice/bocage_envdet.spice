@@ -26,12 +26,12 @@ xsm holdp nb1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=1
 cwhm holdp vss 8f
 
 * main output filter
-* two 5 kohm sections take the hold ripple down about 30 times and still settle in 21 ns
-xrfm holdp midm vss sky130_fd_pr__res_high_po w=0.69 l=10
+* Two 2.6 kohm sections filter the hold ripple. The comparator's input, about 110 fF,
+* is the second section's capacitor, so no MIM is placed there.
+xrfm holdp midm vss sky130_fd_pr__res_high_po w=0.69 l=5
 xcgm midm vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 cwgm midm vss 4f
-xrgm midm outp vss sky130_fd_pr__res_high_po w=0.69 l=10
-xcfm outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrgm midm outp vss sky130_fd_pr__res_high_po w=0.69 l=5
 cwom outp vss 10f
 
 * replica detector, input divider
@@ -48,11 +48,10 @@ xsr holdn nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=1
 cwhr holdn vss 8f
 
 * replica output filter
-xrfr holdn midr vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrfr holdn midr vss sky130_fd_pr__res_high_po w=0.69 l=5
 xcgr midr vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 cwgr midr vss 4f
-xrgr midr outn vss sky130_fd_pr__res_high_po w=0.69 l=10
-xcfr outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrgr midr outn vss sky130_fd_pr__res_high_po w=0.69 l=5
 cwor outn vss 10f
 
 * drain-side wire load
