@@ -20,10 +20,16 @@ rbbqp bbqp_src bbqp 50
 rbbqn bbqn_src bbqn 50
 
 * four-phase 25 percent LO, each phase through 50 ohm
-vlo0 lo0_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/4 - tedge} {tlo})
-vlo90 lo90_src 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/4 - tedge} {tlo})
-vlo180 lo180_src 0 pulse(0 {vdd} {tlo/2} {tedge} {tedge} {tlo/4 - tedge} {tlo})
-vlo270 lo270_src 0 pulse(0 {vdd} {3*tlo/4} {tedge} {tedge} {tlo/4 - tedge} {tlo})
+* Each phase sits at its mean in the operating point and steps onto the pulse at 0 ns,
+* so the coupling caps start charged and the 40 ns window sees no bias settling.
+vlo0 lo0_pulse 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/4 - tedge} {tlo})
+vlo90 lo90_pulse 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/4 - tedge} {tlo})
+vlo180 lo180_pulse 0 pulse(0 {vdd} {tlo/2} {tedge} {tedge} {tlo/4 - tedge} {tlo})
+vlo270 lo270_pulse 0 pulse(0 {vdd} {3*tlo/4} {tedge} {tedge} {tlo/4 - tedge} {tlo})
+vmean0 lo0_src lo0_pulse pwl(0 {vdd/4} {tedge} 0)
+vmean90 lo90_src lo90_pulse pwl(0 {vdd/4} {tlo/4} {vdd/4} {tlo/4 + tedge} 0)
+vmean180 lo180_src lo180_pulse pwl(0 {vdd/4} {tlo/2} {vdd/4} {tlo/2 + tedge} 0)
+vmean270 lo270_src lo270_pulse pwl(0 {vdd/4} {3*tlo/4} {vdd/4} {3*tlo/4 + tedge} 0)
 rlo0 lo0_src lo0 50
 rlo90 lo90_src lo90 50
 rlo180 lo180_src lo180 50

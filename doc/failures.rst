@@ -24,3 +24,8 @@ LO gate bias settling
 ---------------------
 
 The first LO gate bias divider drew 4 uA, so its Thevenin resistance against the four coupling caps settled the switch gate bias with a 140 to 240 ns time constant after the LO started. The mid-code power at 95 ns read 0.8 dB below the same code at 290 ns at tt, and the search ran on a rising gain. The divider now draws about 36 uA and the gate feeds are 19 kohm, so the bias settles within about 16 ns. The pin table requires the LO and carrier for 80 ns before EN.
+
+Mismatch bench measuring its own start-up
+-----------------------------------------
+
+The first mismatch bench read 40.4 to 42.6 dBc of LO leakage over its 20 samples, and 41.3 dBc with no mismatch at all (``signoff sim signoff/bocage_tx.toml mismatch --corner tt --samples 0``), while the typical bench reads 104 dBc. The LO phases started from 0 V at 0 ns, so the four coupling caps charged one after another during the 20 to 60 ns window, and the unequal gate bias of the four phases put the LO on the sum node. Each LO source now starts at its mean voltage and steps onto its pulse, so the caps start charged. The same bench then reads 67.7 dBc without mismatch and 56.0 to 71.1 dBc over the 20 samples.
