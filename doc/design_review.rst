@@ -18,18 +18,18 @@ specification.
    * - R1
      - Cascode gate at 0.65 VDD puts the input device in triode at 1.62 V, so the search rails at code 31 at both slow corners.
      - blocking
-     - Cascode gate divider at 0.8 VDD with MIM bypass, input device wide enough for its saturation voltage at ss_hot and code 31.
-     - corners bench prints ``mid_node_v`` and the code at ss_cold and ss_hot. The slow-and-cold crossing at code 31 with -4 dBm drive and the model's op1db at ss_cold are not built yet (pending).
+     - Cascode gate divider at 6/7 VDD with MIM bypass, input device (384 um) wide enough for its saturation voltage at ss_hot and code 31.
+     - corners bench prints ``mid_node_v`` and the code at ss_cold and ss_hot (codes 7 and 24, passing). The slow-and-cold crossing at code 31 with -4 dBm drive and the model's op1db at ss_cold are not built yet (pending).
    * - R2
      - DAC span too small for ss_hot, so the search pins at code 31 and the output is open loop.
      - serious
      - I_LSB 0.25 mA, tt near the lower codes, search at least one code from each rail.
-     - corners bench rows ``code_low`` and ``code_high`` (1 to 30) at four corners. The model's span print is not built yet.
+     - corners bench rows ``code_low`` and ``code_high`` (1 to 30) at four corners, passing (codes 7 to 24). The model's span print is not built yet.
    * - R3
      - Detector tail at the strobe gives a false "above" after a large downward trial step.
      - serious
      - Strobe on the rising CLK edge, logic on clk_logic, about 21 ns a trial, detector settling checked at trial timing.
-     - envdet bench row ``det_residual`` (at most 1 mV) at four corners, passing (0.56 mV worst, ss_hot).
+     - envdet bench row ``det_residual`` (at most 1 mV) at four corners with the comparator as load, passing (0.70 mV worst, ss_hot).
    * - R4
      - Match loss left out of the level plan, so the mid code lands 0.8 dB low.
      - serious
@@ -38,13 +38,13 @@ specification.
    * - R5
      - Device voltages above 1.98 V at ff_cold with the old cascode ratio, and switch gates up to 2.02 V.
      - serious
-     - Cascode gate at 0.8 VDD, LO gate bias at 0.39 VDD, rule restated as peak Vgs, Vgd and Vds within 1.98 V at the calibrated level with junctions excluded.
-     - corners bench row ``peak_device`` (at most 1.98 V) at four corners.
+     - Cascode gate at 6/7 VDD, LO gate bias at 0.39 VDD, rule restated as peak Vgs, Vgd and Vds within 1.98 V at the calibrated level with junctions excluded.
+     - corners bench row ``peak_device`` (at most 1.98 V) at four corners, passing (1.63 V worst, ss_hot). The comparator's own devices are not in that row.
    * - R6
      - Power error budget exceeded on the low side.
      - serious
      - About 0.4 V peak on the diode, tt trip near -5.7 dBm, summed budget in the plan.
-     - ``pout_cal`` at four corners. The model's 3-sigma shift is not built yet.
+     - ``pout_cal`` at four corners, passing (-6.58 to -4.92 dBm). The model's 3-sigma shift is not built yet.
    * - R7
      - cal_time as the start of the final band alone passes a search that is slow or never moves.
      - serious
@@ -54,7 +54,7 @@ specification.
      - S22 bench without the detector divider on the drain reads 3 dB better than the product.
      - serious
      - sparam bench on bocage_core with biased detectors plus bocage_match.
-     - sparam bench at four corners, on the schematic core until the layout is drawn.
+     - sparam bench at four corners on the schematic core, passing (-16.5 dB worst). The extracted core is not drawn yet.
    * - R9
      - A bin-based tone power over 48.1 LO periods reads 0.14 dB low.
      - minor
@@ -64,7 +64,7 @@ specification.
      - LO harmonics of the quad's staircase move the detected peak with the baseband phase, so the tone run can calibrate one code away from the DC carrier.
      - minor
      - Typical bench prints its code beside the corners bench's tt code, and the detector tap is low-passed if they differ by more than one code.
-     - typical ``code_cal`` against corners ``code_cal`` at tt, and the envdet bench with 2.3 percent third and 0.6 percent fifth harmonic.
+     - typical ``code_cal`` against corners ``code_cal`` at tt (both 13, so no extra low-pass was needed), and the envdet bench with 2.3 percent third and 0.6 percent fifth harmonic.
    * - C1
      - The binding rows can all pass on the schematic core while the drawn core, with more drain capacitance, misses S22 and output power.
      - serious
@@ -80,3 +80,14 @@ specification.
      - serious
      - EN and the release of RST_N are launched on the falling CLK edge, half a period from the clk_logic edges that sample them. The flow constraints must state this with the 1.5 to 4 ns clock delay.
      - benches launch EN and RST_N on falling CLK edges. The flow and its constraints are not built yet (pending).
+
+Changes from the plan found in simulation
+-----------------------------------------
+
+The block benches moved four numbers of the level plan. The review above still applies, but you should read its figures with these changes in mind.
+
+- The input device is 384 um wide and runs in moderate inversion, because a device sized for 23 mS at 4.25 mA runs near 1.0 V of Vgs and its gain span above the tt code is then only about 1 dB at ss_hot. The excess gain is taken out by a 0.57 pF coupling capacitor against the 0.6 pF gate, so the gate sees about 0.04 V peak.
+- The cascode has the input device's width, not four times it, to keep the drain capacitance and output conductance inside the tank budget. Its gate sits at 6/7 VDD.
+- The match presents about 370 ohm to the drain, not 560 ohm, because 560 ohm left S22 near -10 dB with 40 fF more drain capacitance. The drain swing at the trip point is then about 0.46 V peak and the detector diode sees about 0.32 V peak, so the detector slope is about 31 mV/dB.
+- The LO gate bias divider draws about 36 uA so that the gate bias settles within about 16 ns after the LO starts.
+- The envelope detector runs 40 uA per side into 128 fF with a wide nfet_01v8_lvt diode, and two 2.6 kohm filter sections (the second one loaded by the comparator input) take out the hold ripple.
