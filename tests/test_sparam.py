@@ -66,3 +66,28 @@ def test_band_without_points_fails(tmp_path):
     write_record(tmp_path / "a.dat", frequency, zeros, zeros, zeros, zeros)
     with pytest.raises(RecordError):
         s22_max_db(read_sparam(tmp_path / "a.dat"), 2.40e9, 2.48e9)
+
+
+def test_post_takes_the_worst_code_in_either_order(tmp_path, monkeypatch, capsys):
+    from measure import post
+
+    frequency = np.array([1e8, 2.40e9, 2.44e9, 2.48e9, 1e10])
+    zeros = np.zeros(5, dtype=complex)
+    for worse, better in ((0, 31), (31, 0)):
+        write_record(tmp_path / f"sparam_code{worse}.dat", frequency, zeros + 0.5, zeros + 2, zeros + 0.2,
+                     zeros + 0.3)
+        write_record(tmp_path / f"sparam_code{better}.dat", frequency, zeros, zeros + 2, zeros + 0.01,
+                     zeros + 0.1)
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        post.sparam()
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(figures["s22_max_db"]) == pytest.approx(20 * np.log10(0.3), abs=1e-4)
+        assert float(figures["mu_min"]) == pytest.approx(float(figures[f"mu_code{worse}"]))
+        assert float(figures["mu_min"]) < float(figures[f"mu_code{better}"])
+
+
+def test_post_fails_without_a_record(tmp_path, monkeypatch):
+    from measure import post
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["sparam"]) == 1

@@ -38,6 +38,17 @@ The typical bench calibrates on the 5 MHz tone to code 13, the same code as the 
 
 Output 1 dB compression, OIP3 and the model's agreement with the transistors are open, as are the logic bench, the reset test and the flow. `signoff/pending` lists them with every other part not built yet.
 
+## Set-up
+
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with Verilator, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+```
+make all      # Python environment and the co-simulation library
+make check    # measurement tests, signoff run on signoff/bocage_tx.toml, and the pending list
+```
+
+`make typical`, `make corners`, `make mismatch`, `make envdet` and `make sparam` run single benches and print their figures.
+
 ## Pins
 
 | pin | direction | level |
@@ -61,14 +72,3 @@ Two conditions must hold for a valid search:
 
 - The LO and a constant-envelope baseband at nominal level must run for at least 80 ns before EN rises and stay until DONE. A search without a carrier sees no drain swing, keeps every bit and ends at code 31.
 - EN and the release of RST_N must be launched on the falling CLK edge, half a period away from the clk_logic edges that sample them. bocage_cal has no synchroniser.
-
-## Set-up
-
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with Verilator, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
-
-```
-make all      # Python environment and the co-simulation library
-make check    # measurement tests, signoff run on signoff/bocage_tx.toml, and the pending list
-```
-
-`make typical`, `make corners`, `make mismatch`, `make envdet` and `make sparam` run single benches and print their figures.
