@@ -1,41 +1,18 @@
 """S22 and the stability factor mu from ngspice .sp records."""
 
-import math
-from pathlib import Path
-
 import numpy as np
 import skrf
 
-from measure.records import RecordError
+from measure.records import RecordError, read_rows
 
 ORDER = ((0, 0), (1, 0), (0, 1), (1, 1))
 
 
 def read_sparam(path):
     """Read a wrdata file of S_1_1 S_2_1 S_1_2 S_2_2 into a scikit-rf Network."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such record")
-    rows = []
-    with path.open() as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 12:
-                raise RecordError(f"{path}:{number}: {len(fields)} columns, expected 12")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise RecordError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-            if not all(math.isfinite(value) for value in values):
-                raise RecordError(f"{path}:{number}: value is not finite")
-            if len({values[0], values[3], values[6], values[9]}) != 1:
-                raise RecordError(f"{path}:{number}: frequency columns differ")
-            rows.append(values)
-    if len(rows) < 2:
-        raise RecordError(f"{path}: fewer than two frequencies")
-    data = np.array(rows)
+    data = read_rows(path, 12)
+    if np.any(data[:, [3, 6, 9]] != data[:, [0]]):
+        raise RecordError(f"{path}: frequency columns differ")
     frequency = data[:, 0]
     if np.any(np.diff(frequency) <= 0):
         raise RecordError(f"{path}: frequency does not increase")
