@@ -74,7 +74,7 @@ specification.
      - Calibrating before the LO and carrier are present ends at code 31 with DONE high, and the output then runs about 3 dB high.
      - serious
      - The LO and a constant-envelope baseband at nominal level must run for at least 80 ns before EN rises and stay until DONE (see the pin table in the README).
-     - corners bench starts the LO at 10 ns and raises EN at 100 ns. No bench enables without a carrier.
+     - corners bench starts the LO at 10 ns and raises EN at 100 ns. A copy of the corners bench at tt with the baseband EMF set to 0, run once outside CI, ended at code 31 with DONE 140 ns after EN, which shows the case. No bench in CI enables without a carrier.
    * - C3
      - EN arrives with no defined timing to the delayed logic clock, so flops can disagree on it.
      - serious
