@@ -62,11 +62,3 @@ def code_at(time, bits, vdd, when):
             raise RecordError(f"code bit {weight} is at {level:.3f} V, not a logic level, at {when * 1e9:.2f} ns")
         code |= int(level > vdd / 2) << weight
     return code
-
-
-def search_trials(time, bits, vdd, clock, after):
-    """Codes held after each rising clk_logic edge from after on, for a check of the search."""
-    edges = rising_edges(time, clock, vdd / 2)
-    edges = edges[edges >= after]
-    settle = 0.5e-9
-    return [code_at(time, bits, vdd, edge + settle) for edge in edges if edge + settle <= time[-1]]

@@ -1,8 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.calibration import (cal_time, code_at, first_rising_edge, power_track,
-                                 search_trials, settle_time)
+from measure.calibration import cal_time, code_at, first_rising_edge, power_track, settle_time
 from measure.records import RecordError
 
 F_LO = 2.405e9
@@ -75,12 +74,3 @@ def test_code_between_levels_fails():
     bits = [np.full(2, 0.9)] + [np.zeros(2)] * 4
     with pytest.raises(RecordError, match="not a logic level"):
         code_at(time, bits, 1.8, 0.5)
-
-
-def test_search_trials_follow_clock():
-    time = np.linspace(0, 100e-9, 10001)
-    clock = 1.8 * ((time % 25e-9) < 12.5e-9)
-    code = np.where(time < 25.2e-9, 16, np.where(time < 50.2e-9, 8, 12))
-    bits = [1.8 * ((code >> weight) & 1) for weight in range(5)]
-    trials = search_trials(time, bits, 1.8, clock, 20e-9)
-    assert trials[:3] == [8, 12, 12]
