@@ -61,10 +61,9 @@ abridge_out [ddone dc4 dc3 dc2 dc1 dc0] [done d4 d3 d2 d1 d0] toanalog
 .options method=gear maxord=2
 .control
 set num_threads=1
-save v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(clk_logic) v(vdd)
+save v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(vdd)
 + v(xtx.xcore.xdriver.gate) v(xtx.xcore.xdriver.mid) v(xtx.xcore.xdriver.cg) v(xtx.drain)
 + v(xtx.g0) v(xtx.g90) v(xtx.g180) v(xtx.g270) v(xtx.sum) v(bbip) v(bbin) v(bbqp) v(bbqn)
-+ i(vdd)
 tran 4p 290n 0 4p
 
 * peak device voltages over the final window
@@ -120,6 +119,6 @@ echo peak_gate_v = $&peak_gate_v
 echo peak_device_v = $&peak_device_v
 echo mid_node_v = $&mid_node_v
 
-wrdata corners.dat v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(clk_logic) v(vdd)
+wrdata corners.dat v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(vdd)
 .endc
 .end

@@ -35,12 +35,16 @@ def folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
+def supply_and_bits(record):
+    """Supply after the start-up ramp, and the code bit waveforms LSB first."""
+    vdd = float(np.median(record["vdd"][record["time"] > 20e-9]))
+    return vdd, [record[bit] for bit in BITS]
+
+
 def corners():
-    names = ["rfout", "done", *BITS, "clk_logic", "vdd"]
-    record = read_wrdata(folder() / "corners.dat", names)
+    record = read_wrdata(folder() / "corners.dat", ["rfout", "done", *BITS, "vdd"])
     time, rfout = record["time"], record["rfout"]
-    vdd = float(np.median(record["vdd"][time > 20e-9]))
-    bits = [record[bit] for bit in BITS]
+    vdd, bits = supply_and_bits(record)
 
     pout_mid = tone_power_dbm(time, rfout, F_LO, CORNERS["mid_end"], 48)
     pout_cal = tone_power_dbm(time, rfout, F_LO, CORNERS["end"], 48)
@@ -59,11 +63,9 @@ def corners():
 
 
 def typical():
-    names = ["rfout", "done", *BITS, "vdd", "ivdd"]
-    record = read_wrdata(folder() / "typical.dat", names)
+    record = read_wrdata(folder() / "typical.dat", ["rfout", "done", *BITS, "vdd", "ivdd"])
     time = record["time"]
-    vdd = float(np.median(record["vdd"][time > 20e-9]))
-    bits = [record[bit] for bit in BITS]
+    vdd, bits = supply_and_bits(record)
     first_rising_edge(time, record["done"], vdd / 2, TYPICAL["enable"], "done")
     code_cal = code_at(time, bits, vdd, TYPICAL["start"])
     if code_at(time, bits, vdd, TYPICAL["end"]) != code_cal:
