@@ -51,7 +51,9 @@ def spectrum_lines(time, voltage, lo_frequency, baseband_frequency, start, stop,
 
     The wanted line is at lo + baseband, the image at lo - baseband, the LO line at lo,
     the counter-intermodulation line at lo - 3 baseband, and the second and third harmonics of
-    the wanted line.
+    the wanted line. A four-phase 25% mixer also upconverts the baseband with the third LO
+    harmonic onto the lower sideband and with the fifth onto the upper one, so those products
+    sit at 3 lo - baseband and 5 lo + baseband.
     """
     period = 1 / baseband_frequency
     cycles = (stop - start) / period
@@ -64,6 +66,8 @@ def spectrum_lines(time, voltage, lo_frequency, baseband_frequency, start, stop,
         "counter_im3": lo_frequency - 3 * baseband_frequency,
         "harmonic2": 2 * (lo_frequency + baseband_frequency),
         "harmonic3": 3 * (lo_frequency + baseband_frequency),
+        "lo3_product": 3 * lo_frequency - baseband_frequency,
+        "lo5_product": 5 * lo_frequency + baseband_frequency,
     }
     return {name: power_dbm(line_amplitude(time, voltage, frequency, start, stop), load)
             for name, frequency in lines.items()}

@@ -67,6 +67,20 @@ def test_harmonics_of_the_wanted_line():
     assert lines["harmonic3"] == pytest.approx(power_dbm(0.005), abs=0.2)
 
 
+def test_lo_harmonic_products_take_the_right_sideband():
+    # the third LO harmonic product lies below 3 fLO, the fifth above 5 fLO
+    time, voltage = sampled(200e-9, 1e-12,
+                            (0.30, F_LO + F_BB, 0.0),
+                            (0.02, 3 * F_LO - F_BB, 0.3),
+                            (0.003, 3 * F_LO + F_BB, 0.0),
+                            (0.006, 5 * F_LO + F_BB, 0.7),
+                            (0.0006, 5 * F_LO - F_BB, 0.0))
+    lines = spectrum_lines(time, voltage, F_LO, F_BB, 0.0, 200e-9)
+    assert lines["lo3_product"] == pytest.approx(power_dbm(0.02), abs=0.05)
+    assert lines["lo5_product"] == pytest.approx(power_dbm(0.006), abs=0.1)
+    assert lines["harmonic3"] < lines["lo3_product"] - 20
+
+
 def test_swapped_sidebands_are_told_apart():
     time, voltage = sampled(200e-9, 3e-12, (0.30, F_LO - F_BB, 0.0), (0.003, F_LO + F_BB, 0.0))
     lines = spectrum_lines(time, voltage, F_LO, F_BB, 0.0, 200e-9)
