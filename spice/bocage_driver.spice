@@ -7,12 +7,17 @@
 * device has about 8 dB more gm than the level plan needs at 4.25 mA.
 xcc gate rfin sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 * 2 kohm settles the gate within 0.3 percent 21 ns after a code step
-xrg gate ibias vss sky130_fd_pr__res_high_po w=1 l=5
+xrg gate ibias vss sky130_fd_pr__res_high_po w=1.41 l=7.49
 
 * damp the gate
 * 23 ohm of gate loss keeps mu above 1 at every code. Without it the input is
 * almost lossless and mu falls to 0.01 near 2 GHz at code 31.
-xrstop gate gate_in vss sky130_fd_pr__res_high_po w=24 l=0.4
+* Five 115 ohm strips in parallel, because 5.73 um is the widest drawable poly.
+xrstop1 gate gate_in vss sky130_fd_pr__res_high_po w=5.73 l=0.75
+xrstop2 gate gate_in vss sky130_fd_pr__res_high_po w=5.73 l=0.75
+xrstop3 gate gate_in vss sky130_fd_pr__res_high_po w=5.73 l=0.75
+xrstop4 gate gate_in vss sky130_fd_pr__res_high_po w=5.73 l=0.75
+xrstop5 gate gate_in vss sky130_fd_pr__res_high_po w=5.73 l=0.75
 
 * amplify
 * 384/0.15 runs in moderate inversion, which gives the 3 dB of gain above the
@@ -31,15 +36,26 @@ xrefcas ibias cg ref_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2
 * bias the cascode gate
 * Seven equal 8.6 kohm segments give 6/7 of VDD at 30 uA. The ratio is above 0.75
 * because this cascode is narrower than four input widths and needs more Vgs.
-xrtop vdd cg vss sky130_fd_pr__res_high_po w=1 l=25.2
-xrbot1 cg cgb1 vss sky130_fd_pr__res_high_po w=1 l=25.2
-xrbot2 cgb1 cgb2 vss sky130_fd_pr__res_high_po w=1 l=25.2
-xrbot3 cgb2 cgb3 vss sky130_fd_pr__res_high_po w=1 l=25.2
-xrbot4 cgb3 cgb4 vss sky130_fd_pr__res_high_po w=1 l=25.2
-xrbot5 cgb4 cgb5 vss sky130_fd_pr__res_high_po w=1 l=25.2
-xrbot6 cgb5 vss vss sky130_fd_pr__res_high_po w=1 l=25.2
-* 4 pF, about 16 ohm at 2.44 GHz, bottom plate on vss
-xcb cg vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xrtop vdd cg vss sky130_fd_pr__res_high_po w=0.69 l=17.07
+xrbot1 cg cgb1 vss sky130_fd_pr__res_high_po w=0.69 l=17.07
+xrbot2 cgb1 cgb2 vss sky130_fd_pr__res_high_po w=0.69 l=17.07
+xrbot3 cgb2 cgb3 vss sky130_fd_pr__res_high_po w=0.69 l=17.07
+xrbot4 cgb3 cgb4 vss sky130_fd_pr__res_high_po w=0.69 l=17.07
+xrbot5 cgb4 cgb5 vss sky130_fd_pr__res_high_po w=0.69 l=17.07
+xrbot6 cgb5 vss vss sky130_fd_pr__res_high_po w=0.69 l=17.07
+
+* bypass the cascode gate
+* Six units go to vdd and one to vss, the same 6/7 as the divider, so cg follows
+* the supply ramp at once. A bypass to vss alone holds cg low for about 30 ns,
+* the reference cascode stays off and the DAC pulls the bias node to vdd.
+* Seven 0.58 pF units give the 4 pF, about 16 ohm at 2.44 GHz.
+xcbtop1 cg vdd sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xcbtop2 cg vdd sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xcbtop3 cg vdd sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xcbtop4 cg vdd sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xcbtop5 cg vdd sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xcbtop6 cg vdd sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xcbbot cg vss sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 
 * wire loads
 cwire_drain drain vss 25f
