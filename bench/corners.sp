@@ -59,42 +59,157 @@ alogic [dcmp den drst dclk] [ddone dc4 dc3 dc2 dc1 dc0] cal
 abridge_out [ddone dc4 dc3 dc2 dc1 dc0] [done d4 d3 d2 d1 d0] toanalog
 
 .options method=gear maxord=2
+.options method=gear maxord=2
 .control
 set num_threads=1
-save v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(vdd)
-+ v(xtx.xcore.xdriver.gate) v(xtx.xcore.xdriver.mid) v(xtx.xcore.xdriver.cg) v(xtx.drain)
+save v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(vdd) i(vdd) v(vss) v(clk) v(cmp) v(clk_logic)
 + v(xtx.g0) v(xtx.g90) v(xtx.g180) v(xtx.g270) v(xtx.sum) v(bbip) v(bbin) v(bbqp) v(bbqn)
++ v(xtx.detn) v(xtx.detp) v(xtx.drain) v(xtx.xcmp.clkb) v(xtx.xcmp.clki) v(xtx.xcmp.dlya)
++ v(xtx.xcmp.dlyb) v(xtx.xcmp.dlyrc) v(xtx.xcmp.kick) v(xtx.xcmp.kickd) v(xtx.xcmp.outa)
++ v(xtx.xcmp.outb) v(xtx.xcmp.q) v(xtx.xcmp.qb) v(xtx.xcmp.qidle) v(xtx.xcmp.rbn)
++ v(xtx.xcmp.san) v(xtx.xcmp.tail) v(xtx.xcmp.xa) v(xtx.xcmp.xb) v(xtx.xcore.bias)
++ v(xtx.xcore.xdac.b0_n) v(xtx.xcore.xdac.b0_p) v(xtx.xcore.xdac.b1_n)
++ v(xtx.xcore.xdac.b1_p) v(xtx.xcore.xdac.b2_n) v(xtx.xcore.xdac.b2_p)
++ v(xtx.xcore.xdac.b3_n) v(xtx.xcore.xdac.b3_p) v(xtx.xcore.xdac.b4_n)
++ v(xtx.xcore.xdac.b4_p) v(xtx.xcore.xdac.dhi) v(xtx.xcore.xdac.dlo)
++ v(xtx.xcore.xdriver.cg) v(xtx.xcore.xdriver.gate_in) v(xtx.xcore.xdriver.mid)
++ v(xtx.xcore.xdriver.ref_mid)
 tran 4p 290n 0 4p
 
-* peak device voltages over the final window
-let vgs_in = v(xtx.xcore.xdriver.gate)
-let vds_in = v(xtx.xcore.xdriver.mid)
-let vgd_in = v(xtx.xcore.xdriver.gate) - v(xtx.xcore.xdriver.mid)
-let vgs_cas = v(xtx.xcore.xdriver.cg) - v(xtx.xcore.xdriver.mid)
-let vdg_cas = v(xtx.drain) - v(xtx.xcore.xdriver.cg)
-let vds_cas = v(xtx.drain) - v(xtx.xcore.xdriver.mid)
-meas tran peak_vgs_in max vgs_in from=270n to=290n
-meas tran peak_vds_in max vds_in from=270n to=290n
-meas tran peak_vgd_in max vgd_in from=270n to=290n
-meas tran peak_vgs_cas max vgs_cas from=270n to=290n
-meas tran peak_vdg_cas max vdg_cas from=270n to=290n
-meas tran peak_vds_cas max vds_cas from=270n to=290n
-let peak_driver_v = peak_vgs_in
-let candidates = vector(5)
-let candidates[0] = peak_vds_in
-let candidates[1] = peak_vgd_in
-let candidates[2] = peak_vgs_cas
-let candidates[3] = peak_vdg_cas
-let candidates[4] = peak_vds_cas
-let k = 0
-while k < 5
-  if candidates[k] > peak_driver_v
-    let peak_driver_v = candidates[k]
-  end
-  let k = k + 1
-end
+* peak Vgs, Vgd and Vds of each device over the whole run, from the supply ramp
+* Each device is one devpeak line on its drain, gate and source nodes, and
+* tests/test_corners_devices.py fails when a transistor of the listed blocks is
+* missing here. Junctions are left out.
+define devpeak(d, g, s) max(vecmax(abs(g - s)), max(vecmax(abs(g - d)), vecmax(abs(d - s))))
+echo "block device peak_v" > device_peaks.txt
 
-* switch gates against the sum node and the baseband lines
+* driver devices and the mirror reference
+let peak = devpeak(v(xtx.xcore.xdriver.mid), v(xtx.xcore.xdriver.gate_in), v(vss))
+echo "driver xtx.xcore.xdriver.xin $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.drain), v(xtx.xcore.xdriver.cg), v(xtx.xcore.xdriver.mid))
+echo "driver xtx.xcore.xdriver.xcas $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdriver.ref_mid), v(xtx.xcore.bias), v(vss))
+echo "driver xtx.xcore.xdriver.xref $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.bias), v(xtx.xcore.xdriver.cg), v(xtx.xcore.xdriver.ref_mid))
+echo "driver xtx.xcore.xdriver.xrefcas $&peak" >> device_peaks.txt
+
+* DAC bit drivers
+let peak = devpeak(v(xtx.xcore.xdac.b0_n), v(d0), v(xtx.xcore.xdac.dlo))
+echo "bit_driver xtx.xcore.xdac.xd0_n1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b0_n), v(d0), v(xtx.xcore.xdac.dhi))
+echo "bit_driver xtx.xcore.xdac.xd0_p1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b0_p), v(xtx.xcore.xdac.b0_n), v(xtx.xcore.xdac.dlo))
+echo "bit_driver xtx.xcore.xdac.xd0_n2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b0_p), v(xtx.xcore.xdac.b0_n), v(xtx.xcore.xdac.dhi))
+echo "bit_driver xtx.xcore.xdac.xd0_p2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b1_n), v(d1), v(xtx.xcore.xdac.dlo))
+echo "bit_driver xtx.xcore.xdac.xd1_n1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b1_n), v(d1), v(xtx.xcore.xdac.dhi))
+echo "bit_driver xtx.xcore.xdac.xd1_p1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b1_p), v(xtx.xcore.xdac.b1_n), v(xtx.xcore.xdac.dlo))
+echo "bit_driver xtx.xcore.xdac.xd1_n2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b1_p), v(xtx.xcore.xdac.b1_n), v(xtx.xcore.xdac.dhi))
+echo "bit_driver xtx.xcore.xdac.xd1_p2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b2_n), v(d2), v(xtx.xcore.xdac.dlo))
+echo "bit_driver xtx.xcore.xdac.xd2_n1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b2_n), v(d2), v(xtx.xcore.xdac.dhi))
+echo "bit_driver xtx.xcore.xdac.xd2_p1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b2_p), v(xtx.xcore.xdac.b2_n), v(xtx.xcore.xdac.dlo))
+echo "bit_driver xtx.xcore.xdac.xd2_n2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b2_p), v(xtx.xcore.xdac.b2_n), v(xtx.xcore.xdac.dhi))
+echo "bit_driver xtx.xcore.xdac.xd2_p2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b3_n), v(d3), v(xtx.xcore.xdac.dlo))
+echo "bit_driver xtx.xcore.xdac.xd3_n1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b3_n), v(d3), v(xtx.xcore.xdac.dhi))
+echo "bit_driver xtx.xcore.xdac.xd3_p1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b3_p), v(xtx.xcore.xdac.b3_n), v(xtx.xcore.xdac.dlo))
+echo "bit_driver xtx.xcore.xdac.xd3_n2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b3_p), v(xtx.xcore.xdac.b3_n), v(xtx.xcore.xdac.dhi))
+echo "bit_driver xtx.xcore.xdac.xd3_p2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b4_n), v(d4), v(xtx.xcore.xdac.dlo))
+echo "bit_driver xtx.xcore.xdac.xd4_n1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b4_n), v(d4), v(xtx.xcore.xdac.dhi))
+echo "bit_driver xtx.xcore.xdac.xd4_p1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b4_p), v(xtx.xcore.xdac.b4_n), v(xtx.xcore.xdac.dlo))
+echo "bit_driver xtx.xcore.xdac.xd4_n2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac.b4_p), v(xtx.xcore.xdac.b4_n), v(xtx.xcore.xdac.dhi))
+echo "bit_driver xtx.xcore.xdac.xd4_p2 $&peak" >> device_peaks.txt
+
+* comparator
+let peak = devpeak(v(xtx.xcmp.clkb), v(clk), v(vss))
+echo "comparator xtx.xcmp.xi1n $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.clkb), v(clk), v(vdd))
+echo "comparator xtx.xcmp.xi1p $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.clki), v(xtx.xcmp.clkb), v(vss))
+echo "comparator xtx.xcmp.xi2n $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.clki), v(xtx.xcmp.clkb), v(vdd))
+echo "comparator xtx.xcmp.xi2p $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.dlya), v(xtx.xcmp.clkb), v(vss))
+echo "comparator xtx.xcmp.xi3n $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.dlya), v(xtx.xcmp.clkb), v(vdd))
+echo "comparator xtx.xcmp.xi3p $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.dlyrc), v(xtx.xcmp.clkb), v(vss))
+echo "comparator xtx.xcmp.xdlyclr $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.dlyb), v(xtx.xcmp.dlyrc), v(vss))
+echo "comparator xtx.xcmp.xi4n $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.dlyb), v(xtx.xcmp.dlyrc), v(vdd))
+echo "comparator xtx.xcmp.xi4p $&peak" >> device_peaks.txt
+let peak = devpeak(v(clk_logic), v(xtx.xcmp.dlyb), v(vss))
+echo "comparator xtx.xcmp.xi5n $&peak" >> device_peaks.txt
+let peak = devpeak(v(clk_logic), v(xtx.xcmp.dlyb), v(vdd))
+echo "comparator xtx.xcmp.xi5p $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.tail), v(xtx.xcmp.clki), v(vss))
+echo "comparator xtx.xcmp.xtail $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.xa), v(xtx.detp), v(xtx.xcmp.tail))
+echo "comparator xtx.xcmp.xinp $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.xb), v(xtx.detn), v(xtx.xcmp.tail))
+echo "comparator xtx.xcmp.xinn $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.outa), v(xtx.xcmp.outb), v(xtx.xcmp.xa))
+echo "comparator xtx.xcmp.xlna $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.outb), v(xtx.xcmp.outa), v(xtx.xcmp.xb))
+echo "comparator xtx.xcmp.xlnb $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.outa), v(xtx.xcmp.outb), v(vdd))
+echo "comparator xtx.xcmp.xlpa $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.outb), v(xtx.xcmp.outa), v(vdd))
+echo "comparator xtx.xcmp.xlpb $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.outa), v(xtx.xcmp.clki), v(vdd))
+echo "comparator xtx.xcmp.xrsa $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.outb), v(xtx.xcmp.clki), v(vdd))
+echo "comparator xtx.xcmp.xrsb $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.q), v(xtx.xcmp.qb), v(xtx.xcmp.san))
+echo "comparator xtx.xcmp.xsan1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.san), v(xtx.xcmp.outa), v(vss))
+echo "comparator xtx.xcmp.xsan2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.q), v(xtx.xcmp.outa), v(vdd))
+echo "comparator xtx.xcmp.xsap1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.q), v(xtx.xcmp.qb), v(vdd))
+echo "comparator xtx.xcmp.xsap2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.qb), v(xtx.xcmp.q), v(xtx.xcmp.rbn))
+echo "comparator xtx.xcmp.xrbn1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.rbn), v(xtx.xcmp.outb), v(vss))
+echo "comparator xtx.xcmp.xrbn2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.qb), v(xtx.xcmp.outb), v(vdd))
+echo "comparator xtx.xcmp.xrbp1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.qb), v(xtx.xcmp.q), v(vdd))
+echo "comparator xtx.xcmp.xrbp2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(cmp), v(xtx.xcmp.qb), v(vss))
+echo "comparator xtx.xcmp.xon $&peak" >> device_peaks.txt
+let peak = devpeak(v(cmp), v(xtx.xcmp.qb), v(vdd))
+echo "comparator xtx.xcmp.xop $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.qidle), v(xtx.xcmp.q), v(vss))
+echo "comparator xtx.xcmp.xdn $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.qidle), v(xtx.xcmp.q), v(vdd))
+echo "comparator xtx.xcmp.xdp $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.kickd), v(xtx.xcmp.clkb), v(vss))
+echo "comparator xtx.xcmp.xi6n $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.kickd), v(xtx.xcmp.clkb), v(vdd))
+echo "comparator xtx.xcmp.xi6p $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.kick), v(xtx.detp), v(xtx.xcmp.kick))
+echo "comparator xtx.xcmp.xkp $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.kick), v(xtx.detn), v(xtx.xcmp.kick))
+echo "comparator xtx.xcmp.xkn $&peak" >> device_peaks.txt
+
+* mixer switch gates against the sum node and the baseband lines
 let top_i = (v(xtx.g0) + v(xtx.g180) + abs(v(xtx.g0) - v(xtx.g180)))/2
 let top_q = (v(xtx.g90) + v(xtx.g270) + abs(v(xtx.g90) - v(xtx.g270)))/2
 let gate_top = (top_i + top_q + abs(top_i - top_q))/2
@@ -102,23 +217,14 @@ let low_i = (v(bbip) + v(bbin) - abs(v(bbip) - v(bbin)))/2
 let low_q = (v(bbqp) + v(bbqn) - abs(v(bbqp) - v(bbqn)))/2
 let low_bb = (low_i + low_q - abs(low_i - low_q))/2
 let line_low = (low_bb + v(xtx.sum) - abs(low_bb - v(xtx.sum)))/2
-let switch_v = gate_top - line_low
-meas tran peak_switch_v max switch_v from=270n to=290n
-meas tran peak_gate_v max gate_top from=270n to=290n
-let peak_device_v = peak_driver_v
-if peak_switch_v > peak_device_v
-  let peak_device_v = peak_switch_v
-end
+let peak = vecmax(gate_top - line_low)
+echo "switch mixer_gates $&peak" >> device_peaks.txt
+let peak_gate_v = vecmax(gate_top)
+echo peak_gate_v = $&peak_gate_v
 
 * node between the driver devices at the final code
 meas tran mid_node_v avg v(xtx.xcore.xdriver.mid) from=270n to=290n
 
-echo peak_driver_v = $&peak_driver_v
-echo peak_switch_v = $&peak_switch_v
-echo peak_gate_v = $&peak_gate_v
-echo peak_device_v = $&peak_device_v
-echo mid_node_v = $&mid_node_v
-
-wrdata corners.dat v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(vdd)
+wrdata corners.dat v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(vdd) i(vdd)
 .endc
 .end

@@ -13,6 +13,7 @@ from measure.calibration import (code_at, cal_time, first_rising_edge, power_tra
                                  settle_time)
 from measure.records import RecordError, read_wrdata
 from measure.sparam import mu_min, read_sparam, s22_max_db
+from measure.startup import powerup_current, read_device_peaks, worst_by_block
 from measure.tone import spectrum_lines, tone_power_dbm
 
 F_LO = 2.405e9
@@ -22,7 +23,8 @@ F_MISMATCH_TONE = 25e6
 BITS = ["d0", "d1", "d2", "d3", "d4"]
 
 # bench timing, as in the decks
-CORNERS = {"mid_end": 95e-9, "enable": 100.05e-9, "end": 290e-9}
+CORNERS = {"mid_end": 95e-9, "enable": 100.05e-9, "end": 290e-9,
+           "powerup_end": 40e-9, "settle_start": 80e-9}
 TYPICAL = {"enable": 100.05e-9, "start": 250e-9, "end": 450e-9}
 MISMATCH = {"start": 20e-9, "end": 60e-9}
 
@@ -42,7 +44,7 @@ def supply_and_bits(record):
 
 
 def corners():
-    record = read_wrdata(folder() / "corners.dat", ["rfout", "done", *BITS, "vdd"])
+    record = read_wrdata(folder() / "corners.dat", ["rfout", "done", *BITS, "vdd", "ivdd"])
     time, rfout = record["time"], record["rfout"]
     vdd, bits = supply_and_bits(record)
 
@@ -60,6 +62,19 @@ def corners():
     emit("code_cal", code_cal)
     emit("done_ns", (done - CORNERS["enable"]) * 1e9)
     emit("cal_time_ns", cal_time(CORNERS["enable"], done, settled) * 1e9)
+
+    # supply current at power-up, mid code before enable
+    peak, settled_current = powerup_current(time, -record["ivdd"], CORNERS["powerup_end"],
+                                            CORNERS["settle_start"], CORNERS["mid_end"], 5 / F_LO)
+    emit("powerup_peak_ma", peak * 1e3)
+    emit("supply_settled_ma", settled_current * 1e3)
+
+    # device voltage peaks over the whole run
+    worst = worst_by_block(read_device_peaks(folder() / "device_peaks.txt"))
+    for block, (device, value) in sorted(worst.items()):
+        print(f"worst {block} device: {device} at {value:.4f} V", flush=True)
+        emit(f"peak_{block}_v", value)
+    emit("peak_device_v", max(value for _, value in worst.values()))
 
 
 def typical():
