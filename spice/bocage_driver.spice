@@ -45,8 +45,9 @@ xrbot5 cgb4 cgb5 vss sky130_fd_pr__res_high_po w=0.69 l=17.07
 xrbot6 cgb5 vss vss sky130_fd_pr__res_high_po w=0.69 l=17.07
 
 * bypass the cascode gate
-* Six units go to vdd and one to vss, the same 6/7 as the divider, so cg follows
-* the supply ramp at once. A bypass to vss alone holds cg low for about 30 ns,
+* Six units go to vdd and one to vss, the divider's own 6/7, so cg follows the
+* supply ramp at about 0.8 VDD (the cascode gates load the lower side) and then
+* settles through the divider. A bypass to vss alone holds cg low for about 30 ns,
 * the reference cascode stays off and the DAC pulls the bias node to vdd.
 * Seven 0.58 pF units give the 4 pF, about 16 ohm at 2.44 GHz.
 xcbtop1 cg vdd sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
