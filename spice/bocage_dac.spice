@@ -7,42 +7,110 @@ xref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0
 
 * source the floor into iout
 * 8 units for 40 uA, which is 2.0 mA at the driver
-xfloor_m floor_s iref vdd vdd sky130_fd_pr__pfet_01v8 w=16.95 l=1 nf=8 ad=2.458 as=3.072 pd=2.32 ps=7.137
-xfloor_c floor_x iref floor_s vdd sky130_fd_pr__pfet_01v8 w=16.95 l=0.15 nf=8 ad=2.458 as=3.072 pd=2.32 ps=7.137
+* Every unit is its own mirror and cascode pair, as drawn in the array. The
+* floor unit is drawn 2.12 wide, the nearest the 10 nm grid allows.
+xfloor_m0 floor_s0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.11875 l=1 nf=1 ad=0.6144 as=0.6144 pd=2.6987 ps=2.6987
+xfloor_c0 floor_x iref floor_s0 vdd sky130_fd_pr__pfet_01v8 w=2.11875 l=0.15 nf=1 ad=0.6144 as=0.6144 pd=2.6987 ps=2.6987
+xfloor_m1 floor_s1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.11875 l=1 nf=1 ad=0.6144 as=0.6144 pd=2.6987 ps=2.6987
+xfloor_c1 floor_x iref floor_s1 vdd sky130_fd_pr__pfet_01v8 w=2.11875 l=0.15 nf=1 ad=0.6144 as=0.6144 pd=2.6987 ps=2.6987
+xfloor_m2 floor_s2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.11875 l=1 nf=1 ad=0.6144 as=0.6144 pd=2.6987 ps=2.6987
+xfloor_c2 floor_x iref floor_s2 vdd sky130_fd_pr__pfet_01v8 w=2.11875 l=0.15 nf=1 ad=0.6144 as=0.6144 pd=2.6987 ps=2.6987
+xfloor_m3 floor_s3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.11875 l=1 nf=1 ad=0.6144 as=0.6144 pd=2.6987 ps=2.6987
+xfloor_c3 floor_x iref floor_s3 vdd sky130_fd_pr__pfet_01v8 w=2.11875 l=0.15 nf=1 ad=0.6144 as=0.6144 pd=2.6987 ps=2.6987
+xfloor_m4 floor_s4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.11875 l=1 nf=1 ad=0.6144 as=0.6144 pd=2.6987 ps=2.6987
+xfloor_c4 floor_x iref floor_s4 vdd sky130_fd_pr__pfet_01v8 w=2.11875 l=0.15 nf=1 ad=0.6144 as=0.6144 pd=2.6987 ps=2.6987
+xfloor_m5 floor_s5 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.11875 l=1 nf=1 ad=0.6144 as=0.6144 pd=2.6987 ps=2.6987
+xfloor_c5 floor_x iref floor_s5 vdd sky130_fd_pr__pfet_01v8 w=2.11875 l=0.15 nf=1 ad=0.6144 as=0.6144 pd=2.6987 ps=2.6987
+xfloor_m6 floor_s6 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.11875 l=1 nf=1 ad=0.6144 as=0.6144 pd=2.6987 ps=2.6987
+xfloor_c6 floor_x iref floor_s6 vdd sky130_fd_pr__pfet_01v8 w=2.11875 l=0.15 nf=1 ad=0.6144 as=0.6144 pd=2.6987 ps=2.6987
+xfloor_m7 floor_s7 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.11875 l=1 nf=1 ad=0.6144 as=0.6144 pd=2.6987 ps=2.6987
+xfloor_c7 floor_x iref floor_s7 vdd sky130_fd_pr__pfet_01v8 w=2.11875 l=0.15 nf=1 ad=0.6144 as=0.6144 pd=2.6987 ps=2.6987
 * held on, it matches the drop of the bit switches
 xfloor_on iout vss floor_x vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=2.32 ps=4.9
 
 * steer bit 0, one unit of 5 uA
 * l=1 to match the reference, 2.18 um in place of 2 makes up the mirror loss at tt
-xb0_m b0_s iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
 * The short cascode shares the iref gate. Its Vgs is about 0.4 V below that
 * of the l=1 mirror, which leaves 0.26 to 0.39 V across the mirror over the corners.
-xb0_c b0_x iref b0_s vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb0_m0 b0_s0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb0_c0 b0_x iref b0_s0 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
 * 1 um per unit, which drops about 0.23 V at ss_cold and code 31
 xb0_out iout b0_n b0_x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xb0_dump vss b0_p b0_x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * steer bit 1, 2 units
-xb1_m b1_s iref vdd vdd sky130_fd_pr__pfet_01v8 w=4.36 l=1 nf=2 ad=0.6322 as=1.264 pd=0.58 ps=5.52
-xb1_c b1_x iref b1_s vdd sky130_fd_pr__pfet_01v8 w=4.36 l=0.15 nf=2 ad=0.6322 as=1.264 pd=0.58 ps=5.52
+xb1_m0 b1_s0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb1_c0 b1_x iref b1_s0 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb1_m1 b1_s1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb1_c1 b1_x iref b1_s1 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
 xb1_out iout b1_n b1_x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16
 xb1_dump vss b1_p b1_x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16
 
 * steer bit 2, 4 units
-xb2_m b2_s iref vdd vdd sky130_fd_pr__pfet_01v8 w=8.72 l=1 nf=4 ad=1.264 as=1.897 pd=1.16 ps=6.1
-xb2_c b2_x iref b2_s vdd sky130_fd_pr__pfet_01v8 w=8.72 l=0.15 nf=4 ad=1.264 as=1.897 pd=1.16 ps=6.1
+xb2_m0 b2_s0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb2_c0 b2_x iref b2_s0 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb2_m1 b2_s1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb2_c1 b2_x iref b2_s1 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb2_m2 b2_s2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb2_c2 b2_x iref b2_s2 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb2_m3 b2_s3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb2_c3 b2_x iref b2_s3 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
 xb2_out iout b2_n b2_x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74
 xb2_dump vss b2_p b2_x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74
 
 * steer bit 3, 8 units
-xb3_m b3_s iref vdd vdd sky130_fd_pr__pfet_01v8 w=17.44 l=1 nf=8 ad=2.529 as=3.161 pd=2.32 ps=7.26
-xb3_c b3_x iref b3_s vdd sky130_fd_pr__pfet_01v8 w=17.44 l=0.15 nf=8 ad=2.529 as=3.161 pd=2.32 ps=7.26
+xb3_m0 b3_s0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb3_c0 b3_x iref b3_s0 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb3_m1 b3_s1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb3_c1 b3_x iref b3_s1 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb3_m2 b3_s2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb3_c2 b3_x iref b3_s2 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb3_m3 b3_s3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb3_c3 b3_x iref b3_s3 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb3_m4 b3_s4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb3_c4 b3_x iref b3_s4 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb3_m5 b3_s5 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb3_c5 b3_x iref b3_s5 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb3_m6 b3_s6 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb3_c6 b3_x iref b3_s6 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb3_m7 b3_s7 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb3_c7 b3_x iref b3_s7 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
 xb3_out iout b3_n b3_x vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=2.32 ps=4.9
 xb3_dump vss b3_p b3_x vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=2.32 ps=4.9
 
 * steer bit 4, 16 units
-xb4_m b4_s iref vdd vdd sky130_fd_pr__pfet_01v8 w=34.88 l=1 nf=16 ad=5.058 as=5.69 pd=4.64 ps=9.58
-xb4_c b4_x iref b4_s vdd sky130_fd_pr__pfet_01v8 w=34.88 l=0.15 nf=16 ad=5.058 as=5.69 pd=4.64 ps=9.58
+xb4_m0 b4_s0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_c0 b4_x iref b4_s0 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_m1 b4_s1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_c1 b4_x iref b4_s1 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_m2 b4_s2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_c2 b4_x iref b4_s2 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_m3 b4_s3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_c3 b4_x iref b4_s3 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_m4 b4_s4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_c4 b4_x iref b4_s4 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_m5 b4_s5 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_c5 b4_x iref b4_s5 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_m6 b4_s6 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_c6 b4_x iref b4_s6 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_m7 b4_s7 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_c7 b4_x iref b4_s7 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_m8 b4_s8 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_c8 b4_x iref b4_s8 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_m9 b4_s9 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_c9 b4_x iref b4_s9 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_m10 b4_s10 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_c10 b4_x iref b4_s10 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_m11 b4_s11 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_c11 b4_x iref b4_s11 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_m12 b4_s12 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_c12 b4_x iref b4_s12 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_m13 b4_s13 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_c13 b4_x iref b4_s13 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_m14 b4_s14 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_c14 b4_x iref b4_s14 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_m15 b4_s15 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=1 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
+xb4_c15 b4_x iref b4_s15 vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 nf=1 ad=0.6322 as=0.6322 pd=2.76 ps=2.76
 xb4_out iout b4_n b4_x vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.32 as=2.61 pd=4.64 ps=7.22
 xb4_dump vss b4_p b4_x vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.32 as=2.61 pd=4.64 ps=7.22
 
@@ -69,8 +137,4 @@ xd4_n1 b4_n d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 xd4_p1 b4_n d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
 xd4_n2 b4_p b4_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
 xd4_p2 b4_p b4_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
-
-* wire loads
-cwire_iref iref vss 10f
-cwire_iout iout vss 20f
 .ends bocage_dac
