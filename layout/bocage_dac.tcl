@@ -1,0 +1,376 @@
+# bocage bias DAC layout
+
+# Sizes follow spice/bocage_dac.spice. The DC currents are small (40 uA of
+# floor, 155 uA of bits, 10 uA of reference), so every drain, source and rail
+# wire carries under 0.25 mA. Current-carrying metal1 and metal2 is 0.23 um
+# wide or more, against about 1 mA per um of width at 105 C.
+
+puts "bocage_dac: start"
+load bocage_dac
+box 0 0 0 0
+
+# Array geometry
+set tile_width 1.96
+set tile_height 6.2
+set columns 15
+set rows 5
+set unit_width 2.18
+set floor_unit_width 2.12
+set c_bottom 0.51
+set m_top 5.49
+set vdd_track_y 5.0
+
+# Common-centroid plan, one string per active row, bottom row first
+# Codes are f (floor) and 0 to 4 (bit). Each row is point symmetric with the
+# row opposite it about the centre unit, which holds bit 0.
+set plan {
+    {4 f 3 4 1 4 3 4 2 4 f 3 f}
+    {4 3 4 f 2 4 0 4 2 f 4 3 4}
+    {f 3 f 4 2 4 3 4 1 4 3 f 4}
+}
+set track_index {f 0 4 1 3 2 2 3 1 4 0 5}
+set net_of {f floor 0 b0 1 b1 2 b2 3 b3 4 b4}
+
+proc track_y {code} {
+    global track_index
+    return [expr {0.99 + 0.64 * [dict get $track_index $code]}]
+}
+
+# Collector of each bit, metal2, left of the array
+proc collector_x {code} {
+    global track_index
+    return [expr {-1.3 - 0.7 * [dict get $track_index $code]}]
+}
+
+# Draw one unit tile: cascode below, mirror above
+# Both gates are iref in an active tile. A dummy tile ties every terminal to
+# vdd, so LVS drops it as a shorted device.
+proc unit_tile {row column code} {
+    global tile_width tile_height unit_width floor_unit_width c_bottom m_top vdd_track_y
+    set x [expr {$column * $tile_width}]
+    set y [expr {$row * $tile_height}]
+    set w [expr {$code eq "f" ? $floor_unit_width : $unit_width}]
+    set cx [expr {$x + $tile_width / 2.0}]
+
+    set cascode [place_mos tile_c_${row}_${column} pfet [expr {$cx - 0.545}] [expr {$y + $c_bottom - 0.5}] $w 0.15 1 0 1]
+    set mirror [place_mos tile_m_${row}_${column} pfet [expr {$cx - 0.97}] [expr {$y + $m_top - $w - 0.31}] $w 1 1 1 0]
+    set c_left [lindex [dict get $cascode stripes] 0]
+    set c_right [lindex [dict get $cascode stripes] 1]
+    set m_left [lindex [dict get $mirror stripes] 0]
+    set m_right [lindex [dict get $mirror stripes] 1]
+    set c_top [dict get $cascode y2]
+    set m_bottom [dict get $mirror y1]
+    set gap_y [expr {($c_top + $m_bottom) / 2.0}]
+
+    # join mirror drain to cascode source
+    rect m1 [expr {$c_left - 0.115}] $c_top [expr {$c_left + 0.115}] [expr {$gap_y + 0.115}]
+    rect m1 [expr {$m_left - 0.115}] [expr {$gap_y - 0.115}] [expr {$c_left + 0.115}] [expr {$gap_y + 0.115}]
+    rect m1 [expr {$m_left - 0.115}] [expr {$gap_y - 0.115}] [expr {$m_left + 0.115}] $m_bottom
+
+    # gate straps along the tile
+    set bottom_pad_y [expr {$y + $c_bottom - 0.32}]
+    set top_pad_y [expr {$m_top + $y + 0.32}]
+    if {$code eq "d"} {
+        set x1 [expr {$x + 0.14}]
+        set x2 [expr {$x + $tile_width - 0.14}]
+    } else {
+        set x1 $x
+        set x2 [expr {$x + $tile_width}]
+    }
+    hwire m1 $x1 $x2 $bottom_pad_y 0.23
+    hwire m1 $x1 $x2 $top_pad_y 0.23
+
+    # mirror source to the vdd track
+    via1_at $m_right [expr {$y + $vdd_track_y}]
+
+    if {$code eq "d"} {
+        # tie the dummy's gates, drain and middle node to vdd
+        rect m1 [expr {$c_right - 0.115}] $c_top [expr {$c_right + 0.115}] [expr {$gap_y + 0.115}]
+        rect m1 [expr {$c_right - 0.115}] [expr {$gap_y - 0.115}] [expr {$m_right + 0.115}] [expr {$gap_y + 0.115}]
+        rect m1 [expr {$m_right - 0.115}] [expr {$gap_y - 0.115}] [expr {$m_right + 0.115}] $m_bottom
+        rect m1 [expr {$m_right - 0.115}] [expr {$y + $m_top}] [expr {$m_right + 0.115}] [expr {$top_pad_y - 0.1}]
+        rect m1 [expr {$c_right - 0.115}] [expr {$bottom_pad_y + 0.1}] [expr {$c_right + 0.115}] [expr {$y + $c_bottom}]
+        via1_at $m_left [expr {$y + $vdd_track_y}]
+        return
+    }
+
+    # cascode drain to its bit track
+    set track [expr {$y + [track_y $code]}]
+    set via_y [expr {min(max($track, $y + $c_bottom + 0.19), $c_top - 0.19)}]
+    via1_at $c_right $via_y
+    vwire m2 $c_right $via_y $track 0.26
+    via2_at $c_right $track
+}
+
+# Draw the array
+puts "bocage_dac: unit array"
+set bits_in_row {}
+for {set row 0} {$row < $rows} {incr row} {
+    set codes {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set code d
+        if {$row >= 1 && $row <= 3 && $column >= 1 && $column <= 13} {
+            set code [lindex [lindex $plan [expr {$row - 1}]] [expr {$column - 1}]]
+        }
+        unit_tile $row $column $code
+        if {$code ne "d" && [lsearch $codes $code] < 0} {lappend codes $code}
+    }
+    dict set bits_in_row $row $codes
+}
+set array_right [expr {$columns * $tile_width}]
+set array_top [expr {$rows * $tile_height}]
+
+# Add the array well and its taps
+rect nwell -1.0 -0.2 37.3 [expr {$array_top + 0.2}]
+tap_strip n -0.5 0.0 -0.09 $array_top
+tap_strip n [expr {$array_right + 0.09}] 0.0 [expr {$array_right + 0.5}] $array_top
+
+# Run vdd tracks to both taps and the vdd rail
+set vdd_rail_x 31.5
+for {set row 0} {$row < $rows} {incr row} {
+    set y [expr {$row * $tile_height + $vdd_track_y}]
+    hwire m2 -0.295 $vdd_rail_x $y 0.6
+    via1_at -0.295 $y
+    via1_at [expr {$array_right + 0.295}] $y
+    via2_at $vdd_rail_x $y
+}
+
+# Run bit tracks to their collectors
+puts "bocage_dac: bit tracks"
+set collector_span {}
+dict for {row codes} $bits_in_row {
+    foreach code $codes {
+        set y [expr {$row * $tile_height + [track_y $code]}]
+        hwire m3 [collector_x $code] [expr {14 * $tile_width}] $y 0.34
+        via2_at [collector_x $code] $y
+        dict lappend collector_span $code $y
+    }
+}
+
+# Bridge the active gate straps to the iref rail
+set iref_rail_x 32.7
+for {set row 1} {$row <= 3} {incr row} {
+    foreach pad_y [list 0.19 5.81] {
+        set y [expr {$row * $tile_height + $pad_y}]
+        via1_at [expr {13 * $tile_width + 0.45}] $y
+        hwire m2 [expr {13 * $tile_width + 0.45}] $iref_rail_x $y 0.3
+    }
+}
+vwire m2 $iref_rail_x [expr {$tile_height + 0.04}] [expr {3 * $tile_height + 5.96}] 0.6
+
+# Draw the reference mirror beside the array
+puts "bocage_dac: reference"
+set reference [place_mos reference pfet 33.6 [expr {2 * $tile_height + 0.2}] 2 1 2 1 0]
+set stripes [dict get $reference stripes]
+set ref_gate_y [expr {[dict get $reference y2] + 0.32}]
+set ref_top [dict get $reference y2]
+hwire m1 [expr {[lindex $stripes 0] - 0.115}] [expr {[lindex $stripes 2] + 0.115}] $ref_gate_y 0.23
+foreach index {0 2} {
+    set x [lindex $stripes $index]
+    rect m1 [expr {$x - 0.115}] $ref_top [expr {$x + 0.115}] $ref_gate_y
+}
+set ref_via_x [expr {([lindex $stripes 0] + [lindex $stripes 1]) / 2.0}]
+via1_at $ref_via_x $ref_gate_y
+hwire m2 $iref_rail_x 38.0 $ref_gate_y 0.3
+set ref_source_x [lindex $stripes 1]
+set ref_source_y [expr {([dict get $reference y1] + $ref_top) / 2.0}]
+via_stack $ref_source_x $ref_source_y 1 3
+
+# Place the bit slices left of the array
+# A slice holds the bit's two inverters, its dump and output switches, and
+# brings the bit node out on metal3 to the bit's collector.
+set base -37.0
+set driver_x [list [expr {$base + 0.0}] [expr {$base + 4.2}]]
+set bit_n_x [expr {$base + 8.4}]
+set bit_p_x [expr {$base + 9.1}]
+set vss_rail_x [expr {$base + 9.8}]
+set slice_vdd_x [expr {$base + 10.75}]
+set tap_x [expr {$base + 11.2}]
+set dump_x [expr {$base + 12.1}]
+set iout_rail_x [expr {$base + 21.0}]
+set out_x [expr {$base + 22.0}]
+set bit_line_y 5.1
+set floor_line_y 5.75
+
+# Draw one inverter of a bit driver
+# The nfet and pfet stand side by side with their gate pads on top. The
+# output is joined below the diffusions at output_y.
+proc inverter {name x y output_y} {
+    set nfet [place_mos ${name}_n nfet [expr {$x + 0.7}] [expr {$y + 1.87}] 0.42 0.15 1 1 0]
+    set pfet [place_mos ${name}_p pfet [expr {$x + 1.83}] [expr {$y + 1.225}] 0.84 0.15 1 1 0]
+    set n_source [lindex [dict get $nfet stripes] 0]
+    set n_drain [lindex [dict get $nfet stripes] 1]
+    set p_drain [lindex [dict get $pfet stripes] 0]
+    set p_source [lindex [dict get $pfet stripes] 1]
+    set gate_y [expr {$y + 2.695}]
+    set n_gate [lindex [lindex [dict get $nfet pads] 0] 0]
+    set p_gate [lindex [lindex [dict get $pfet pads] 0] 0]
+
+    # join the gates
+    hwire m1 [expr {$n_gate - 0.145}] [expr {$p_gate + 0.145}] $gate_y 0.23
+
+    # join the drains below
+    set output_y [expr {$y + $output_y}]
+    rect m1 [expr {$n_drain - 0.115}] [expr {$output_y - 0.115}] [expr {$n_drain + 0.115}] [dict get $nfet y1]
+    rect m1 [expr {$p_drain - 0.115}] [expr {$output_y - 0.115}] [expr {$p_drain + 0.115}] [dict get $pfet y1]
+    hwire m1 [expr {$n_drain - 0.115}] [expr {$p_drain + 0.115}] $output_y 0.26
+
+    # take the sources to their rails and taps
+    via_stack $n_source [expr {$y + 2.21}] 1 3
+    rect m1 [expr {$x + 0.09}] [expr {$y + 2.1}] $n_source [expr {$y + 2.33}]
+    via_stack $p_source [expr {$y + 1.955}] 1 3
+    rect m1 $p_source [expr {$y + 1.7}] [expr {$x + 3.37}] [expr {$y + 1.93}]
+    return [list $n_source $p_source]
+}
+
+# Draw one switch and wire its fingers
+proc switch_device {name x y nf} {
+    set device [place_mos $name pfet $x [expr {$y + 1.5}] 1 0.15 $nf 1 1]
+    set bar [wire_gates $device]
+    wire_stripes $device [expr {$y + 3.9}] [expr {$y + 1.15}]
+    return [list $device $bar]
+}
+
+proc switch_bar_to {bar y} {
+    set x [lindex $bar 0]
+    rect m1 [expr {$x - 0.12}] [expr {min($y, [lindex $bar 1])}] [expr {$x + 0.12}] [expr {max($y, [lindex $bar 2])}]
+    via1_at $x $y
+}
+
+set slices {{0 b0 0} {1 b1 1} {2 b2 2} {3 b3 3} {4 b4 4}}
+set rail_columns {}
+foreach slice $slices {
+    lassign $slice row name bit
+    set y [expr {$row * $tile_height}]
+    set nf [expr {1 << $bit}]
+    puts "bocage_dac: slice $name"
+
+    # bit driver
+    set first [inverter ${name}_inv1 [lindex $driver_x 0] $y 1.315]
+    set second [inverter ${name}_inv2 [lindex $driver_x 1] $y 0.665]
+    lappend rail_columns [concat $first $second]
+    set inv1_out [expr {[lindex $driver_x 0] + 1.8}]
+    set inv2_out [expr {[lindex $driver_x 1] + 1.8}]
+    via1_at $inv1_out [expr {$y + 1.315}]
+    via1_at $inv2_out [expr {$y + 0.665}]
+
+    # d input from the cell edge
+    set input_x [expr {[lindex $driver_x 0] + 1.6}]
+    via1_at $input_x [expr {$y + 2.695}]
+    hwire m2 [expr {$base - 0.6}] $input_x [expr {$y + 2.695}] 0.26
+    port_box d$bit [expr {$bit + 2}] [expr {$base - 0.6}] [expr {$y + 2.565}] [expr {$base - 0.2}] [expr {$y + 2.825}]
+
+    # first output to the second input
+    set second_in [expr {[lindex $driver_x 1] + 1.72}]
+    rect m1 [expr {$second_in - 0.115}] [expr {$y + 1.315}] [expr {$second_in + 0.115}] [expr {$y + 2.695}]
+    via1_at $second_in [expr {$y + 1.315}]
+
+    # bring both driver outputs up past the switches
+    hwire m2 $inv1_out $bit_n_x [expr {$y + 1.315}] 0.3
+    hwire m2 $inv2_out $bit_p_x [expr {$y + 0.665}] 0.3
+    vwire m2 $bit_n_x [expr {$y + 1.165}] [expr {$y + 5.65}] 0.3
+    vwire m2 $bit_p_x [expr {$y + 0.515}] [expr {$y + 5.05}] 0.3
+
+    # dump and output switches
+    lassign [switch_device ${name}_dump $dump_x $y $nf] dump dump_bar
+    lassign [switch_device ${name}_out $out_x $y $nf] out out_bar
+    hwire m2 $bit_p_x [lindex $dump_bar 0] [expr {$y + 4.9}] 0.3
+    switch_bar_to $dump_bar [expr {$y + 4.9}]
+    hwire m2 $bit_n_x [lindex $out_bar 0] [expr {$y + 5.5}] 0.3
+    switch_bar_to $out_bar [expr {$y + 5.5}]
+
+    # dump drains to vss, output drains to iout
+    hwire m2 $vss_rail_x [lindex [dict get $dump stripes] 0] [expr {$y + 1.15}] 0.3
+    via2_at $vss_rail_x [expr {$y + 1.15}]
+    hwire m2 $iout_rail_x [lindex [dict get $out stripes] 0] [expr {$y + 1.15}] 0.3
+    via2_at $iout_rail_x [expr {$y + 1.15}]
+
+    # bit node out to its collector
+    set jog_x [expr {[lindex [dict get $out stripes] end] + 0.7}]
+    hwire m2 [lindex [dict get $dump stripes] 1] $jog_x [expr {$y + 3.9}] 0.3
+    vwire m2 $jog_x [expr {$y + 3.9}] [expr {$y + $bit_line_y}] 0.28
+    via2_at $jog_x [expr {$y + $bit_line_y}]
+    hwire m3 $jog_x [collector_x $bit] [expr {$y + $bit_line_y}] 0.34
+    via2_at [collector_x $bit] [expr {$y + $bit_line_y}]
+    dict lappend collector_span $bit [expr {$y + $bit_line_y}]
+
+    # slice well tap
+    rect m1 $slice_vdd_x [expr {$y + 2.385}] [expr {$tap_x + 0.3}] [expr {$y + 2.615}]
+    via_stack $slice_vdd_x [expr {$y + 2.5}] 1 3
+}
+
+# Floor source switch, held on, beside bit 0
+puts "bocage_dac: floor switch"
+set floor_x [expr {$out_x + 2.5}]
+lassign [switch_device floor_on $floor_x 0 8] floor floor_bar
+hwire m2 [expr {$iout_rail_x}] [lindex [dict get $floor stripes] 0] 1.15 0.3
+set floor_jog_x [expr {[lindex [dict get $floor stripes] end] + 0.7}]
+vwire m2 $floor_jog_x 3.9 $floor_line_y 0.28
+hwire m2 [lindex [dict get $floor stripes] 1] $floor_jog_x 3.9 0.3
+via2_at $floor_jog_x $floor_line_y
+hwire m3 $floor_jog_x [collector_x f] $floor_line_y 0.34
+via2_at [collector_x f] $floor_line_y
+dict lappend collector_span f $floor_line_y
+switch_bar_to $floor_bar 0.3
+hwire m2 $vss_rail_x [lindex $floor_bar 0] 0.3 0.3
+via2_at $vss_rail_x 0.3
+
+# Join each bit's tracks on its collector
+puts "bocage_dac: collectors and rails"
+dict for {code spans} $collector_span {
+    vwire m2 [collector_x $code] [tcl::mathfunc::min {*}$spans] [tcl::mathfunc::max {*}$spans] 0.3
+}
+
+# Slice well and taps
+# The second tap, right of the output switches, keeps every pfet within
+# 15 um of a tap. It reaches vdd through the top rail only, because the bit
+# lines cross below it on metal3.
+set far_tap_x [expr {$base + 31.1}]
+rect nwell [expr {$tap_x - 0.2}] -0.2 [expr {$far_tap_x + 0.6}] [expr {$array_top + 0.2}]
+tap_strip n $tap_x 0.0 [expr {$tap_x + 0.41}] $array_top
+tap_strip n $far_tap_x 0.0 [expr {$far_tap_x + 0.41}] $array_top
+foreach x [list [expr {$base + 0.0}] [expr {$base + 4.2}]] {
+    tap_strip p $x 0.0 [expr {$x + 0.41}] $array_top
+    tap_strip n [expr {$x + 3.05}] 0.0 [expr {$x + 3.46}] $array_top
+    rect nwell [expr {$x + 1.83}] -0.2 [expr {$x + 3.64}] [expr {$array_top + 0.2}]
+}
+
+# Supply rails along the top and bottom edges
+set left_edge [expr {$base - 0.6}]
+set right_edge 38.0
+set top_rail_y [expr {$array_top + 0.5}]
+set bottom_rail_y -0.5
+rect m3 $left_edge $top_rail_y $right_edge [expr {$top_rail_y + 2.0}]
+rect m3 $left_edge [expr {$bottom_rail_y - 2.0}] $right_edge $bottom_rail_y
+port_box vdd 8 $left_edge $top_rail_y $right_edge [expr {$top_rail_y + 2.0}] m3
+port_box vss 9 $left_edge [expr {$bottom_rail_y - 2.0}] $right_edge $bottom_rail_y m3
+
+# Vertical rails on metal3
+set top_slice [expr {4 * $tile_height}]
+foreach column [lindex $rail_columns 0] kind {vss vdd vss vdd} {
+    if {$kind eq "vss"} {
+        vwire m3 $column $bottom_rail_y [expr {$top_slice + 2.4}] 0.4
+    } else {
+        vwire m3 $column 1.7 $top_rail_y 0.4
+    }
+}
+vwire m3 $vss_rail_x $bottom_rail_y [expr {$top_slice + 1.35}] 0.6
+vwire m3 $slice_vdd_x 2.3 $top_rail_y 0.6
+vwire m3 $iout_rail_x 0.95 [expr {$top_slice + 1.35}] 0.6
+vwire m3 $vdd_rail_x 0.0 $top_rail_y 1.0
+vwire m3 $ref_source_x $ref_source_y $top_rail_y 0.4
+set far_tap_center [expr {$far_tap_x + 0.205}]
+vwire m1 $far_tap_center [expr {$array_top - 0.2}] [expr {$top_rail_y + 0.4}] 0.3
+via_stack $far_tap_center [expr {$top_rail_y + 0.4}] 1 3
+
+# iout across the cell on metal4 to the driver side
+set iout_y [expr {$top_slice + 1.15}]
+via3_at $iout_rail_x $iout_y
+hwire m4 $iout_rail_x [expr {$right_edge - 0.2}] $iout_y 0.4
+via3_at [expr {$right_edge - 0.2}] $iout_y
+via2_at [expr {$right_edge - 0.2}] $iout_y
+rect m3 [expr {$right_edge - 0.5}] [expr {$iout_y - 0.3}] $right_edge [expr {$iout_y + 0.3}]
+port_box iout 7 [expr {$right_edge - 0.4}] [expr {$iout_y - 0.15}] $right_edge [expr {$iout_y + 0.15}]
+port_box iref 1 [expr {$right_edge - 0.4}] [expr {$ref_gate_y - 0.15}] $right_edge [expr {$ref_gate_y + 0.15}]
+
+puts "bocage_dac: done"
