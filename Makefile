@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all venv test envdet typical corners mismatch sparam check pending clean
+.PHONY: all venv test envdet typical corners mismatch sparam layout layout-png check pending clean
 
 all: venv cosim
 
@@ -41,6 +41,20 @@ corners: all
 
 mismatch: all
 	signoff sim $(CONFIG) mismatch --corner tt --samples 20 --out build/sim/mismatch
+
+# drawn core, every cell and its GDS into build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+LAYOUT_CELL ?= bocage_core
+
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bocage_core.tcl < /dev/null 2>&1 \
+	  | tee build/layout.log | grep --line-buffered '^bocage'
+	@grep -q '^bocage_core: done' build/layout.log || { tail -20 build/layout.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/$(LAYOUT_CELL).gds doc/layout.png
 
 pending:
 	@echo "signoff/pending:"
