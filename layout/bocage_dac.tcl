@@ -1,15 +1,15 @@
 # bocage bias DAC layout
 
-# Sizes follow spice/bocage_dac.spice. The DC currents are small (40 uA of
-# floor, 155 uA of bits, 10 uA of reference), so every drain, source and rail
-# wire carries under 0.25 mA. Current-carrying metal1 and metal2 is 0.23 um
-# wide or more, against about 1 mA per um of width at 105 C.
+# Sizes follow spice/bocage_dac.spice. The largest DC current is the 195 uA
+# of iout at code 31, whose narrowest wire (0.4 um of metal4) runs at 0.5 mA
+# per um. Every other drain, source and rail wire stays below 0.35 mA per um,
+# against the 1 mA per um of width taken for sky130 metal at 105 C.
 
 puts "bocage_dac: start"
 load bocage_dac
 box 0 0 0 0
 
-# Array geometry
+# Set the array geometry
 set tile_width 1.96
 set tile_height 6.2
 set columns 15
@@ -20,7 +20,7 @@ set c_bottom 0.51
 set m_top 5.49
 set vdd_track_y 5.0
 
-# Common-centroid plan, one string per active row, bottom row first
+# Set the common-centroid plan, one list per active row, bottom row first
 # Codes are f (floor) and 0 to 4 (bit). Each row is point symmetric with the
 # row opposite it about the centre unit, which holds bit 0.
 set plan {
@@ -29,14 +29,13 @@ set plan {
     {f 3 f 4 2 4 3 4 1 4 3 f 4}
 }
 set track_index {f 0 4 1 3 2 2 3 1 4 0 5}
-set net_of {f floor 0 b0 1 b1 2 b2 3 b3 4 b4}
 
 proc track_y {code} {
     global track_index
     return [expr {0.99 + 0.64 * [dict get $track_index $code]}]
 }
 
-# Collector of each bit, metal2, left of the array
+# Place each bit's collector on metal2, left of the array
 proc collector_x {code} {
     global track_index
     return [expr {-1.3 - 0.7 * [dict get $track_index $code]}]
@@ -67,7 +66,7 @@ proc unit_tile {row column code} {
     rect m1 [expr {$m_left - 0.115}] [expr {$gap_y - 0.115}] [expr {$c_left + 0.115}] [expr {$gap_y + 0.115}]
     rect m1 [expr {$m_left - 0.115}] [expr {$gap_y - 0.115}] [expr {$m_left + 0.115}] $m_bottom
 
-    # gate straps along the tile
+    # strap the gates along the tile
     set bottom_pad_y [expr {$y + $c_bottom - 0.32}]
     set top_pad_y [expr {$m_top + $y + 0.32}]
     if {$code eq "d"} {
@@ -80,7 +79,7 @@ proc unit_tile {row column code} {
     hwire m1 $x1 $x2 $bottom_pad_y 0.23
     hwire m1 $x1 $x2 $top_pad_y 0.23
 
-    # mirror source to the vdd track
+    # take the mirror source to the vdd track
     via1_at $m_right [expr {$y + $vdd_track_y}]
 
     if {$code eq "d"} {
@@ -94,7 +93,7 @@ proc unit_tile {row column code} {
         return
     }
 
-    # cascode drain to its bit track
+    # take the cascode drain to its bit track
     set track [expr {$y + [track_y $code]}]
     set via_y [expr {min(max($track, $y + $c_bottom + 0.19), $c_top - 0.19)}]
     via1_at $c_right $via_y
@@ -193,16 +192,24 @@ set bit_line_y 5.1
 set floor_line_y 5.75
 
 # Draw one inverter of a bit driver
-# The nfet and pfet stand side by side with their gate pads on top. The
-# output is joined below the diffusions at output_y.
+# The nfet and pfet stand side by side with their gate pads on top, level
+# with each other, and the output is joined below the diffusions at
+# output_y. Driver sizes can change here alone, within about 0.3 to 1.2 um.
+set driver_n_width 0.42
+set driver_p_width 0.84
+set driver_gate_y [expr {2.0 + $driver_n_width + 0.275}]
+
 proc inverter {name x y output_y} {
-    set nfet [place_mos ${name}_n nfet [expr {$x + 0.7}] [expr {$y + 1.87}] 0.42 0.15 1 1 0]
-    set pfet [place_mos ${name}_p pfet [expr {$x + 1.83}] [expr {$y + 1.225}] 0.84 0.15 1 1 0]
+    global driver_n_width driver_p_width driver_gate_y
+    set p_top [expr {2.0 + $driver_n_width - 0.045}]
+    set p_bottom [expr {$p_top - $driver_p_width}]
+    set nfet [place_mos ${name}_n nfet [expr {$x + 0.7}] [expr {$y + 1.87}] $driver_n_width 0.15 1 1 0]
+    set pfet [place_mos ${name}_p pfet [expr {$x + 1.83}] [expr {$y + $p_bottom - 0.31}] $driver_p_width 0.15 1 1 0]
     set n_source [lindex [dict get $nfet stripes] 0]
     set n_drain [lindex [dict get $nfet stripes] 1]
     set p_drain [lindex [dict get $pfet stripes] 0]
     set p_source [lindex [dict get $pfet stripes] 1]
-    set gate_y [expr {$y + 2.695}]
+    set gate_y [expr {$y + $driver_gate_y}]
     set n_gate [lindex [lindex [dict get $nfet pads] 0] 0]
     set p_gate [lindex [lindex [dict get $pfet pads] 0] 0]
 
@@ -216,10 +223,12 @@ proc inverter {name x y output_y} {
     hwire m1 [expr {$n_drain - 0.115}] [expr {$p_drain + 0.115}] $output_y 0.26
 
     # take the sources to their rails and taps
-    via_stack $n_source [expr {$y + 2.21}] 1 3
-    rect m1 [expr {$x + 0.09}] [expr {$y + 2.1}] $n_source [expr {$y + 2.33}]
-    via_stack $p_source [expr {$y + 1.955}] 1 3
-    rect m1 $p_source [expr {$y + 1.7}] [expr {$x + 3.37}] [expr {$y + 1.93}]
+    set n_middle [expr {$y + 2.0 + $driver_n_width / 2.0}]
+    set p_middle [expr {$y + ($p_top + $p_bottom) / 2.0}]
+    via_stack $n_source $n_middle 1 3
+    hwire m1 [expr {$x + 0.09}] $n_source $n_middle 0.23
+    via_stack $p_source $p_middle 1 3
+    hwire m1 $p_source [expr {$x + 3.37}] [expr {$p_middle - 0.14}] 0.23
     return [list $n_source $p_source]
 }
 
@@ -245,7 +254,7 @@ foreach slice $slices {
     set nf [expr {1 << $bit}]
     puts "bocage_dac: slice $name"
 
-    # bit driver
+    # draw the bit driver
     set first [inverter ${name}_inv1 [lindex $driver_x 0] $y 1.315]
     set second [inverter ${name}_inv2 [lindex $driver_x 1] $y 0.665]
     lappend rail_columns [concat $first $second]
@@ -254,15 +263,16 @@ foreach slice $slices {
     via1_at $inv1_out [expr {$y + 1.315}]
     via1_at $inv2_out [expr {$y + 0.665}]
 
-    # d input from the cell edge
+    # bring d in from the cell edge
     set input_x [expr {[lindex $driver_x 0] + 1.6}]
-    via1_at $input_x [expr {$y + 2.695}]
-    hwire m2 [expr {$base - 0.6}] $input_x [expr {$y + 2.695}] 0.26
-    port_box d$bit [expr {$bit + 2}] [expr {$base - 0.6}] [expr {$y + 2.565}] [expr {$base - 0.2}] [expr {$y + 2.825}]
+    set input_y [expr {$y + $driver_gate_y}]
+    via1_at $input_x $input_y
+    hwire m2 [expr {$base - 0.6}] $input_x $input_y 0.26
+    port_box d$bit [expr {$bit + 2}] [expr {$base - 0.6}] [expr {$input_y - 0.13}] [expr {$base - 0.2}] [expr {$input_y + 0.13}]
 
-    # first output to the second input
+    # feed the first output to the second input
     set second_in [expr {[lindex $driver_x 1] + 1.72}]
-    rect m1 [expr {$second_in - 0.115}] [expr {$y + 1.315}] [expr {$second_in + 0.115}] [expr {$y + 2.695}]
+    rect m1 [expr {$second_in - 0.115}] [expr {$y + 1.315}] [expr {$second_in + 0.115}] [expr {$y + $driver_gate_y}]
     via1_at $second_in [expr {$y + 1.315}]
 
     # bring both driver outputs up past the switches
@@ -271,7 +281,7 @@ foreach slice $slices {
     vwire m2 $bit_n_x [expr {$y + 1.165}] [expr {$y + 5.65}] 0.3
     vwire m2 $bit_p_x [expr {$y + 0.515}] [expr {$y + 5.05}] 0.3
 
-    # dump and output switches
+    # draw the dump and output switches
     lassign [switch_device ${name}_dump $dump_x $y $nf] dump dump_bar
     lassign [switch_device ${name}_out $out_x $y $nf] out out_bar
     hwire m2 $bit_p_x [lindex $dump_bar 0] [expr {$y + 4.9}] 0.3
@@ -279,13 +289,13 @@ foreach slice $slices {
     hwire m2 $bit_n_x [lindex $out_bar 0] [expr {$y + 5.5}] 0.3
     switch_bar_to $out_bar [expr {$y + 5.5}]
 
-    # dump drains to vss, output drains to iout
+    # take dump drains to vss and output drains to iout
     hwire m2 $vss_rail_x [lindex [dict get $dump stripes] 0] [expr {$y + 1.15}] 0.3
     via2_at $vss_rail_x [expr {$y + 1.15}]
     hwire m2 $iout_rail_x [lindex [dict get $out stripes] 0] [expr {$y + 1.15}] 0.3
     via2_at $iout_rail_x [expr {$y + 1.15}]
 
-    # bit node out to its collector
+    # bring the bit node out to its collector
     set jog_x [expr {[lindex [dict get $out stripes] end] + 0.7}]
     hwire m2 [lindex [dict get $dump stripes] 1] $jog_x [expr {$y + 3.9}] 0.3
     vwire m2 $jog_x [expr {$y + 3.9}] [expr {$y + $bit_line_y}] 0.28
@@ -294,12 +304,12 @@ foreach slice $slices {
     via2_at [collector_x $bit] [expr {$y + $bit_line_y}]
     dict lappend collector_span $bit [expr {$y + $bit_line_y}]
 
-    # slice well tap
+    # tie the slice well tap to vdd
     rect m1 $slice_vdd_x [expr {$y + 2.385}] [expr {$tap_x + 0.3}] [expr {$y + 2.615}]
     via_stack $slice_vdd_x [expr {$y + 2.5}] 1 3
 }
 
-# Floor source switch, held on, beside bit 0
+# Draw the floor switch, held on, beside bit 0
 puts "bocage_dac: floor switch"
 set floor_x [expr {$out_x + 2.5}]
 lassign [switch_device floor_on $floor_x 0 8] floor floor_bar
@@ -321,7 +331,7 @@ dict for {code spans} $collector_span {
     vwire m2 [collector_x $code] [tcl::mathfunc::min {*}$spans] [tcl::mathfunc::max {*}$spans] 0.3
 }
 
-# Slice well and taps
+# Add the slice wells and taps
 # The second tap, right of the output switches, keeps every pfet within
 # 15 um of a tap. It reaches vdd through the top rail only, because the bit
 # lines cross below it on metal3.
@@ -335,7 +345,7 @@ foreach x [list [expr {$base + 0.0}] [expr {$base + 4.2}]] {
     rect nwell [expr {$x + 1.83}] -0.2 [expr {$x + 3.64}] [expr {$array_top + 0.2}]
 }
 
-# Supply rails along the top and bottom edges
+# Run the supply rails along the top and bottom edges
 set left_edge [expr {$base - 0.6}]
 set right_edge 38.0
 set top_rail_y [expr {$array_top + 0.5}]
@@ -345,7 +355,7 @@ rect m3 $left_edge [expr {$bottom_rail_y - 2.0}] $right_edge $bottom_rail_y
 port_box vdd 8 $left_edge $top_rail_y $right_edge [expr {$top_rail_y + 2.0}] m3
 port_box vss 9 $left_edge [expr {$bottom_rail_y - 2.0}] $right_edge $bottom_rail_y m3
 
-# Vertical rails on metal3
+# Run the vertical rails on metal3
 set top_slice [expr {4 * $tile_height}]
 foreach column [lindex $rail_columns 0] kind {vss vdd vss vdd} {
     if {$kind eq "vss"} {
@@ -363,7 +373,7 @@ set far_tap_center [expr {$far_tap_x + 0.205}]
 vwire m1 $far_tap_center [expr {$array_top - 0.2}] [expr {$top_rail_y + 0.4}] 0.3
 via_stack $far_tap_center [expr {$top_rail_y + 0.4}] 1 3
 
-# iout across the cell on metal4 to the driver side
+# Take iout across the cell on metal4 to the driver side
 set iout_y [expr {$top_slice + 1.15}]
 via3_at $iout_rail_x $iout_y
 hwire m4 $iout_rail_x [expr {$right_edge - 0.2}] $iout_y 0.4

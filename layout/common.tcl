@@ -85,7 +85,7 @@ proc place_mos {name type x y w l nf {topc 1} {botc 1}} {
         stripes $stripes pads $pads l $l nf $nf]
 }
 
-# Via centred at a point, drawn by the kit's own via procedures
+# Draw a via centred at a point with the kit's own via procedures
 proc via1_at {x y} {
     set_box [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     sky130::via1_draw
