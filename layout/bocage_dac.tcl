@@ -19,6 +19,7 @@ set floor_unit_width 2.12
 set c_bottom 0.51
 set m_top 5.49
 set vdd_track_y 5.0
+set right_edge 38.6
 
 # Set the common-centroid plan, one list per active row, bottom row first
 # Codes are f (floor) and 0 to 4 (bit). Each row is point symmetric with the
@@ -120,7 +121,7 @@ set array_right [expr {$columns * $tile_width}]
 set array_top [expr {$rows * $tile_height}]
 
 # Add the array well and its taps
-rect nwell -1.0 -0.2 37.3 [expr {$array_top + 0.2}]
+rect nwell -1.0 -0.2 37.8 [expr {$array_top + 0.2}]
 tap_strip n -0.5 0.0 -0.09 $array_top
 tap_strip n [expr {$array_right + 0.09}] 0.0 [expr {$array_right + 0.5}] $array_top
 
@@ -158,22 +159,27 @@ for {set row 1} {$row <= 3} {incr row} {
 vwire m2 $iref_rail_x [expr {$tile_height + 0.04}] [expr {3 * $tile_height + 5.96}] 0.6
 
 # Draw the reference mirror beside the array
+# Its two fingers are separate devices like the array units, because the
+# kit's model gives a shared-diffusion nf=2 device about 10% less current
+# per finger than an nf=1 unit, and extraction splits the fingers anyway.
 puts "bocage_dac: reference"
-set reference [place_mos reference pfet 33.6 [expr {2 * $tile_height + 0.2}] 2 1 2 1 0]
-set stripes [dict get $reference stripes]
-set ref_gate_y [expr {[dict get $reference y2] + 0.32}]
-set ref_top [dict get $reference y2]
-hwire m1 [expr {[lindex $stripes 0] - 0.115}] [expr {[lindex $stripes 2] + 0.115}] $ref_gate_y 0.23
-foreach index {0 2} {
-    set x [lindex $stripes $index]
-    rect m1 [expr {$x - 0.115}] $ref_top [expr {$x + 0.115}] $ref_gate_y
+set ref_sources {}
+foreach index {0 1} {
+    set device [place_mos reference$index pfet [expr {33.6 + $index * $tile_width}] [expr {2 * $tile_height + 0.2}] 2 1 1 1 0]
+    set drain [lindex [dict get $device stripes] 0]
+    set ref_top [dict get $device y2]
+    set ref_gate_y [expr {$ref_top + 0.32}]
+    rect m1 [expr {$drain - 0.115}] $ref_top [expr {$drain + 0.115}] $ref_gate_y
+    lappend ref_sources [lindex [dict get $device stripes] 1]
+    set ref_source_y [expr {([dict get $device y1] + $ref_top) / 2.0}]
 }
-set ref_via_x [expr {([lindex $stripes 0] + [lindex $stripes 1]) / 2.0}]
+hwire m1 [expr {33.6 + 0.21}] [expr {33.6 + 2 * $tile_width - 0.3}] $ref_gate_y 0.23
+set ref_via_x [expr {33.6 + 0.97}]
 via1_at $ref_via_x $ref_gate_y
-hwire m2 $iref_rail_x 38.0 $ref_gate_y 0.3
-set ref_source_x [lindex $stripes 1]
-set ref_source_y [expr {([dict get $reference y1] + $ref_top) / 2.0}]
-via_stack $ref_source_x $ref_source_y 1 3
+hwire m2 $iref_rail_x $right_edge $ref_gate_y 0.3
+foreach x $ref_sources {
+    via_stack $x $ref_source_y 1 3
+}
 
 # Place the bit slices left of the array
 # A slice holds the bit's two inverters, its dump and output switches, and
@@ -347,7 +353,6 @@ foreach x [list [expr {$base + 0.0}] [expr {$base + 4.2}]] {
 
 # Run the supply rails along the top and bottom edges
 set left_edge [expr {$base - 0.6}]
-set right_edge 38.0
 set top_rail_y [expr {$array_top + 0.5}]
 set bottom_rail_y -0.5
 rect m3 $left_edge $top_rail_y $right_edge [expr {$top_rail_y + 2.0}]
@@ -368,7 +373,9 @@ vwire m3 $vss_rail_x $bottom_rail_y [expr {$top_slice + 1.35}] 0.6
 vwire m3 $slice_vdd_x 2.3 $top_rail_y 0.6
 vwire m3 $iout_rail_x 0.95 [expr {$top_slice + 1.35}] 0.6
 vwire m3 $vdd_rail_x 0.0 $top_rail_y 1.0
-vwire m3 $ref_source_x $ref_source_y $top_rail_y 0.4
+foreach x $ref_sources {
+    vwire m3 $x $ref_source_y $top_rail_y 0.4
+}
 set far_tap_center [expr {$far_tap_x + 0.205}]
 vwire m1 $far_tap_center [expr {$array_top - 0.2}] [expr {$top_rail_y + 0.4}] 0.3
 via_stack $far_tap_center [expr {$top_rail_y + 0.4}] 1 3

@@ -3,7 +3,10 @@
 
 * mirror the chip reference
 * w=4 l=1 at 10 uA, the size the detectors copy from the same gate
-xref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
+* Two separate fingers, as drawn and extracted. An nf=2 device sharing its
+* diffusion gives about 10% less current per finger in the kit's model.
+xref0 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xref1 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * source the floor into iout
 * 8 units for 40 uA, which is 2.0 mA at the driver
