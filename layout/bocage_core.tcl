@@ -13,7 +13,8 @@ foreach stale [glob -nocomplain -directory $out_dir *.mag *.gds *.ext] {
 source [file join $layout_dir common.tcl]
 
 # Draw each block in its own cell
-# Blocks still to be drawn are skipped until their file exists.
+# Blocks still to be drawn are skipped until their file exists. A block
+# that fails ends the run, so a headless Magic never waits at its console.
 set blocks {bocage_dac bocage_driver bocage_envdet}
 set drawn {}
 foreach block $blocks {
@@ -22,7 +23,11 @@ foreach block $blocks {
         puts "bocage_core: $block not drawn yet"
         continue
     }
-    source $path
+    if {[catch {source $path} message]} {
+        puts "bocage_core: $block failed: $message"
+        puts $::errorInfo
+        quit -noprompt
+    }
     lappend drawn $block
 }
 
