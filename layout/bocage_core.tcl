@@ -12,6 +12,9 @@ foreach stale [glob -nocomplain -directory $out_dir *.mag *.gds *.ext] {
 }
 source [file join $layout_dir common.tcl]
 
+# Name the empty start-up cell, which writeall would refuse
+cellname rename (UNNAMED) bocage_core
+
 # Draw each block in its own cell
 # Blocks still to be drawn are skipped until their file exists. A block
 # that fails ends the run, so a headless Magic never waits at its console.
