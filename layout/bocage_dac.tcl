@@ -77,8 +77,8 @@ proc unit_tile {row column code} {
         set x1 $x
         set x2 [expr {$x + $tile_width}]
     }
-    hwire m1 $x1 $x2 $bottom_pad_y 0.23
-    hwire m1 $x1 $x2 $top_pad_y 0.23
+    horizontal_wire m1 $x1 $x2 $bottom_pad_y 0.23
+    horizontal_wire m1 $x1 $x2 $top_pad_y 0.23
 
     # take the mirror source to the vdd track
     via1_at $m_right [expr {$y + $vdd_track_y}]
@@ -98,7 +98,7 @@ proc unit_tile {row column code} {
     set track [expr {$y + [track_y $code]}]
     set via_y [expr {min(max($track, $y + $c_bottom + 0.19), $c_top - 0.19)}]
     via1_at $c_right $via_y
-    vwire m2 $c_right $via_y $track 0.26
+    vertical_wire m2 $c_right $via_y $track 0.26
     via2_at $c_right $track
 }
 
@@ -129,7 +129,7 @@ tap_strip n [expr {$array_right + 0.09}] 0.0 [expr {$array_right + 0.5}] $array_
 set vdd_rail_x 31.5
 for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$row * $tile_height + $vdd_track_y}]
-    hwire m2 -0.295 $vdd_rail_x $y 0.6
+    horizontal_wire m2 -0.295 $vdd_rail_x $y 0.6
     via1_at -0.295 $y
     via1_at [expr {$array_right + 0.295}] $y
     via2_at $vdd_rail_x $y
@@ -141,7 +141,7 @@ set collector_span {}
 dict for {row codes} $bits_in_row {
     foreach code $codes {
         set y [expr {$row * $tile_height + [track_y $code]}]
-        hwire m3 [collector_x $code] [expr {14 * $tile_width}] $y 0.34
+        horizontal_wire m3 [collector_x $code] [expr {14 * $tile_width}] $y 0.34
         via2_at [collector_x $code] $y
         dict lappend collector_span $code $y
     }
@@ -153,10 +153,10 @@ for {set row 1} {$row <= 3} {incr row} {
     foreach pad_y [list 0.19 5.81] {
         set y [expr {$row * $tile_height + $pad_y}]
         via1_at [expr {13 * $tile_width + 0.45}] $y
-        hwire m2 [expr {13 * $tile_width + 0.45}] $iref_rail_x $y 0.3
+        horizontal_wire m2 [expr {13 * $tile_width + 0.45}] $iref_rail_x $y 0.3
     }
 }
-vwire m2 $iref_rail_x [expr {$tile_height + 0.04}] [expr {3 * $tile_height + 5.96}] 0.6
+vertical_wire m2 $iref_rail_x [expr {$tile_height + 0.04}] [expr {3 * $tile_height + 5.96}] 0.6
 
 # Draw the reference mirror beside the array
 # Its two fingers are separate devices like the array units, because the
@@ -173,10 +173,10 @@ foreach index {0 1} {
     lappend ref_sources [lindex [dict get $device stripes] 1]
     set ref_source_y [expr {([dict get $device y1] + $ref_top) / 2.0}]
 }
-hwire m1 [expr {33.6 + 0.21}] [expr {33.6 + 2 * $tile_width - 0.3}] $ref_gate_y 0.23
+horizontal_wire m1 [expr {33.6 + 0.21}] [expr {33.6 + 2 * $tile_width - 0.3}] $ref_gate_y 0.23
 set ref_via_x [expr {33.6 + 0.97}]
 via1_at $ref_via_x $ref_gate_y
-hwire m2 $iref_rail_x $right_edge $ref_gate_y 0.3
+horizontal_wire m2 $iref_rail_x $right_edge $ref_gate_y 0.3
 foreach x $ref_sources {
     via_stack $x $ref_source_y 1 3
 }
@@ -220,21 +220,21 @@ proc inverter {name x y output_y} {
     set p_gate [lindex [lindex [dict get $pfet pads] 0] 0]
 
     # join the gates
-    hwire m1 [expr {$n_gate - 0.145}] [expr {$p_gate + 0.145}] $gate_y 0.23
+    horizontal_wire m1 [expr {$n_gate - 0.145}] [expr {$p_gate + 0.145}] $gate_y 0.23
 
     # join the drains below
     set output_y [expr {$y + $output_y}]
     rect m1 [expr {$n_drain - 0.115}] [expr {$output_y - 0.115}] [expr {$n_drain + 0.115}] [dict get $nfet y1]
     rect m1 [expr {$p_drain - 0.115}] [expr {$output_y - 0.115}] [expr {$p_drain + 0.115}] [dict get $pfet y1]
-    hwire m1 [expr {$n_drain - 0.115}] [expr {$p_drain + 0.115}] $output_y 0.26
+    horizontal_wire m1 [expr {$n_drain - 0.115}] [expr {$p_drain + 0.115}] $output_y 0.26
 
     # take the sources to their rails and taps
     set n_middle [expr {$y + 2.0 + $driver_n_width / 2.0}]
     set p_middle [expr {$y + ($p_top + $p_bottom) / 2.0}]
     via_stack $n_source $n_middle 1 3
-    hwire m1 [expr {$x + 0.09}] $n_source $n_middle 0.23
+    horizontal_wire m1 [expr {$x + 0.09}] $n_source $n_middle 0.23
     via_stack $p_source $p_middle 1 3
-    hwire m1 $p_source [expr {$x + 3.37}] [expr {$p_middle - 0.14}] 0.23
+    horizontal_wire m1 $p_source [expr {$x + 3.37}] [expr {$p_middle - 0.14}] 0.23
     return [list $n_source $p_source]
 }
 
@@ -273,7 +273,7 @@ foreach slice $slices {
     set input_x [expr {[lindex $driver_x 0] + 1.6}]
     set input_y [expr {$y + $driver_gate_y}]
     via1_at $input_x $input_y
-    hwire m2 [expr {$base - 0.6}] $input_x $input_y 0.26
+    horizontal_wire m2 [expr {$base - 0.6}] $input_x $input_y 0.26
     port_box d$bit [expr {$bit + 2}] [expr {$base - 0.6}] [expr {$input_y - 0.13}] [expr {$base - 0.2}] [expr {$input_y + 0.13}]
 
     # feed the first output to the second input
@@ -282,31 +282,31 @@ foreach slice $slices {
     via1_at $second_in [expr {$y + 1.315}]
 
     # bring both driver outputs up past the switches
-    hwire m2 $inv1_out $bit_n_x [expr {$y + 1.315}] 0.3
-    hwire m2 $inv2_out $bit_p_x [expr {$y + 0.665}] 0.3
-    vwire m2 $bit_n_x [expr {$y + 1.165}] [expr {$y + 5.65}] 0.3
-    vwire m2 $bit_p_x [expr {$y + 0.515}] [expr {$y + 5.05}] 0.3
+    horizontal_wire m2 $inv1_out $bit_n_x [expr {$y + 1.315}] 0.3
+    horizontal_wire m2 $inv2_out $bit_p_x [expr {$y + 0.665}] 0.3
+    vertical_wire m2 $bit_n_x [expr {$y + 1.165}] [expr {$y + 5.65}] 0.3
+    vertical_wire m2 $bit_p_x [expr {$y + 0.515}] [expr {$y + 5.05}] 0.3
 
     # draw the dump and output switches
     lassign [switch_device ${name}_dump $dump_x $y $nf] dump dump_bar
     lassign [switch_device ${name}_out $out_x $y $nf] out out_bar
-    hwire m2 $bit_p_x [lindex $dump_bar 0] [expr {$y + 4.9}] 0.3
+    horizontal_wire m2 $bit_p_x [lindex $dump_bar 0] [expr {$y + 4.9}] 0.3
     switch_bar_to $dump_bar [expr {$y + 4.9}]
-    hwire m2 $bit_n_x [lindex $out_bar 0] [expr {$y + 5.5}] 0.3
+    horizontal_wire m2 $bit_n_x [lindex $out_bar 0] [expr {$y + 5.5}] 0.3
     switch_bar_to $out_bar [expr {$y + 5.5}]
 
     # take dump drains to vss and output drains to iout
-    hwire m2 $vss_rail_x [lindex [dict get $dump stripes] 0] [expr {$y + 1.15}] 0.3
+    horizontal_wire m2 $vss_rail_x [lindex [dict get $dump stripes] 0] [expr {$y + 1.15}] 0.3
     via2_at $vss_rail_x [expr {$y + 1.15}]
-    hwire m2 $iout_rail_x [lindex [dict get $out stripes] 0] [expr {$y + 1.15}] 0.3
+    horizontal_wire m2 $iout_rail_x [lindex [dict get $out stripes] 0] [expr {$y + 1.15}] 0.3
     via2_at $iout_rail_x [expr {$y + 1.15}]
 
     # bring the bit node out to its collector
     set jog_x [expr {[lindex [dict get $out stripes] end] + 0.7}]
-    hwire m2 [lindex [dict get $dump stripes] 1] $jog_x [expr {$y + 3.9}] 0.3
-    vwire m2 $jog_x [expr {$y + 3.9}] [expr {$y + $bit_line_y}] 0.28
+    horizontal_wire m2 [lindex [dict get $dump stripes] 1] $jog_x [expr {$y + 3.9}] 0.3
+    vertical_wire m2 $jog_x [expr {$y + 3.9}] [expr {$y + $bit_line_y}] 0.28
     via2_at $jog_x [expr {$y + $bit_line_y}]
-    hwire m3 $jog_x [collector_x $bit] [expr {$y + $bit_line_y}] 0.34
+    horizontal_wire m3 $jog_x [collector_x $bit] [expr {$y + $bit_line_y}] 0.34
     via2_at [collector_x $bit] [expr {$y + $bit_line_y}]
     dict lappend collector_span $bit [expr {$y + $bit_line_y}]
 
@@ -319,22 +319,22 @@ foreach slice $slices {
 puts "bocage_dac: floor switch"
 set floor_x [expr {$out_x + 2.5}]
 lassign [switch_device floor_on $floor_x 0 8] floor floor_bar
-hwire m2 [expr {$iout_rail_x}] [lindex [dict get $floor stripes] 0] 1.15 0.3
+horizontal_wire m2 [expr {$iout_rail_x}] [lindex [dict get $floor stripes] 0] 1.15 0.3
 set floor_jog_x [expr {[lindex [dict get $floor stripes] end] + 0.7}]
-vwire m2 $floor_jog_x 3.9 $floor_line_y 0.28
-hwire m2 [lindex [dict get $floor stripes] 1] $floor_jog_x 3.9 0.3
+vertical_wire m2 $floor_jog_x 3.9 $floor_line_y 0.28
+horizontal_wire m2 [lindex [dict get $floor stripes] 1] $floor_jog_x 3.9 0.3
 via2_at $floor_jog_x $floor_line_y
-hwire m3 $floor_jog_x [collector_x f] $floor_line_y 0.34
+horizontal_wire m3 $floor_jog_x [collector_x f] $floor_line_y 0.34
 via2_at [collector_x f] $floor_line_y
 dict lappend collector_span f $floor_line_y
 switch_bar_to $floor_bar 0.3
-hwire m2 $vss_rail_x [lindex $floor_bar 0] 0.3 0.3
+horizontal_wire m2 $vss_rail_x [lindex $floor_bar 0] 0.3 0.3
 via2_at $vss_rail_x 0.3
 
 # Join each bit's tracks on its collector
 puts "bocage_dac: collectors and rails"
 dict for {code spans} $collector_span {
-    vwire m2 [collector_x $code] [tcl::mathfunc::min {*}$spans] [tcl::mathfunc::max {*}$spans] 0.3
+    vertical_wire m2 [collector_x $code] [tcl::mathfunc::min {*}$spans] [tcl::mathfunc::max {*}$spans] 0.3
 }
 
 # Add the slice wells and taps
@@ -364,26 +364,26 @@ port_box vss 9 $left_edge [expr {$bottom_rail_y - 2.0}] $right_edge $bottom_rail
 set top_slice [expr {4 * $tile_height}]
 foreach column [lindex $rail_columns 0] kind {vss vdd vss vdd} {
     if {$kind eq "vss"} {
-        vwire m3 $column $bottom_rail_y [expr {$top_slice + 2.4}] 0.4
+        vertical_wire m3 $column $bottom_rail_y [expr {$top_slice + 2.4}] 0.4
     } else {
-        vwire m3 $column 1.7 $top_rail_y 0.4
+        vertical_wire m3 $column 1.7 $top_rail_y 0.4
     }
 }
-vwire m3 $vss_rail_x $bottom_rail_y [expr {$top_slice + 1.35}] 0.6
-vwire m3 $slice_vdd_x 2.3 $top_rail_y 0.6
-vwire m3 $iout_rail_x 0.95 [expr {$top_slice + 1.35}] 0.6
-vwire m3 $vdd_rail_x 0.0 $top_rail_y 1.0
+vertical_wire m3 $vss_rail_x $bottom_rail_y [expr {$top_slice + 1.35}] 0.6
+vertical_wire m3 $slice_vdd_x 2.3 $top_rail_y 0.6
+vertical_wire m3 $iout_rail_x 0.95 [expr {$top_slice + 1.35}] 0.6
+vertical_wire m3 $vdd_rail_x 0.0 $top_rail_y 1.0
 foreach x $ref_sources {
-    vwire m3 $x $ref_source_y $top_rail_y 0.4
+    vertical_wire m3 $x $ref_source_y $top_rail_y 0.4
 }
 set far_tap_center [expr {$far_tap_x + 0.205}]
-vwire m1 $far_tap_center [expr {$array_top - 0.2}] [expr {$top_rail_y + 0.4}] 0.3
+vertical_wire m1 $far_tap_center [expr {$array_top - 0.2}] [expr {$top_rail_y + 0.4}] 0.3
 via_stack $far_tap_center [expr {$top_rail_y + 0.4}] 1 3
 
 # Take iout across the cell on metal4 to the driver side
 set iout_y [expr {$top_slice + 1.15}]
 via3_at $iout_rail_x $iout_y
-hwire m4 $iout_rail_x [expr {$right_edge - 0.2}] $iout_y 0.4
+horizontal_wire m4 $iout_rail_x [expr {$right_edge - 0.2}] $iout_y 0.4
 via3_at [expr {$right_edge - 0.2}] $iout_y
 via2_at [expr {$right_edge - 0.2}] $iout_y
 rect m3 [expr {$right_edge - 0.5}] [expr {$iout_y - 0.3}] $right_edge [expr {$iout_y + 0.3}]

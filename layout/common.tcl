@@ -16,12 +16,12 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # Paint a wire of given width between two points on one axis
-proc hwire {layer x1 x2 y width} {
+proc horizontal_wire {layer x1 x2 y width} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
 }
 
-proc vwire {layer x y1 y2 width} {
+proc vertical_wire {layer x y1 y2 width} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
@@ -162,10 +162,10 @@ proc wire_stripes {device odd_y even_y} {
     foreach x $stripes {
         if {$index % 2} {
             via1_at $x $upper
-            vwire m2 $x $upper $odd_y 0.26
+            vertical_wire m2 $x $upper $odd_y 0.26
         } else {
             via1_at $x $lower
-            vwire m2 $x $lower $even_y 0.26
+            vertical_wire m2 $x $lower $even_y 0.26
         }
         incr index
     }
@@ -173,8 +173,8 @@ proc wire_stripes {device odd_y even_y} {
     set right [expr {[lindex $stripes end] + 0.13}]
     set odd_left [expr {[lindex $stripes 1] - 0.13}]
     set odd_right [expr {[lindex $stripes [expr {[llength $stripes] - 1 - ([llength $stripes] % 2 == 1)}]] + 0.13}]
-    hwire m2 $odd_left $odd_right $odd_y 0.3
-    hwire m2 $left $right $even_y 0.3
+    horizontal_wire m2 $odd_left $odd_right $odd_y 0.3
+    horizontal_wire m2 $left $right $even_y 0.3
 }
 
 # Paint a substrate or well tap strip with its contact up to metal1
