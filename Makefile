@@ -2,6 +2,8 @@
 
 SHELL := /bin/bash
 CONFIG := signoff/bocage_tx.toml
+CORE_CONFIG := signoff/bocage_core.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -9,7 +11,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all venv test envdet typical corners mismatch sparam layout layout-png check pending clean
+.PHONY: all venv test envdet typical corners mismatch sparam layout layout-png extract check pending clean
 
 all: venv cosim
 
@@ -53,6 +55,10 @@ layout:
 	  | tee build/layout.log | grep --line-buffered '^bocage'
 	@grep -q '^bocage_core: done' build/layout.log || { tail -20 build/layout.log; exit 1; }
 
+# extracted core, alone
+extract: layout
+	signoff extract $(CORE_CONFIG) bocage_core
+
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/$(LAYOUT_CELL).gds doc/layout.png
 
@@ -60,8 +66,12 @@ pending:
 	@echo "signoff/pending:"
 	@grep -v '^[[:space:]]*$$' signoff/pending
 
-check: all test
-	signoff run $(CONFIG)
+# every configuration in signoff/, each run whole
+check: all test layout
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -33,14 +33,27 @@ vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 xcore rfin drain d0 d1 d2 d3 d4 iref det_bias det_ref outp outn vdd vss bocage_core
 xmatch vdd drain rfout vss bocage_match
 
+* trim the drain load for the layout margin runs, zero in the full sweeps
+cdrain_trim drain 0 0
+
 .control
 set num_threads=1
 
 * sweep code 31, then clear every bit and sweep code 0
 * A save line would leave the S vectors out of the sp plot, so none is given.
+* Each full sweep is followed by the band alone with 50 fF more and 50 fF
+* less on the drain. A negative capacitor is only a small-signal admittance
+* here, which the sp analysis takes as it is.
 sp lin 991 0.1g 10g
 wrdata sparam_code31.dat S_1_1 S_2_1 S_1_2 S_2_2
+alter cdrain_trim = 50f
+sp lin 81 2.4g 2.48g
+wrdata sparam_code31_plus50.dat S_1_1 S_2_1 S_1_2 S_2_2
+alter cdrain_trim = -50f
+sp lin 81 2.4g 2.48g
+wrdata sparam_code31_minus50.dat S_1_1 S_2_1 S_1_2 S_2_2
 
+alter cdrain_trim = 0
 alter vb0 dc = 0
 alter vb1 dc = 0
 alter vb2 dc = 0
@@ -48,5 +61,11 @@ alter vb3 dc = 0
 alter vb4 dc = 0
 sp lin 991 0.1g 10g
 wrdata sparam_code0.dat S_1_1 S_2_1 S_1_2 S_2_2
+alter cdrain_trim = 50f
+sp lin 81 2.4g 2.48g
+wrdata sparam_code0_plus50.dat S_1_1 S_2_1 S_1_2 S_2_2
+alter cdrain_trim = -50f
+sp lin 81 2.4g 2.48g
+wrdata sparam_code0_minus50.dat S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 .end

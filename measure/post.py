@@ -121,6 +121,12 @@ def sparam():
     emit("s22_max_db", worst_s22)
     emit("mu_min", worst_mu)
 
+    # layout margin, worst of both codes with the drain load moved
+    for trim in ("plus50", "minus50"):
+        worst = max(s22_max_db(read_sparam(folder() / f"sparam_code{code}_{trim}.dat"), 2.40e9, 2.48e9)
+                    for code in (0, 31))
+        emit(f"s22_drain_{trim}_db", worst)
+
 
 BENCHES = {"corners": corners, "typical": typical, "mismatch": mismatch, "sparam": sparam}
 
