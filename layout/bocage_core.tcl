@@ -39,7 +39,7 @@ foreach block $blocks {
 puts "bocage_core: top cell"
 load bocage_core
 box 0 0 0 0
-set placement {bocage_dac {0 0}}
+set placement {bocage_dac {0 0} bocage_driver {40 0}}
 foreach block $drawn {
     lassign [dict get $placement $block] x y
     box values ${x}um ${y}um ${x}um ${y}um

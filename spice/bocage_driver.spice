@@ -57,12 +57,4 @@ xcbtop4 cg vdd sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xcbtop5 cg vdd sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xcbtop6 cg vdd sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xcbbot cg vss sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-
-* wire loads
-cwire_drain drain vss 25f
-cwire_mid mid vss 10f
-cwire_gate gate vss 6f
-cwire_ibias ibias vss 5f
-* Cc bottom plate, metal3 to substrate
-cwire_cc_bottom rfin vss 7f
 .ends bocage_driver
