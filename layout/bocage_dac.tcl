@@ -228,13 +228,11 @@ proc inverter {name x y output_y} {
     rect m1 [expr {$p_drain - 0.115}] [expr {$output_y - 0.115}] [expr {$p_drain + 0.115}] [dict get $pfet y1]
     horizontal_wire m1 [expr {$n_drain - 0.115}] [expr {$p_drain + 0.115}] $output_y 0.26
 
-    # take the sources to their rails and taps
+    # take the sources to the dlo and dhi columns
     set n_middle [expr {$y + 2.0 + $driver_n_width / 2.0}]
     set p_middle [expr {$y + ($p_top + $p_bottom) / 2.0}]
     via_stack $n_source $n_middle 1 3
-    horizontal_wire m1 [expr {$x + 0.09}] $n_source $n_middle 0.23
     via_stack $p_source $p_middle 1 3
-    horizontal_wire m1 $p_source [expr {$x + 3.37}] [expr {$p_middle - 0.14}] 0.23
     return [list $n_source $p_source]
 }
 
@@ -354,7 +352,7 @@ foreach x [list [expr {$base + 0.0}] [expr {$base + 4.2}]] {
 # Run the supply rails along the top and bottom edges
 set left_edge [expr {$base - 0.6}]
 set top_rail_y [expr {$array_top + 0.5}]
-set bottom_rail_y -0.5
+set bottom_rail_y -15.0
 rect m3 $left_edge $top_rail_y $right_edge [expr {$top_rail_y + 2.0}]
 rect m3 $left_edge [expr {$bottom_rail_y - 2.0}] $right_edge $bottom_rail_y
 port_box vdd 8 $left_edge $top_rail_y $right_edge [expr {$top_rail_y + 2.0}] m3
@@ -362,15 +360,15 @@ port_box vss 9 $left_edge [expr {$bottom_rail_y - 2.0}] $right_edge $bottom_rail
 
 # Run the vertical rails on metal3
 set top_slice [expr {4 * $tile_height}]
-foreach column [lindex $rail_columns 0] kind {vss vdd vss vdd} {
-    if {$kind eq "vss"} {
-        vertical_wire m3 $column $bottom_rail_y [expr {$top_slice + 2.4}] 0.4
-    } else {
-        vertical_wire m3 $column 1.7 $top_rail_y 0.4
-    }
+set dlo_line_y -1.2
+set dhi_line_y -2.2
+foreach column [lindex $rail_columns 0] kind {dlo dhi dlo dhi} {
+    set line_y [set ${kind}_line_y]
+    vertical_wire m3 $column $line_y [expr {$top_slice + 2.4}] 0.4
+    via3_at $column $line_y
 }
 vertical_wire m3 $vss_rail_x $bottom_rail_y [expr {$top_slice + 1.35}] 0.6
-vertical_wire m3 $slice_vdd_x 2.3 $top_rail_y 0.6
+vertical_wire m3 $slice_vdd_x -10.0 $top_rail_y 0.6
 vertical_wire m3 $iout_rail_x 0.95 [expr {$top_slice + 1.35}] 0.6
 vertical_wire m3 $vdd_rail_x 0.0 $top_rail_y 1.0
 foreach x $ref_sources {
@@ -379,6 +377,73 @@ foreach x $ref_sources {
 set far_tap_center [expr {$far_tap_x + 0.205}]
 vertical_wire m1 $far_tap_center [expr {$array_top - 0.2}] [expr {$top_rail_y + 0.4}] 0.3
 via_stack $far_tap_center [expr {$top_rail_y + 0.4}] 1 3
+
+# Tie the slice taps to the supplies
+# The inverter sources sit on dlo and dhi, so each tap strip gets its own
+# metal1 run to its rail.
+foreach x [list [expr {$base + 0.0}] [expr {$base + 4.2}]] {
+    set p_tap [expr {$x + 0.205}]
+    set n_tap [expr {$x + 3.255}]
+    vertical_wire m1 $p_tap [expr {$bottom_rail_y - 1.0}] 0.3 0.3
+    via_stack $p_tap [expr {$bottom_rail_y - 1.0}] 1 3
+    vertical_wire m1 $n_tap [expr {$array_top - 0.3}] [expr {$top_rail_y + 0.4}] 0.3
+    via_stack $n_tap [expr {$top_rail_y + 0.4}] 1 3
+}
+
+# Draw the bit driver rails below the slices
+# dlo and dhi leave the slice columns on metal4 lines. The dhi bypass sits
+# on the vdd column and the dlo bypass on the vss rail. The bleed is six
+# strips in series, so both of its ends come out at the top.
+puts "bocage_dac: driver rails"
+set rail_bypass_side 10
+set hi_bypass [place_mim rail_hi_bypass $rail_bypass_side [expr {$slice_vdd_x + 1.7}] [expr {$bottom_rail_y + 1.4}]]
+rect m3 [expr {$slice_vdd_x + 0.3}] [expr {$bottom_rail_y + 4.0}] [dict get $hi_bypass x1] [expr {$bottom_rail_y + 8.0}]
+set hi_tab_x [expr {[dict get $hi_bypass top_x1] + 2.0}]
+vertical_wire m4 $hi_tab_x [expr {[dict get $hi_bypass top_y2] - 0.5}] $dhi_line_y 1.0
+
+set hi_res_x [expr {[dict get $hi_bypass x2] + 1.0}]
+set hi_res [place_res rail_hi 0.69 2 1 $hi_res_x [expr {$bottom_rail_y + 1.6}]]
+lassign [lindex [dict get $hi_res strips] 0] hi_res_center hi_res_bottom hi_res_top
+via_stack $hi_res_center $hi_res_bottom 1 3
+rect m3 [expr {[dict get $hi_bypass x2] - 0.5}] [expr {$hi_res_bottom - 0.3}] [expr {$hi_res_center + 0.3}] [expr {$hi_res_bottom + 0.3}]
+via_stack_m4 $hi_res_center $hi_res_top
+vertical_wire m4 $hi_res_center $hi_res_top $dhi_line_y 0.4
+
+set bleed_x [expr {$hi_res_x + 1.7}]
+set bleed_length 7.46
+set bleed_y [expr {-0.7 - $bleed_length - 4.16}]
+set bleed [place_res rail_bleed 0.35 $bleed_length 6 $bleed_x $bleed_y]
+set bleed_strips [dict get $bleed strips]
+set bleed_top [dict get $bleed y2]
+foreach {first second} {0 1 2 3 4 5} {
+    rect m1 [expr {[lindex [lindex $bleed_strips $first] 0] - 0.125}] [expr {$bleed_y + 0.03}] \
+        [expr {[lindex [lindex $bleed_strips $second] 0] + 0.125}] [expr {$bleed_y + 2.135}]
+}
+foreach {first second} {1 2 3 4} {
+    rect m1 [expr {[lindex [lindex $bleed_strips $first] 0] - 0.125}] [expr {$bleed_top - 2.135}] \
+        [expr {[lindex [lindex $bleed_strips $second] 0] + 0.125}] [expr {$bleed_top - 0.03}]
+}
+set bleed_hi_x [lindex [lindex $bleed_strips 0] 0]
+set bleed_lo_x [lindex [lindex $bleed_strips 5] 0]
+via_stack_m4 $bleed_hi_x $dhi_line_y
+via_stack_m4 $bleed_lo_x $dlo_line_y
+
+set lo_res_x [expr {[dict get $bleed x2] + 1.0}]
+set lo_res [place_res rail_lo 0.69 2 1 $lo_res_x [expr {$bottom_rail_y + 0.3}]]
+lassign [lindex [dict get $lo_res strips] 0] lo_res_center lo_res_bottom lo_res_top
+via_stack $lo_res_center $lo_res_bottom 1 3
+vertical_wire m3 $lo_res_center $bottom_rail_y $lo_res_bottom 0.6
+via_stack_m4 $lo_res_center $lo_res_top
+vertical_wire m4 $lo_res_center $lo_res_top $dlo_line_y 0.4
+
+set lo_bypass [place_mim rail_lo_bypass $rail_bypass_side [expr {$lo_res_center + 1.9}] $bottom_rail_y]
+set lo_tab_x [expr {[dict get $lo_bypass top_x1] + 2.0}]
+vertical_wire m4 $lo_tab_x [expr {[dict get $lo_bypass top_y2] - 0.5}] $dlo_line_y 1.0
+
+# Join the columns to the network on the dlo and dhi lines
+set columns [lindex $rail_columns 0]
+horizontal_wire m4 [lindex $columns 0] [expr {$lo_tab_x + 0.5}] $dlo_line_y 0.3
+horizontal_wire m4 [lindex $columns 1] $bleed_hi_x $dhi_line_y 0.3
 
 # Take iout across the cell on metal4 to the driver side
 set iout_y [expr {$top_slice + 1.15}]

@@ -32,36 +32,6 @@ set cap_row_gap 2.0
 set half_fingers 48
 set finger_current [expr {9.75 / 96.0}]
 
-# Place a poly resistor with its lower-left corner at x y
-# Returns one {x bottom_terminal_y top_terminal_y} per strip. The terminal
-# metal1 of each head spans 0.03 to 2.135 um from its end.
-proc place_res {name width length count x y} {
-    set code [string map {. p} [format %.2f $width]]
-    set_box $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__res_high_po_$code $name \
-        w $width l $length nx $count m 1 guard 0
-    set height [expr {$length + 4.16}]
-    set strips {}
-    for {set i 0} {$i < $count} {incr i} {
-        set xc [expr {$x + $width / 2.0 + $i * ($width + 0.48)}]
-        lappend strips [list $xc [expr {$y + 1.08}] [expr {$y + $height - 1.08}]]
-    }
-    return [dict create strips $strips height $height \
-        x2 [expr {$x + $count * $width + ($count - 1) * 0.48}] y2 [expr {$y + $height}]]
-}
-
-# Place a MIM cap with the lower-left corner of its bottom plate at x y
-# The generator puts a metal4 contact to the bottom plate along its right
-# side, so the top plates are joined from their upper or lower edges only.
-proc place_mim {name side x y} {
-    set_box $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side
-    return [dict create x1 $x y1 $y x2 [expr {$x + $side + 1.86}] y2 [expr {$y + $side + 0.4}] \
-        top_x1 [expr {$x + 0.395}] top_x2 [expr {$x + $side + 0.005}] \
-        top_y1 [expr {$y + 0.395}] top_y2 [expr {$y + $side + 0.005}] \
-        contact_x [expr {$x + $side + 1.6}]]
-}
-
 # Strap one row of gate pads between two x positions
 proc strap_pads {device side x1 x2} {
     foreach pad [dict get $device pads] {
@@ -297,8 +267,7 @@ vertical_wire m4 $cg_drop_x $cg_route_y [expr {[dict get $first_low top_y1] + 0.
 # Bring the gate down from Cc's top plate to the damping strips
 set cc_drop_x 3.5
 vertical_wire m4 $cc_drop_x 10.2 [expr {[dict get $cc top_y1] + 0.5}] 0.6
-via_stack $cc_drop_x 10.2 1 4
-rect m3 [expr {$cc_drop_x - 0.3}] 9.9 [expr {$cc_drop_x + 0.3}] 10.5
+via_stack_m4 $cc_drop_x 10.2
 
 # Bring rfin out of Cc's bottom plate at the left edge
 set rfin_y [expr {($cap_y + [dict get $cc y2]) / 2.0}]
@@ -338,8 +307,7 @@ lassign [lindex $strips 0] x bottom top
 via_stack $x $top 1 3
 horizontal_wire m3 [expr {[dict get [lindex $upper 3] x2] - 0.5}] $x $top 0.6
 lassign [lindex $strips 6] vss_x
-via_stack $vss_x $head_y 1 4
-rect m3 [expr {$vss_x - 0.3}] [expr {$head_y - 0.3}] [expr {$vss_x + 0.3}] [expr {$head_y + 0.3}]
+via_stack_m4 $vss_x $head_y
 set vss_cap [lindex $lower 2]
 set vss_contact_x [dict get $vss_cap contact_x]
 horizontal_wire m4 $vss_contact_x $vss_x $head_y 0.6

@@ -85,6 +85,36 @@ proc place_mos {name type x y w l nf {topc 1} {botc 1}} {
         stripes $stripes pads $pads l $l nf $nf]
 }
 
+# Place a poly resistor with its lower-left corner at x y
+# Returns one {x bottom_terminal_y top_terminal_y} per strip. The terminal
+# metal1 of each head spans 0.03 to 2.135 um from its end.
+proc place_res {name width length count x y} {
+    set code [string map {. p} [format %.2f $width]]
+    set_box $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__res_high_po_$code $name \
+        w $width l $length nx $count m 1 guard 0
+    set height [expr {$length + 4.16}]
+    set strips {}
+    for {set i 0} {$i < $count} {incr i} {
+        set xc [expr {$x + $width / 2.0 + $i * ($width + 0.48)}]
+        lappend strips [list $xc [expr {$y + 1.08}] [expr {$y + $height - 1.08}]]
+    }
+    return [dict create strips $strips height $height \
+        x2 [expr {$x + $count * $width + ($count - 1) * 0.48}] y2 [expr {$y + $height}]]
+}
+
+# Place a MIM cap with the lower-left corner of its bottom plate at x y
+# The generator puts a metal4 contact to the bottom plate along its right
+# side, so the top plates are joined from their upper or lower edges only.
+proc place_mim {name side x y} {
+    set_box $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side
+    return [dict create x1 $x y1 $y x2 [expr {$x + $side + 1.86}] y2 [expr {$y + $side + 0.4}] \
+        top_x1 [expr {$x + 0.395}] top_x2 [expr {$x + $side + 0.005}] \
+        top_y1 [expr {$y + 0.395}] top_y2 [expr {$y + $side + 0.005}] \
+        contact_x [expr {$x + $side + 1.6}]]
+}
+
 # Draw a via centred at a point with the kit's own via procedures
 proc via1_at {x y} {
     set_box [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -199,4 +229,11 @@ proc port_box {name index x1 y1 x2 y2 {layer m2}} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
+}
+
+# Stack vias from metal1 to metal4
+# The metal3 patch meets the metal3 minimum area, which a bare via pad misses.
+proc via_stack_m4 {x y} {
+    via_stack $x $y 1 4
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
