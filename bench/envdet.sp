@@ -1,7 +1,7 @@
 * envdet bench: detector pair against drain amplitude and trial steps
 
 .param fc=2.405g
-.param a0=0.58
+.param a0=0.46
 .param h3=0.023
 .param h5=0.006
 .param tlevel=50n
@@ -11,9 +11,9 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 rbias det_bias bias_src 1k
-vbias bias_src 0 1.3
+vbias bias_src 0 1.1
 rref det_ref ref_src 1k
-vref ref_src 0 1.475
+vref ref_src 0 1.327
 
 * chip reference current through the DAC's reference device
 iref iref 0 10u
@@ -73,10 +73,13 @@ let vdiff_m3db_mv = settled[1]*1000
 let vdiff_0db_mv = settled[7]*1000
 let vdiff_p3db_mv = settled[3]*1000
 let trip_db = -settled[7]*1000/slope_mv_per_db
-* ripple between the clock edges of the last level
-meas tran vd_max max vd from=440n to=449n
-meas tran vd_min min vd from=440n to=449n
+* LO ripple over the last six LO periods before the strobe at 450 ns
+* The window starts 10 ns after the comparator's reset edge, so the kick has
+* decayed and what is left is the ripple that the strobe samples.
+meas tran vd_max max vd from=447.5n to=449.99n
+meas tran vd_min min vd from=447.5n to=449.99n
 let ripple_mv = (vd_max - vd_min)*1000
+let ripple_db = ripple_mv/slope_mv_per_db
 meas tran rf_peak max v(rf) from=480n to=500n
 meas tran vdd_mean avg v(vdd) from=480n to=500n
 let drain_peak_mv = (rf_peak - vdd_mean)*1000
@@ -89,5 +92,6 @@ echo vdiff_p3db_mv = $&vdiff_p3db_mv
 echo trip_db = $&trip_db
 echo drain_peak_mv = $&drain_peak_mv
 echo ripple_mv = $&ripple_mv
+echo ripple_db = $&ripple_db
 .endc
 .end
