@@ -12,7 +12,7 @@ vss vss 0 0
 rbias det_bias bias_src 1k
 vbias bias_src 0 1.1
 rref det_ref ref_src 1k
-vref ref_src 0 1.327
+vref ref_src 0 1.304
 
 * chip reference current through the DAC's reference device
 iref iref 0 10u
@@ -56,7 +56,6 @@ let k = 0
 while k < 16
   let ts = 312.5e-9 + 25e-9*k
   meas tran level_at find v(level) at=$&ts
-  echo level at strobe $&ts = $&level_at
   let trip_level = trip_level + level_at/16
   let k = k + 1
 end
@@ -82,12 +81,12 @@ let src_amp = 2/tw*sqrt(si^2 + sq^2)
 let rf_amp = 2/tw*sqrt(ri^2 + rq^2)
 let out_amp = 2/tw*sqrt(oi^2 + oq^2)
 
-* trip at the drain and at rfout
+* trip at the drain, in dB about the 0.458 V design trip, and at rfout
 let drain_gain = rf_amp/(0.57*10^(level_end/20))
 let match_gain = out_amp/rf_amp
 let trip_drain = 0.57*10^(trip_level/20)*drain_gain
 let trip_drain_mv = trip_drain*1000
-let trip_db = 20*log10(trip_drain)
+let trip_db = 20*log10(trip_drain/0.458)
 let trip_dbm = 10*log10((trip_drain*match_gain)^2/100/1e-3)
 echo trip_level_db = $&trip_level
 echo drain_gain = $&drain_gain

@@ -2,8 +2,8 @@
 .subckt bocage_envdet rf det_bias det_ref ibias outp outn vdd vss
 
 * bias mirror
-* four times the DAC reference width, so 40 uA per side
-xpm nb ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* six times the DAC reference width, so 60 uA per side
+xpm nb ibias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 * One diode feeds both sinks, so only the two sinks have to match. They run at
 * about 0.4 V overdrive for about 1 percent current match.
 xmn nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -20,8 +20,8 @@ cwmb na vss 6f
 * 24 um2 of lvt diode for about 2 mV of pair offset sigma, and W/L of 96 to
 * keep its current peaks near weak inversion, where the slope is steepest
 xdm na na holdp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-* 0.26 pF holds the sawtooth near 65 mV at 40 uA
-xchm holdp vss sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
+* 0.18 pF and 60 uA settle a 3 dB trial step to 1 mV in 21 ns
+xchm holdp vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 xsm holdp nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 cwhm holdp vss 8f
 
@@ -41,7 +41,7 @@ cwrb nr vss 6f
 
 * replica detector, diode and hold
 xdr nr nr holdn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xchr holdn vss sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
+xchr holdn vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 xsr holdn nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 cwhr holdn vss 8f
 
