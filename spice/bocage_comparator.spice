@@ -42,7 +42,7 @@ cwtail tail vss 4f
 
 * input pair
 * lvt pfets, because a standard pfet barely conducts at 0.8 V below the
-* detector's level at ss_cold
+* detector's level at ss_cold; 48 um2 each for about 2 mV of offset sigma
 xinp xa inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xinn xb inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 cwinp inp vss 4f
@@ -59,8 +59,6 @@ cwouta outa vss 3f
 cwoutb outb vss 3f
 
 * reset while clk is low
-* The resets turn off late on the falling clkg, after the tail is on, so their
-* gate charge cannot pull outa and outb below vss.
 xrsa outa clkg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrsb outb clkg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Shorting xa to xb during reset brings both input drains down together, so

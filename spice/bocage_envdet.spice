@@ -5,7 +5,7 @@
 * six times the DAC reference width, so 60 uA per side
 xpm nb ibias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 * One diode feeds both sinks, so only the two sinks have to match. They run at
-* about 0.4 V overdrive for about 1 percent current match.
+* about 0.5 V overdrive for about 1 percent current match.
 xmn nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 cwnb nb vss 6f
 
@@ -13,11 +13,12 @@ cwnb nb vss 6f
 * The diode's own capacitance, about 55 fF, is the divider's lower arm. 14 um on
 * top puts 0.86 of the drain swing on the diode and about 55 fF on the drain.
 xcmt rf na sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* a short feed restores na quickly after a trial step, 2.6 kohm left a 5 mV tail
 xrmb det_bias na vss sky130_fd_pr__res_high_po w=0.69 l=1
 cwmb na vss 6f
 
 * main detector, diode and hold
-* 24 um2 of lvt diode for about 2 mV of pair offset sigma, and W/L of 96 to
+* 24 um2 of lvt diode, and W/L of 96 to
 * keep its current peaks near weak inversion, where the slope is steepest
 xdm na na holdp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 * 0.18 pF and 60 uA settle a 3 dB trial step to 1 mV in 21 ns
@@ -26,7 +27,7 @@ xsm holdp nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.5
 cwhm holdp vss 8f
 
 * main output filter
-* The comparator's input, about 0.2 pF, is the second section's capacitor.
+* The comparator's input, about 0.3 pF, is the second section's capacitor.
 xrfm holdp midm vss sky130_fd_pr__res_high_po w=0.69 l=5
 xcgm midm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 cwgm midm vss 4f
