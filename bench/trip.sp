@@ -26,7 +26,7 @@ rclk clk_src clk 50
 * The level steps by one step per clock, up while CMP is low and down while it
 * is high, so it dithers about the trip and every decision samples it at a new
 * LO phase. The step shrinks from 0.25 dB to 0.08 dB and then 0.03 dB, a span of
-* about 1.5 dB each way that ends well under the ripple.
+* about 1.2 dB each way that ends well under the ripple.
 vstep step 0 pwl(0 0 40n 0 40.1n 0.25 165n 0.25 165.1n 0.08 265n 0.08 265.1n 0.03)
 blevel 0 level i = 1e-9*v(step)/25e-9*(v(cmp) > v(vdd)/2 ? -1 : 1)
 clevel level 0 1n
