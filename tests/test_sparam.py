@@ -78,10 +78,19 @@ def test_post_takes_the_worst_code_in_either_order(tmp_path, monkeypatch, capsys
                      zeros + 0.3)
         write_record(tmp_path / f"sparam_code{better}.dat", frequency, zeros, zeros + 2, zeros + 0.01,
                      zeros + 0.1)
+        # drain-load margin records, the worse code again worse in each
+        band = frequency[1:4]
+        for trim, worse_s22 in (("plus50", 0.4), ("minus50", 0.35)):
+            write_record(tmp_path / f"sparam_code{worse}_{trim}.dat", band, zeros[:3], zeros[:3] + 2,
+                         zeros[:3] + 0.01, zeros[:3] + worse_s22)
+            write_record(tmp_path / f"sparam_code{better}_{trim}.dat", band, zeros[:3], zeros[:3] + 2,
+                         zeros[:3] + 0.01, zeros[:3] + 0.1)
         monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
         post.sparam()
         figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
         assert float(figures["s22_max_db"]) == pytest.approx(20 * np.log10(0.3), abs=1e-4)
+        assert float(figures["s22_drain_plus50_db"]) == pytest.approx(20 * np.log10(0.4), abs=1e-4)
+        assert float(figures["s22_drain_minus50_db"]) == pytest.approx(20 * np.log10(0.35), abs=1e-4)
         assert float(figures["mu_min"]) == pytest.approx(float(figures[f"mu_code{worse}"]))
         assert float(figures["mu_min"]) < float(figures[f"mu_code{better}"])
 
