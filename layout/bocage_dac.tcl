@@ -273,6 +273,7 @@ foreach slice $slices {
     via1_at $input_x $input_y
     horizontal_wire m2 [expr {$base - 0.6}] $input_x $input_y 0.26
     port_box d$bit [expr {$bit + 2}] [expr {$base - 0.6}] [expr {$input_y - 0.13}] [expr {$base - 0.2}] [expr {$input_y + 0.13}]
+    dict set ::block_pins bocage_dac d$bit [list [expr {$base - 0.4}] $input_y m2]
 
     # feed the first output to the second input
     set second_in [expr {[lindex $driver_x 1] + 1.72}]
@@ -357,6 +358,8 @@ rect m3 $left_edge $top_rail_y $right_edge [expr {$top_rail_y + 2.0}]
 rect m3 $left_edge [expr {$bottom_rail_y - 2.0}] $right_edge $bottom_rail_y
 port_box vdd 8 $left_edge $top_rail_y $right_edge [expr {$top_rail_y + 2.0}] m3
 port_box vss 9 $left_edge [expr {$bottom_rail_y - 2.0}] $right_edge $bottom_rail_y m3
+dict set ::block_pins bocage_dac vdd [list [expr {($left_edge + $right_edge) / 2.0}] [expr {$top_rail_y + 1.0}] m3]
+dict set ::block_pins bocage_dac vss [list [expr {($left_edge + $right_edge) / 2.0}] [expr {$bottom_rail_y - 1.0}] m3]
 
 # Run the vertical rails on metal3
 set top_slice [expr {4 * $tile_height}]
@@ -454,5 +457,7 @@ via2_at [expr {$right_edge - 0.2}] $iout_y
 rect m3 [expr {$right_edge - 0.5}] [expr {$iout_y - 0.3}] $right_edge [expr {$iout_y + 0.3}]
 port_box iout 7 [expr {$right_edge - 0.4}] [expr {$iout_y - 0.15}] $right_edge [expr {$iout_y + 0.15}]
 port_box iref 1 [expr {$right_edge - 0.4}] [expr {$ref_gate_y - 0.15}] $right_edge [expr {$ref_gate_y + 0.15}]
+dict set ::block_pins bocage_dac iout [list [expr {$right_edge - 0.2}] $iout_y m2]
+dict set ::block_pins bocage_dac iref [list [expr {$right_edge - 0.2}] $ref_gate_y m2]
 
 puts "bocage_dac: done"

@@ -219,6 +219,7 @@ vertical_wire m3 1.1 $bias_bottom $ibias_line_y 0.4
 horizontal_wire m3 0.0 $ref_bar_x $ibias_line_y 0.6
 via2_at 0.3 $ibias_line_y
 port_box ibias 3 0.0 [expr {$ibias_line_y - 0.15}] 0.4 [expr {$ibias_line_y + 0.15}]
+dict set ::block_pins bocage_driver ibias [list 0.2 $ibias_line_y m2]
 
 # Place the coupling cap and the bypass units above the rows
 # The lower row holds Cc, two vdd units and the vss unit. The upper row
@@ -274,6 +275,7 @@ set rfin_y [expr {($cap_y + [dict get $cc y2]) / 2.0}]
 rect m3 0.0 [expr {$rfin_y - 0.4}] 1.6 [expr {$rfin_y + 0.4}]
 via2_at 0.3 $rfin_y
 port_box rfin 1 0.0 [expr {$rfin_y - 0.15}] 0.4 [expr {$rfin_y + 0.15}]
+dict set ::block_pins bocage_driver rfin [list 0.2 $rfin_y m2]
 
 # Draw the cascode gate divider right of the caps
 # Seven strips in series, joined head to head alternately at the bottom
@@ -320,8 +322,11 @@ rect m3 0.0 $vss_rail_y1 $right_edge $vss_rail_y2
 rect m3 0.0 $vdd_rail_y1 $right_edge $vdd_rail_y2
 port_box vdd 4 0.0 $vdd_rail_y1 $right_edge $vdd_rail_y2 m3
 port_box vss 5 0.0 $vss_rail_y1 $right_edge $vss_rail_y2 m3
+dict set ::block_pins bocage_driver vdd [list [expr {$right_edge / 2.0}] [expr {($vdd_rail_y1 + $vdd_rail_y2) / 2.0}] m3]
+dict set ::block_pins bocage_driver vss [list [expr {$right_edge / 2.0}] [expr {($vss_rail_y1 + $vss_rail_y2) / 2.0}] m3]
 
 # Label the drain at the right edge
 port_box drain 2 [expr {$right_edge - 0.4}] $bus_bottom $right_edge [expr {$bus_bottom + 0.5}]
+dict set ::block_pins bocage_driver drain [list [expr {$right_edge - 0.2}] [expr {$bus_bottom + 0.25}] m2]
 
 puts "bocage_driver: done"
