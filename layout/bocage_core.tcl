@@ -12,6 +12,9 @@ foreach stale [glob -nocomplain -directory $out_dir *.mag *.gds *.ext] {
 }
 source [file join $layout_dir common.tcl]
 
+# Start the pin table that every block fills as it draws its ports
+set ::block_pins [dict create]
+
 # Name the empty start-up cell, which writeall would refuse
 cellname rename (UNNAMED) bocage_core
 
@@ -35,21 +38,166 @@ foreach block $blocks {
 }
 
 # Place the blocks in the top cell
-# Block placements and the wiring between them go here as blocks land.
+# The driver sits at the origin. The DAC sits left of it with its iout
+# level with the driver's ibias, and the detectors sit right of the drain
+# edge with their rf level with the drain, so both wires run straight.
 puts "bocage_core: top cell"
 load bocage_core
-box 0 0 0 0
-set placement {bocage_dac {0 0} bocage_driver {40 0}}
-foreach block $drawn {
-    lassign [dict get $placement $block] x y
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $block
+set gap 13.0
+set detector_gap 7.0
+set strap 5.0
+
+proc place_block {block x y} {
+    set ::offset($block) [list $x $y]
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $block child 0 0
 }
+
+# Return a recorded pin in top cell coordinates as {x y layer}
+proc pin {block name} {
+    lassign [dict get $::block_pins $block $name] x y layer
+    lassign $::offset($block) dx dy
+    return [list [expr {$x + $dx}] [expr {$y + $dy}] $layer]
+}
+
+proc level {layer} {
+    return [string index $layer end]
+}
+
+# Return a cell's bounding box in um
+proc cell_box {cell} {
+    load $cell
+    select top cell
+    set values {}
+    foreach value [box values] {lappend values [expr {$value / 200.0}]}
+    load bocage_core
+    return $values
+}
+
+box 0 0 0 0
+place_block bocage_driver 0 0
+lassign [pin bocage_driver ibias] ibias_x ibias_y
+lassign [dict get $::block_pins bocage_dac iout] iout_x iout_y
+set dac_x [expr {-$gap - $iout_x - 0.2}]
+place_block bocage_dac $dac_x [expr {$ibias_y - $iout_y}]
+lassign [pin bocage_driver drain] drain_x drain_y
+set driver_right [expr {$drain_x + 0.2}]
+
+# Join iout to ibias on metal2
+puts "bocage_core: bias, iref and rfin"
+lassign [pin bocage_dac iout] iout_x iout_y
+horizontal_wire m2 $iout_x $ibias_x $ibias_y 0.3
+
+# Run iref below the driver on metal2
+# The channel ends at the column right of the driver when detectors exist.
+lassign [pin bocage_dac iref] iref_x iref_y
+set iref_column_x [expr {$driver_right + 0.8}]
+set iref_end [expr {"bocage_envdet" in $drawn ? $iref_column_x : -0.2}]
+horizontal_wire m2 $iref_x $iref_end $iref_y 0.3
+
+# Bring rfin out to a short stub left of the driver
+lassign [pin bocage_driver rfin] rfin_x rfin_y
+horizontal_wire m2 [expr {$rfin_x - 1.8}] $rfin_x $rfin_y 0.3
+
+# Join the DAC rails to the driver rails with metal3 straps in the gap
+# Straps are 5 um of metal3 for up to 10 mA, at 2 mA per um for a film
+# about 2.3 times thicker than metal1.
+puts "bocage_core: rails"
+set dac_right [expr {$iout_x + 0.2}]
+set vss_strap_x [expr {$dac_right + 0.5}]
+set vdd_strap_x [expr {$vss_strap_x + $strap + 0.5}]
+lassign [pin bocage_dac vss] - dac_vss_y
+lassign [pin bocage_dac vdd] - dac_vdd_y
+lassign [pin bocage_driver vss] - driver_vss_y
+lassign [pin bocage_driver vdd] - driver_vdd_y
+rect m3 [expr {$dac_right - 0.2}] [expr {$dac_vss_y - 1.0}] [expr {$vss_strap_x + $strap}] [expr {$dac_vss_y + 1.0}]
+rect m3 $vss_strap_x [expr {$dac_vss_y - 1.0}] [expr {$vss_strap_x + $strap}] [expr {$driver_vss_y + 2.5}]
+rect m3 $vss_strap_x [expr {$driver_vss_y - 2.5}] 0.2 [expr {$driver_vss_y + 2.5}]
+rect m3 [expr {$dac_right - 0.2}] [expr {$dac_vdd_y - 1.0}] [expr {$vdd_strap_x + $strap}] [expr {$dac_vdd_y + 1.0}]
+rect m3 $vdd_strap_x [expr {$dac_vdd_y - 1.0}] [expr {$vdd_strap_x + $strap}] [expr {$driver_vdd_y + 1.0}]
+rect m3 $vdd_strap_x [expr {$driver_vdd_y - 1.0}] 0.2 [expr {$driver_vdd_y + 1.0}]
+
+# Place the detectors and wire them
+if {"bocage_envdet" in $drawn} {
+    puts "bocage_core: detectors"
+    lassign [cell_box bocage_envdet] det_x1 det_y1 det_x2 det_y2
+    set det_left [expr {$driver_right + $detector_gap}]
+    lassign [dict get $::block_pins bocage_envdet rf] rf_x rf_y rf_layer
+    place_block bocage_envdet [expr {$det_left - $det_x1}] [expr {$drain_y - $rf_y}]
+    lassign [pin bocage_envdet rf] rf_x rf_y rf_layer
+    if {$rf_layer ni {m2 m3}} {
+        puts "bocage_core: envdet rf must be on m2 or m3, not $rf_layer"
+    }
+
+    # Run the drain straight to rf, as light as it can be
+    horizontal_wire $rf_layer $driver_right $rf_x $rf_y 0.3
+
+    # Take iref up a metal4 column to the detector's ibias
+    lassign [pin bocage_envdet ibias] det_ibias_x det_ibias_y det_ibias_layer
+    via_stack $iref_column_x $iref_y 2 4
+    rect m3 [expr {$iref_column_x - 0.3}] [expr {$iref_y - 0.3}] [expr {$iref_column_x + 0.3}] [expr {$iref_y + 0.3}]
+    vertical_wire m4 $iref_column_x $iref_y $det_ibias_y 0.4
+    via_stack $iref_column_x $det_ibias_y [level $det_ibias_layer] 4
+    if {[level $det_ibias_layer] < 3} {
+        rect m3 [expr {$iref_column_x - 0.3}] [expr {$det_ibias_y - 0.3}] [expr {$iref_column_x + 0.3}] [expr {$det_ibias_y + 0.3}]
+    }
+    horizontal_wire $det_ibias_layer $iref_column_x $det_ibias_x $det_ibias_y 0.3
+
+    # Join the detector rails to the driver rails right of the drain edge
+    set join_x [expr {$iref_column_x + 0.7}]
+    foreach rail {vss vdd} {
+        lassign [pin bocage_driver $rail] - driver_y
+        lassign [pin bocage_envdet $rail] det_rail_x det_y
+        set half [expr {$rail eq "vss" ? 2.5 : 1.0}]
+        rect m3 [expr {$driver_right - 0.2}] [expr {$driver_y - $half}] [expr {$join_x + $strap}] [expr {$driver_y + $half}]
+        rect m3 $join_x [expr {min($driver_y, $det_y) - $half}] [expr {$join_x + $strap}] [expr {max($driver_y, $det_y) + $half}]
+        rect m3 $join_x [expr {$det_y - 0.5}] [expr {$det_left + 0.5}] [expr {$det_y + 0.5}]
+    }
+} else {
+    puts "bocage_core: detectors not drawn, left out"
+}
+
+# Label the core ports in the order of the schematic
+puts "bocage_core: ports"
+port_box rfin 1 [expr {$rfin_x - 1.8}] [expr {$rfin_y - 0.15}] [expr {$rfin_x - 1.0}] [expr {$rfin_y + 0.15}]
+port_box drain 2 [expr {$driver_right - 0.4}] [expr {$drain_y - 0.25}] $driver_right [expr {$drain_y + 0.25}]
+foreach bit {0 1 2 3 4} {
+    lassign [pin bocage_dac d$bit] x y
+    horizontal_wire m2 [expr {$x - 1.2}] [expr {$x + 0.2}] $y 0.26
+    port_box d$bit [expr {$bit + 3}] [expr {$x - 1.2}] [expr {$y - 0.13}] [expr {$x - 0.6}] [expr {$y + 0.13}]
+}
+port_box iref 8 -1.0 [expr {$iref_y - 0.15}] -0.2 [expr {$iref_y + 0.15}]
+
+# Label the detector ports on bare stubs at the reserved right edge until
+# the detectors are drawn, so the core keeps every port of its schematic.
+set index 9
+foreach name {det_bias det_ref outp outn} {
+    if {"bocage_envdet" in $drawn} {
+        lassign [pin bocage_envdet $name] x y layer
+    } else {
+        set x [expr {$driver_right + $detector_gap + 70.0}]
+        set y [expr {$drain_y + 5.0 * ($index - 9)}]
+        set layer m2
+    }
+    horizontal_wire $layer [expr {$x - 0.2}] [expr {$x + 1.2}] $y 0.3
+    port_box $name $index [expr {$x + 0.4}] [expr {$y - 0.15}] [expr {$x + 1.2}] [expr {$y + 0.15}] $layer
+    incr index
+}
+port_box vdd 13 $vdd_strap_x [expr {$driver_vdd_y - 1.0}] [expr {$vdd_strap_x + $strap}] [expr {$driver_vdd_y + 1.0}] m3
+port_box vss 14 $vss_strap_x [expr {$driver_vss_y - 2.5}] [expr {$vss_strap_x + $strap}] [expr {$driver_vss_y + 2.5}] m3
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts "bocage_core: [expr {($x2 - $x1) / 200.0}] by [expr {($y2 - $y1) / 200.0}] um"
 
 # Write every cell, then one GDS for each block and for the core
 puts "bocage_core: writing to $out_dir"
 writeall force
-foreach cell [concat $drawn bocage_core] {
+# Reload every cell from disk before each write, because a second GDS
+# write of a cell in one session drops its resistor marker (rpm) layers.
+foreach cell [concat bocage_core $drawn] {
+    foreach loaded [cellname list allcells] {
+        catch {flush $loaded}
+    }
     load $cell
     gds write $cell
 }
