@@ -8,8 +8,4 @@ xdriver rfin drain bias vdd vss bocage_driver
 * detectors on the drain, biased from the DAC reference
 xdet drain det_bias det_ref iref outp outn vdd vss bocage_envdet
 
-* estimated wiring between the blocks
-cwbias bias vss 20f
-cwiref iref vss 15f
-
 .ends bocage_core
