@@ -91,7 +91,8 @@ horizontal_wire m2 $iout_x $ibias_x $ibias_y 0.3
 # Run iref below the driver on metal2
 # The channel ends at the column right of the driver when detectors exist.
 lassign [pin bocage_dac iref] iref_x iref_y
-set iref_column_x [expr {$driver_right + 0.8}]
+set join_x [expr {$driver_right + 0.3}]
+set iref_column_x [expr {$join_x + $strap + 0.7}]
 set iref_end [expr {"bocage_envdet" in $drawn ? $iref_column_x : -0.2}]
 horizontal_wire m2 $iref_x $iref_end $iref_y 0.3
 
@@ -144,7 +145,8 @@ if {"bocage_envdet" in $drawn} {
     horizontal_wire $det_ibias_layer $iref_column_x $det_ibias_x $det_ibias_y 0.3
 
     # Join the detector rails to the driver rails right of the drain edge
-    set join_x [expr {$iref_column_x + 0.7}]
+    # The straps sit beside the driver, left of the iref column, so no
+    # metal3 crosses the column's via pads.
     foreach rail {vss vdd} {
         lassign [pin bocage_driver $rail] - driver_y
         lassign [pin bocage_envdet $rail] det_rail_x det_y
@@ -152,6 +154,11 @@ if {"bocage_envdet" in $drawn} {
         rect m3 [expr {$driver_right - 0.2}] [expr {$driver_y - $half}] [expr {$join_x + $strap}] [expr {$driver_y + $half}]
         rect m3 $join_x [expr {min($driver_y, $det_y) - $half}] [expr {$join_x + $strap}] [expr {max($driver_y, $det_y) + $half}]
         rect m3 $join_x [expr {$det_y - 0.5}] [expr {$det_left + 0.5}] [expr {$det_y + 0.5}]
+        foreach pad_y [list $iref_y $det_ibias_y] {
+            if {abs($pad_y - $det_y) < 1.2} {
+                puts "bocage_core: iref pad at y $pad_y meets the envdet $rail join"
+            }
+        }
     }
 } else {
     puts "bocage_core: detectors not drawn, left out"
