@@ -111,12 +111,17 @@ lassign [pin bocage_dac vss] - dac_vss_y
 lassign [pin bocage_dac vdd] - dac_vdd_y
 lassign [pin bocage_driver vss] - driver_vss_y
 lassign [pin bocage_driver vdd] - driver_vdd_y
-rect m3 [expr {$dac_right - 0.2}] [expr {$dac_vss_y - 1.0}] [expr {$vss_strap_x + $strap}] [expr {$dac_vss_y + 1.0}]
-rect m3 $vss_strap_x [expr {$dac_vss_y - 1.0}] [expr {$vss_strap_x + $strap}] [expr {$driver_vss_y + 2.5}]
+# Every join grows outward from the 2 um block rails to the strap width.
+set dac_vss_low [expr {$dac_vss_y + 1.0 - $strap}]
+set dac_vdd_high [expr {$dac_vdd_y - 1.0 + $strap}]
+set driver_vdd_low [expr {$driver_vdd_y - 1.0}]
+set driver_vdd_high [expr {$driver_vdd_low + $strap}]
+rect m3 [expr {$dac_right - 0.2}] $dac_vss_low [expr {$vss_strap_x + $strap}] [expr {$dac_vss_y + 1.0}]
+rect m3 $vss_strap_x $dac_vss_low [expr {$vss_strap_x + $strap}] [expr {$driver_vss_y + 2.5}]
 rect m3 $vss_strap_x [expr {$driver_vss_y - 2.5}] 0.2 [expr {$driver_vss_y + 2.5}]
-rect m3 [expr {$dac_right - 0.2}] [expr {$dac_vdd_y - 1.0}] [expr {$vdd_strap_x + $strap}] [expr {$dac_vdd_y + 1.0}]
-rect m3 $vdd_strap_x [expr {$dac_vdd_y - 1.0}] [expr {$vdd_strap_x + $strap}] [expr {$driver_vdd_y + 1.0}]
-rect m3 $vdd_strap_x [expr {$driver_vdd_y - 1.0}] 0.2 [expr {$driver_vdd_y + 1.0}]
+rect m3 [expr {$dac_right - 0.2}] [expr {$dac_vdd_y - 1.0}] [expr {$vdd_strap_x + $strap}] $dac_vdd_high
+rect m3 $vdd_strap_x [expr {$dac_vdd_y - 1.0}] [expr {$vdd_strap_x + $strap}] $driver_vdd_high
+rect m3 $vdd_strap_x $driver_vdd_low 0.2 $driver_vdd_high
 
 # Place the detectors and wire them
 if {"bocage_envdet" in $drawn} {
@@ -150,9 +155,15 @@ if {"bocage_envdet" in $drawn} {
     foreach rail {vss vdd} {
         lassign [pin bocage_driver $rail] - driver_y
         lassign [pin bocage_envdet $rail] det_rail_x det_y
-        set half [expr {$rail eq "vss" ? 2.5 : 1.0}]
-        rect m3 [expr {$driver_right - 0.2}] [expr {$driver_y - $half}] [expr {$join_x + $strap}] [expr {$driver_y + $half}]
-        rect m3 $join_x [expr {min($driver_y, $det_y) - $half}] [expr {$join_x + $strap}] [expr {max($driver_y, $det_y) + $half}]
+        if {$rail eq "vss"} {
+            set low [expr {$driver_y - 2.5}]
+            set high [expr {$driver_y + 2.5}]
+        } else {
+            set low $driver_vdd_low
+            set high $driver_vdd_high
+        }
+        rect m3 [expr {$driver_right - 0.2}] $low [expr {$join_x + $strap}] $high
+        rect m3 $join_x [expr {min($low, $det_y - 0.5)}] [expr {$join_x + $strap}] [expr {max($high, $det_y + 0.5)}]
         rect m3 $join_x [expr {$det_y - 0.5}] [expr {$det_left + 0.5}] [expr {$det_y + 0.5}]
         foreach pad_y [list $iref_y $det_ibias_y] {
             if {abs($pad_y - $det_y) < 1.2} {
@@ -190,7 +201,7 @@ foreach name {det_bias det_ref outp outn} {
     port_box $name $index [expr {$x + 0.4}] [expr {$y - 0.15}] [expr {$x + 1.2}] [expr {$y + 0.15}] $layer
     incr index
 }
-port_box vdd 13 $vdd_strap_x [expr {$driver_vdd_y - 1.0}] [expr {$vdd_strap_x + $strap}] [expr {$driver_vdd_y + 1.0}] m3
+port_box vdd 13 $vdd_strap_x $driver_vdd_low [expr {$vdd_strap_x + $strap}] $driver_vdd_high m3
 port_box vss 14 $vss_strap_x [expr {$driver_vss_y - 2.5}] [expr {$vss_strap_x + $strap}] [expr {$driver_vss_y + 2.5}] m3
 select top cell
 lassign [box values] x1 y1 x2 y2
