@@ -7,7 +7,6 @@ xpm nb ibias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24
 * One diode feeds both sinks, so only the two sinks have to match. They run at
 * about 0.5 V overdrive for about 1 percent current match.
 xmn nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-cwnb nb vss 6f
 
 * main detector, input divider
 * The diode's own capacitance, about 55 fF, is the divider's lower arm. 14 um on
@@ -15,7 +14,6 @@ cwnb nb vss 6f
 xcmt rf na sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * a short feed restores na quickly after a trial step, 2.6 kohm left a 5 mV tail
 xrmb det_bias na vss sky130_fd_pr__res_high_po w=0.69 l=1
-cwmb na vss 6f
 
 * main detector, diode and hold
 * 24 um2 of lvt diode, and W/L of 96 to
@@ -24,36 +22,26 @@ xdm na na holdp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 p
 * 0.18 pF and 60 uA settle a 3 dB trial step to 1 mV in 21 ns
 xchm holdp vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 xsm holdp nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-cwhm holdp vss 8f
 
 * main output filter
 * The comparator's input, about 0.3 pF, is the second section's capacitor.
 xrfm holdp midm vss sky130_fd_pr__res_high_po w=0.69 l=5
 xcgm midm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-cwgm midm vss 4f
 xrgm midm outp vss sky130_fd_pr__res_high_po w=0.69 l=5
-cwom outp vss 10f
 
 * replica detector, input divider
 * the top plate sits on vss so the replica sees the main divider's load
 xcrt vss nr sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrrb det_ref nr vss sky130_fd_pr__res_high_po w=0.69 l=1
-cwrb nr vss 6f
 
 * replica detector, diode and hold
 xdr nr nr holdn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xchr holdn vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 xsr holdn nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-cwhr holdn vss 8f
 
 * replica output filter
 xrfr holdn midr vss sky130_fd_pr__res_high_po w=0.69 l=5
 xcgr midr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-cwgr midr vss 4f
 xrgr midr outn vss sky130_fd_pr__res_high_po w=0.69 l=5
-cwor outn vss 10f
-
-* drain-side wire load
-cwrf rf vss 5f
 
 .ends bocage_envdet
