@@ -65,14 +65,13 @@ set sink_row_y 3.37
 set diode_row_y 12.0
 set rail_height 2.0
 set vss_y 1.0
-set hold_y {holdp 9.0 holdn 10.0}
-set feed_y {na 20.3 nr 21.3}
+set hold_y {holdp 8.6 holdn 10.4}
+set feed_y {na 19.8 nr 21.8}
 set cap_y 23.5
 set cap_tie_y1 37.9
 set cap_tie_y2 38.6
 set vdd_y1 39.2
 set vdd_y2 [expr {$vdd_y1 + $rail_height}]
-set right_edge 99.5
 set pins {}
 
 # Paint a wire through a list of corner points, each leg squared off
@@ -211,10 +210,20 @@ set divider_main [place_mim divider_main $divider_side 2.6 $cap_y]
 set divider_replica [place_mim divider_replica $divider_side [expr {[dict get $divider_main x2] + 2.14}] $cap_y]
 set mirror_x [expr {[dict get $divider_replica x2] + 2.6}]
 set hold_x [expr {$mirror_x + 7.0}]
-set hold_main [place_mim hold_main $hold_side $hold_x $cap_y]
-set hold_replica [place_mim hold_replica $hold_side [expr {[dict get $hold_main x2] + 2.0}] $cap_y]
-set filter_main [place_mim filter_main $filter_side [expr {[dict get $hold_replica x2] + 2.0}] $cap_y]
+
+# Split each hold cap in two halves of half the area, placed M R R M
+# The side is rounded down to the grid, which loses under 0.1% of area.
+set hold_half_side [expr {floor($hold_side / sqrt(2.0) * 200.0) / 200.0}]
+set hold_caps {}
+set x $hold_x
+foreach {role net} {main holdp replica holdn replica holdn main holdp} {
+    set cap [place_mim hold_${role}_[llength $hold_caps] $hold_half_side $x $cap_y]
+    lappend hold_caps [list $cap $net]
+    set x [expr {[dict get $cap x2] + 2.0}]
+}
+set filter_main [place_mim filter_main $filter_side $x $cap_y]
 set filter_replica [place_mim filter_replica $filter_side [expr {[dict get $filter_main x2] + 2.0}] $cap_y]
+set right_edge [expr {[dict get $filter_replica x2] + 2.1}]
 
 # feed rf to the main divider
 set rf_y [expr {$cap_y + $divider_side / 2.0}]
@@ -235,11 +244,15 @@ vertical_wire m4 $replica_tie_x $vss_y [expr {[dict get $divider_replica top_y1]
 via3_at $replica_tie_x $vss_y
 
 # tie the hold and filter bottom plates to vss above the row
-foreach cap [list $hold_main $hold_replica $filter_main $filter_replica] {
+set tied_caps [list $filter_main $filter_replica]
+foreach entry $hold_caps {
+    lappend tied_caps [lindex $entry 0]
+}
+foreach cap $tied_caps {
     rect m3 [dict get $cap x1] [dict get $cap y2] [expr {[dict get $cap x1] + 2.0}] $cap_tie_y2
 }
 set vss_tie_x [expr {$right_edge - 1.0}]
-rect m3 [dict get $hold_main x1] $cap_tie_y1 [expr {$vss_tie_x + 0.4}] $cap_tie_y2
+rect m3 $hold_x $cap_tie_y1 [expr {$vss_tie_x + 0.4}] $cap_tie_y2
 vertical_wire m4 $vss_tie_x $vss_y [expr {($cap_tie_y1 + $cap_tie_y2) / 2.0}] 0.8
 via3_at $vss_tie_x $vss_y
 via3_at $vss_tie_x [expr {($cap_tie_y1 + $cap_tie_y2) / 2.0}]
@@ -303,8 +316,9 @@ foreach {name net} {series_main holdp series_replica holdn} {
 }
 
 # join the hold tracks to the hold cap top plates
-foreach {cap net} [list $hold_main holdp $hold_replica holdn] {
-    set x [expr {[dict get $cap top_x1] + 2.0}]
+foreach entry $hold_caps {
+    lassign $entry cap net
+    set x [expr {([dict get $cap top_x1] + [dict get $cap top_x2]) / 2.0}]
     via3_at $x [dict get $hold_y $net]
     vertical_wire m4 $x [dict get $hold_y $net] [expr {[dict get $cap top_y1] + 1.0}] 0.8
 }
