@@ -212,11 +212,12 @@ set mirror_x [expr {[dict get $divider_replica x2] + 2.6}]
 set hold_x [expr {$mirror_x + 7.0}]
 
 # Split each hold cap in two halves of half the area, placed M R R M
-# The side is rounded down to the grid, which loses under 0.1% of area.
+# The side is rounded down to the grid, which loses under 0.1% of area. A
+# dummy at each end has both plates on vss, so LVS drops it.
 set hold_half_side [expr {floor($hold_side / sqrt(2.0) * 200.0) / 200.0}]
 set hold_caps {}
 set x $hold_x
-foreach {role net} {main holdp replica holdn replica holdn main holdp} {
+foreach {role net} {dummy vss main holdp replica holdn replica holdn main holdp dummy vss} {
     set cap [place_mim hold_${role}_[llength $hold_caps] $hold_half_side $x $cap_y]
     lappend hold_caps [list $cap $net]
     set x [expr {[dict get $cap x2] + 2.0}]
@@ -319,6 +320,11 @@ foreach {name net} {series_main holdp series_replica holdn} {
 foreach entry $hold_caps {
     lassign $entry cap net
     set x [expr {([dict get $cap top_x1] + [dict get $cap top_x2]) / 2.0}]
+    if {$net eq "vss"} {
+        vertical_wire m4 $x $vss_y [expr {[dict get $cap top_y1] + 1.0}] 0.8
+        via3_at $x $vss_y
+        continue
+    }
     via3_at $x [dict get $hold_y $net]
     vertical_wire m4 $x [dict get $hold_y $net] [expr {[dict get $cap top_y1] + 1.0}] 0.8
 }
