@@ -224,7 +224,7 @@ foreach {role net} {dummy vss main holdp replica holdn replica holdn main holdp 
 }
 set filter_main [place_mim filter_main $filter_side $x $cap_y]
 set filter_replica [place_mim filter_replica $filter_side [expr {[dict get $filter_main x2] + 2.0}] $cap_y]
-set right_edge [expr {[dict get $filter_replica x2] + 2.1}]
+set right_edge [grid [expr {[dict get $filter_replica x2] + 2.1}]]
 
 # feed rf to the main divider
 set rf_y [expr {$cap_y + $divider_side / 2.0}]
@@ -389,7 +389,7 @@ foreach pin $order {
     } else {
         port_box $pin $index [expr {$x - 0.2}] [expr {$y - 0.13}] [expr {$x + 0.2}] [expr {$y + 0.13}] m2
     }
-    dict set ::block_pins bocage_envdet $pin [list $x $y $layer]
+    dict set ::block_pins bocage_envdet $pin [list [grid $x] [grid $y] $layer]
     incr index
 }
 
