@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all venv test envdet typical corners mismatch sparam layout layout-png extract check pending clean
+.PHONY: all venv test envdet typical corners mismatch sparam layout layout-png extract crossings check pending clean
 
 all: venv cosim
 
@@ -43,6 +43,16 @@ corners: all
 
 mismatch: all
 	signoff sim $(CONFIG) mismatch --corner tt --samples 20 --out build/sim/mismatch
+
+# shortest bench of each block at the range crossings, outside CI
+CROSSINGS := slow_cold fast_hot_low ss_low_rc ff_high_rc
+crossings: all layout
+	for corner in $(CROSSINGS); do \
+	  for bench in envdet sparam mismatch; do \
+	    signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 \
+	      --out build/sim/crossings_$${bench}_$$corner || exit 1; \
+	  done; \
+	done
 
 # drawn core, every cell and its GDS into build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
