@@ -64,10 +64,11 @@ abridge_out [ddone dc4 dc3 dc2 dc1 dc0] [done d4 d3 d2 d1 d0] toanalog
 set num_threads=1
 save v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(vdd) i(vdd) v(vss) v(clk) v(cmp) v(clk_logic)
 + v(xtx.g0) v(xtx.g90) v(xtx.g180) v(xtx.g270) v(xtx.sum) v(bbip) v(bbin) v(bbqp) v(bbqn)
-+ v(xtx.detn) v(xtx.detp) v(xtx.drain) v(xtx.xcmp.clkb) v(xtx.xcmp.clki) v(xtx.xcmp.dlya)
-+ v(xtx.xcmp.dlyb) v(xtx.xcmp.dlyrc) v(xtx.xcmp.kick) v(xtx.xcmp.kickd) v(xtx.xcmp.outa)
-+ v(xtx.xcmp.outb) v(xtx.xcmp.q) v(xtx.xcmp.qb) v(xtx.xcmp.qidle) v(xtx.xcmp.rbn)
-+ v(xtx.xcmp.san) v(xtx.xcmp.tail) v(xtx.xcmp.xa) v(xtx.xcmp.xb) v(xtx.xcore.bias)
++ v(xtx.detn) v(xtx.detp) v(xtx.drain) v(xtx.xcmp.clkb) v(xtx.xcmp.clki) v(xtx.xcmp.clkg)
++ v(xtx.xcmp.dlya) v(xtx.xcmp.dlyb) v(xtx.xcmp.dlyrc) v(xtx.xcmp.chi) v(xtx.xcmp.clo)
++ v(xtx.xcmp.pbias) v(xtx.xcmp.ptail) v(xtx.xcmp.pa) v(xtx.xcmp.pb) v(xtx.xcmp.outa)
++ v(xtx.xcmp.outb) v(xtx.xcmp.q) v(xtx.xcmp.qb) v(xtx.xcmp.qidle) v(xtx.xcmp.rbp)
++ v(xtx.xcmp.sap) v(xtx.xcmp.tail) v(xtx.xcmp.xa) v(xtx.xcmp.xb) v(xtx.xcore.bias)
 + v(xtx.xcore.xdac.b0_n) v(xtx.xcore.xdac.b0_p) v(xtx.xcore.xdac.b1_n)
 + v(xtx.xcore.xdac.b1_p) v(xtx.xcore.xdac.b2_n) v(xtx.xcore.xdac.b2_p)
 + v(xtx.xcore.xdac.b3_n) v(xtx.xcore.xdac.b3_p) v(xtx.xcore.xdac.b4_n)
@@ -136,78 +137,86 @@ let peak = devpeak(v(xtx.xcore.xdac.b4_p), v(xtx.xcore.xdac.b4_n), v(xtx.xcore.x
 echo "bit_driver xtx.xcore.xdac.xd4_p2 $&peak" >> device_peaks.txt
 
 * comparator
-let peak = devpeak(v(xtx.xcmp.clkb), v(clk), v(vss))
+let peak = devpeak(v(xtx.xcmp.pbias), v(xtx.xcmp.pbias), v(vdd))
+echo "comparator xtx.xcmp.xpbias $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.ptail), v(xtx.xcmp.pbias), v(vdd))
+echo "comparator xtx.xcmp.xptail $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.pa), v(xtx.detp), v(xtx.xcmp.ptail))
+echo "comparator xtx.xcmp.xpinp $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.pb), v(xtx.detn), v(xtx.xcmp.ptail))
+echo "comparator xtx.xcmp.xpinn $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.clkb), v(clk), v(xtx.xcmp.clo))
 echo "comparator xtx.xcmp.xi1n $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.clkb), v(clk), v(vdd))
+let peak = devpeak(v(xtx.xcmp.clkb), v(clk), v(xtx.xcmp.chi))
 echo "comparator xtx.xcmp.xi1p $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.clki), v(xtx.xcmp.clkb), v(vss))
+let peak = devpeak(v(xtx.xcmp.clki), v(xtx.xcmp.clkb), v(xtx.xcmp.clo))
 echo "comparator xtx.xcmp.xi2n $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.clki), v(xtx.xcmp.clkb), v(vdd))
+let peak = devpeak(v(xtx.xcmp.clki), v(xtx.xcmp.clkb), v(xtx.xcmp.chi))
 echo "comparator xtx.xcmp.xi2p $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.dlya), v(xtx.xcmp.clkb), v(vss))
+let peak = devpeak(v(xtx.xcmp.clkg), v(xtx.xcmp.clki), v(xtx.xcmp.clo))
 echo "comparator xtx.xcmp.xi3n $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.dlya), v(xtx.xcmp.clkb), v(vdd))
+let peak = devpeak(v(xtx.xcmp.clkg), v(xtx.xcmp.clki), v(xtx.xcmp.chi))
 echo "comparator xtx.xcmp.xi3p $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.dlyrc), v(xtx.xcmp.clkb), v(vss))
-echo "comparator xtx.xcmp.xdlyclr $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.dlyb), v(xtx.xcmp.dlyrc), v(vss))
+let peak = devpeak(v(xtx.xcmp.dlya), v(xtx.xcmp.clkb), v(xtx.xcmp.clo))
 echo "comparator xtx.xcmp.xi4n $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.dlyb), v(xtx.xcmp.dlyrc), v(vdd))
+let peak = devpeak(v(xtx.xcmp.dlya), v(xtx.xcmp.clkb), v(xtx.xcmp.chi))
 echo "comparator xtx.xcmp.xi4p $&peak" >> device_peaks.txt
-let peak = devpeak(v(clk_logic), v(xtx.xcmp.dlyb), v(vss))
+let peak = devpeak(v(xtx.xcmp.dlyrc), v(xtx.xcmp.clkb), v(xtx.xcmp.clo))
+echo "comparator xtx.xcmp.xdlyclr $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.dlyb), v(xtx.xcmp.dlyrc), v(xtx.xcmp.clo))
 echo "comparator xtx.xcmp.xi5n $&peak" >> device_peaks.txt
-let peak = devpeak(v(clk_logic), v(xtx.xcmp.dlyb), v(vdd))
+let peak = devpeak(v(xtx.xcmp.dlyb), v(xtx.xcmp.dlyrc), v(xtx.xcmp.chi))
 echo "comparator xtx.xcmp.xi5p $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.tail), v(xtx.xcmp.clki), v(vss))
+let peak = devpeak(v(clk_logic), v(xtx.xcmp.dlyb), v(xtx.xcmp.clo))
+echo "comparator xtx.xcmp.xi6n $&peak" >> device_peaks.txt
+let peak = devpeak(v(clk_logic), v(xtx.xcmp.dlyb), v(xtx.xcmp.chi))
+echo "comparator xtx.xcmp.xi6p $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.tail), v(xtx.xcmp.clkg), v(xtx.xcmp.chi))
 echo "comparator xtx.xcmp.xtail $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.xa), v(xtx.detp), v(xtx.xcmp.tail))
+let peak = devpeak(v(xtx.xcmp.xa), v(xtx.xcmp.pb), v(xtx.xcmp.tail))
 echo "comparator xtx.xcmp.xinp $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.xb), v(xtx.detn), v(xtx.xcmp.tail))
+let peak = devpeak(v(xtx.xcmp.xb), v(xtx.xcmp.pa), v(xtx.xcmp.tail))
 echo "comparator xtx.xcmp.xinn $&peak" >> device_peaks.txt
 let peak = devpeak(v(xtx.xcmp.outa), v(xtx.xcmp.outb), v(xtx.xcmp.xa))
-echo "comparator xtx.xcmp.xlna $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.outb), v(xtx.xcmp.outa), v(xtx.xcmp.xb))
-echo "comparator xtx.xcmp.xlnb $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.outa), v(xtx.xcmp.outb), v(vdd))
 echo "comparator xtx.xcmp.xlpa $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.outb), v(xtx.xcmp.outa), v(vdd))
+let peak = devpeak(v(xtx.xcmp.outb), v(xtx.xcmp.outa), v(xtx.xcmp.xb))
 echo "comparator xtx.xcmp.xlpb $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.outa), v(xtx.xcmp.clki), v(vdd))
+let peak = devpeak(v(xtx.xcmp.outa), v(xtx.xcmp.outb), v(xtx.xcmp.clo))
+echo "comparator xtx.xcmp.xlna $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.outb), v(xtx.xcmp.outa), v(xtx.xcmp.clo))
+echo "comparator xtx.xcmp.xlnb $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.outa), v(xtx.xcmp.clkg), v(xtx.xcmp.clo))
 echo "comparator xtx.xcmp.xrsa $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.outb), v(xtx.xcmp.clki), v(vdd))
+let peak = devpeak(v(xtx.xcmp.outb), v(xtx.xcmp.clkg), v(xtx.xcmp.clo))
 echo "comparator xtx.xcmp.xrsb $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.q), v(xtx.xcmp.qb), v(xtx.xcmp.san))
-echo "comparator xtx.xcmp.xsan1 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.san), v(xtx.xcmp.outa), v(vss))
-echo "comparator xtx.xcmp.xsan2 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.q), v(xtx.xcmp.outa), v(vdd))
+let peak = devpeak(v(xtx.xcmp.xa), v(xtx.xcmp.clkg), v(xtx.xcmp.clo))
+echo "comparator xtx.xcmp.xrsxa $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.xb), v(xtx.xcmp.clkg), v(xtx.xcmp.clo))
+echo "comparator xtx.xcmp.xrsxb $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.sap), v(xtx.xcmp.outb), v(xtx.xcmp.chi))
 echo "comparator xtx.xcmp.xsap1 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.q), v(xtx.xcmp.qb), v(vdd))
+let peak = devpeak(v(xtx.xcmp.qb), v(xtx.xcmp.q), v(xtx.xcmp.sap))
 echo "comparator xtx.xcmp.xsap2 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.qb), v(xtx.xcmp.q), v(xtx.xcmp.rbn))
-echo "comparator xtx.xcmp.xrbn1 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.rbn), v(xtx.xcmp.outb), v(vss))
-echo "comparator xtx.xcmp.xrbn2 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.qb), v(xtx.xcmp.outb), v(vdd))
+let peak = devpeak(v(xtx.xcmp.qb), v(xtx.xcmp.outb), v(xtx.xcmp.clo))
+echo "comparator xtx.xcmp.xsan1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.qb), v(xtx.xcmp.q), v(xtx.xcmp.clo))
+echo "comparator xtx.xcmp.xsan2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.rbp), v(xtx.xcmp.outa), v(xtx.xcmp.chi))
 echo "comparator xtx.xcmp.xrbp1 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.qb), v(xtx.xcmp.q), v(vdd))
+let peak = devpeak(v(xtx.xcmp.q), v(xtx.xcmp.qb), v(xtx.xcmp.rbp))
 echo "comparator xtx.xcmp.xrbp2 $&peak" >> device_peaks.txt
-let peak = devpeak(v(cmp), v(xtx.xcmp.qb), v(vss))
+let peak = devpeak(v(xtx.xcmp.q), v(xtx.xcmp.outa), v(xtx.xcmp.clo))
+echo "comparator xtx.xcmp.xrbn1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.q), v(xtx.xcmp.qb), v(xtx.xcmp.clo))
+echo "comparator xtx.xcmp.xrbn2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(cmp), v(xtx.xcmp.qb), v(xtx.xcmp.clo))
 echo "comparator xtx.xcmp.xon $&peak" >> device_peaks.txt
-let peak = devpeak(v(cmp), v(xtx.xcmp.qb), v(vdd))
+let peak = devpeak(v(cmp), v(xtx.xcmp.qb), v(xtx.xcmp.chi))
 echo "comparator xtx.xcmp.xop $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.qidle), v(xtx.xcmp.q), v(vss))
+let peak = devpeak(v(xtx.xcmp.qidle), v(xtx.xcmp.q), v(xtx.xcmp.clo))
 echo "comparator xtx.xcmp.xdn $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.qidle), v(xtx.xcmp.q), v(vdd))
+let peak = devpeak(v(xtx.xcmp.qidle), v(xtx.xcmp.q), v(xtx.xcmp.chi))
 echo "comparator xtx.xcmp.xdp $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.kickd), v(xtx.xcmp.clkb), v(vss))
-echo "comparator xtx.xcmp.xi6n $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.kickd), v(xtx.xcmp.clkb), v(vdd))
-echo "comparator xtx.xcmp.xi6p $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.kick), v(xtx.detp), v(xtx.xcmp.kick))
-echo "comparator xtx.xcmp.xkp $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.kick), v(xtx.detn), v(xtx.xcmp.kick))
-echo "comparator xtx.xcmp.xkn $&peak" >> device_peaks.txt
 
 * mixer switch gates against the sum node and the baseband lines
 let top_i = (v(xtx.g0) + v(xtx.g180) + abs(v(xtx.g0) - v(xtx.g180)))/2
