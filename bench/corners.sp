@@ -137,9 +137,9 @@ let peak = devpeak(v(xtx.xcore.xdac.b4_p), v(xtx.xcore.xdac.b4_n), v(xtx.xcore.x
 echo "bit_driver xtx.xcore.xdac.xd4_p2 $&peak" >> device_peaks.txt
 
 * comparator
-let peak = devpeak(v(xtx.xcmp.pbias), v(xtx.xcmp.pbias), v(vdd))
+let peak = devpeak(v(xtx.xcmp.pbias), v(xtx.xcmp.pbias), v(xtx.xcmp.chi))
 echo "comparator xtx.xcmp.xpbias $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.ptail), v(xtx.xcmp.pbias), v(vdd))
+let peak = devpeak(v(xtx.xcmp.ptail), v(xtx.xcmp.pbias), v(xtx.xcmp.chi))
 echo "comparator xtx.xcmp.xptail $&peak" >> device_peaks.txt
 let peak = devpeak(v(xtx.xcmp.pa), v(xtx.detp), v(xtx.xcmp.ptail))
 echo "comparator xtx.xcmp.xpinp $&peak" >> device_peaks.txt
@@ -189,10 +189,8 @@ let peak = devpeak(v(xtx.xcmp.outa), v(xtx.xcmp.clkg), v(xtx.xcmp.clo))
 echo "comparator xtx.xcmp.xrsa $&peak" >> device_peaks.txt
 let peak = devpeak(v(xtx.xcmp.outb), v(xtx.xcmp.clkg), v(xtx.xcmp.clo))
 echo "comparator xtx.xcmp.xrsb $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.xa), v(xtx.xcmp.clkg), v(xtx.xcmp.clo))
-echo "comparator xtx.xcmp.xrsxa $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.xb), v(xtx.xcmp.clkg), v(xtx.xcmp.clo))
-echo "comparator xtx.xcmp.xrsxb $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.xa), v(xtx.xcmp.clkg), v(xtx.xcmp.xb))
+echo "comparator xtx.xcmp.xeq $&peak" >> device_peaks.txt
 let peak = devpeak(v(xtx.xcmp.sap), v(xtx.xcmp.outb), v(xtx.xcmp.chi))
 echo "comparator xtx.xcmp.xsap1 $&peak" >> device_peaks.txt
 let peak = devpeak(v(xtx.xcmp.qb), v(xtx.xcmp.q), v(xtx.xcmp.sap))

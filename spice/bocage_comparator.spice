@@ -13,14 +13,16 @@ xrail_lo_bypass clo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * preamplifier bias
 * 10 uA at tt, tracking vdd so the load drop below tracks it too
+* The preamplifier runs from the local rail as well, because its tail came
+* within 30 mV of the limit on vdd at ff_cold.
 xrbias pbias vss vss sky130_fd_pr__res_high_po w=0.35 l=126
-xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbias pbias pbias chi vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwpbias pbias vss 4f
 
 * preamplifier
 * The pair never switches, so its channel charge stays put and the latch's kick
 * reaches the detector only through the small overlap capacitance.
-xptail ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xptail ptail pbias chi vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * 96 um2 each for about 1.4 mV of offset sigma
 xpinp pa inp ptail vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=99.48 ps=124.35
 xpinn pb inn ptail vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=99.48 ps=124.35
@@ -89,11 +91,11 @@ cwouta outa vss 3f
 cwoutb outb vss 3f
 
 * reset while clk is low
-* xa and xb are held too, because floating they were kicked below vss
 xrsa outa clkg clo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrsb outb clkg clo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsxa xa clkg clo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsxb xb clkg clo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Equalise xa and xb rather than clamp them to the rail. Clamped, they were
+* kicked 0.25 V below vss by the strobe edge at ff_cold.
+xeq xa clkg xb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * nor sr latch, set side
 * outb goes high when inp is above inn
