@@ -53,8 +53,8 @@ cwclkg clkg vss 6f
 * logic clock delay
 xi4n dlya clkb clo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xi4p dlya clkb chi vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* 28 kohm and 0.1 pF set most of the delay
-xrdly dlya dlyrc vss sky130_fd_pr__res_high_po w=0.69 l=58
+* 23 kohm and 0.1 pF set most of the delay, trimmed for the local rails
+xrdly dlya dlyrc vss sky130_fd_pr__res_high_po w=0.69 l=48
 xcdly dlyrc vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 cwdlya dlya vss 2f
 cwdlyrc dlyrc vss 5f
