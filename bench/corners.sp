@@ -69,12 +69,12 @@ save v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(vdd) i(vdd) v(vss) v(clk) 
 + v(xtx.xcmp.pbias) v(xtx.xcmp.ptail) v(xtx.xcmp.pa) v(xtx.xcmp.pb) v(xtx.xcmp.outa)
 + v(xtx.xcmp.outb) v(xtx.xcmp.q) v(xtx.xcmp.qb) v(xtx.xcmp.qidle) v(xtx.xcmp.rbp)
 + v(xtx.xcmp.sap) v(xtx.xcmp.tail) v(xtx.xcmp.xa) v(xtx.xcmp.xb) v(xtx.xcore.bias)
-+ v(xtx.xcore.xdac.b0_n) v(xtx.xcore.xdac.b0_p) v(xtx.xcore.xdac.b1_n)
-+ v(xtx.xcore.xdac.b1_p) v(xtx.xcore.xdac.b2_n) v(xtx.xcore.xdac.b2_p)
-+ v(xtx.xcore.xdac.b3_n) v(xtx.xcore.xdac.b3_p) v(xtx.xcore.xdac.b4_n)
-+ v(xtx.xcore.xdac.b4_p) v(xtx.xcore.xdac.dhi) v(xtx.xcore.xdac.dlo)
-+ v(xtx.xcore.xdriver.cg) v(xtx.xcore.xdriver.gate_in) v(xtx.xcore.xdriver.mid)
-+ v(xtx.xcore.xdriver.ref_mid)
++ v(xtx.xcore.xdac_b0_n) v(xtx.xcore.xdac_b0_p) v(xtx.xcore.xdac_b1_n)
++ v(xtx.xcore.xdac_b1_p) v(xtx.xcore.xdac_b2_n) v(xtx.xcore.xdac_b2_p)
++ v(xtx.xcore.xdac_b3_n) v(xtx.xcore.xdac_b3_p) v(xtx.xcore.xdac_b4_n)
++ v(xtx.xcore.xdac_b4_p) v(xtx.xcore.xdac_dhi) v(xtx.xcore.xdac_dlo)
++ v(xtx.xcore.xdriver_cg) v(xtx.xcore.xdriver_gate_in) v(xtx.xcore.xdriver_mid)
++ v(xtx.xcore.xdriver_ref_mid)
 tran 4p 290n 0 4p
 
 * peak Vgs, Vgd and Vds of each device over the whole run, from the supply ramp
@@ -85,56 +85,56 @@ define devpeak(d, g, s) max(vecmax(abs(g - s)), max(vecmax(abs(g - d)), vecmax(a
 echo "block device peak_v" > device_peaks.txt
 
 * driver devices and the mirror reference
-let peak = devpeak(v(xtx.xcore.xdriver.mid), v(xtx.xcore.xdriver.gate_in), v(vss))
-echo "driver xtx.xcore.xdriver.xin $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.drain), v(xtx.xcore.xdriver.cg), v(xtx.xcore.xdriver.mid))
-echo "driver xtx.xcore.xdriver.xcas $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdriver.ref_mid), v(xtx.xcore.bias), v(vss))
-echo "driver xtx.xcore.xdriver.xref $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.bias), v(xtx.xcore.xdriver.cg), v(xtx.xcore.xdriver.ref_mid))
-echo "driver xtx.xcore.xdriver.xrefcas $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdriver_mid), v(xtx.xcore.xdriver_gate_in), v(vss))
+echo "driver xtx.xcore.xdriver_xin $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.drain), v(xtx.xcore.xdriver_cg), v(xtx.xcore.xdriver_mid))
+echo "driver xtx.xcore.xdriver_xcas $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdriver_ref_mid), v(xtx.xcore.bias), v(vss))
+echo "driver xtx.xcore.xdriver_xref $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.bias), v(xtx.xcore.xdriver_cg), v(xtx.xcore.xdriver_ref_mid))
+echo "driver xtx.xcore.xdriver_xrefcas $&peak" >> device_peaks.txt
 
 * DAC bit drivers
-let peak = devpeak(v(xtx.xcore.xdac.b0_n), v(d0), v(xtx.xcore.xdac.dlo))
-echo "bit_driver xtx.xcore.xdac.xd0_n1 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b0_n), v(d0), v(xtx.xcore.xdac.dhi))
-echo "bit_driver xtx.xcore.xdac.xd0_p1 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b0_p), v(xtx.xcore.xdac.b0_n), v(xtx.xcore.xdac.dlo))
-echo "bit_driver xtx.xcore.xdac.xd0_n2 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b0_p), v(xtx.xcore.xdac.b0_n), v(xtx.xcore.xdac.dhi))
-echo "bit_driver xtx.xcore.xdac.xd0_p2 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b1_n), v(d1), v(xtx.xcore.xdac.dlo))
-echo "bit_driver xtx.xcore.xdac.xd1_n1 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b1_n), v(d1), v(xtx.xcore.xdac.dhi))
-echo "bit_driver xtx.xcore.xdac.xd1_p1 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b1_p), v(xtx.xcore.xdac.b1_n), v(xtx.xcore.xdac.dlo))
-echo "bit_driver xtx.xcore.xdac.xd1_n2 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b1_p), v(xtx.xcore.xdac.b1_n), v(xtx.xcore.xdac.dhi))
-echo "bit_driver xtx.xcore.xdac.xd1_p2 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b2_n), v(d2), v(xtx.xcore.xdac.dlo))
-echo "bit_driver xtx.xcore.xdac.xd2_n1 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b2_n), v(d2), v(xtx.xcore.xdac.dhi))
-echo "bit_driver xtx.xcore.xdac.xd2_p1 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b2_p), v(xtx.xcore.xdac.b2_n), v(xtx.xcore.xdac.dlo))
-echo "bit_driver xtx.xcore.xdac.xd2_n2 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b2_p), v(xtx.xcore.xdac.b2_n), v(xtx.xcore.xdac.dhi))
-echo "bit_driver xtx.xcore.xdac.xd2_p2 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b3_n), v(d3), v(xtx.xcore.xdac.dlo))
-echo "bit_driver xtx.xcore.xdac.xd3_n1 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b3_n), v(d3), v(xtx.xcore.xdac.dhi))
-echo "bit_driver xtx.xcore.xdac.xd3_p1 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b3_p), v(xtx.xcore.xdac.b3_n), v(xtx.xcore.xdac.dlo))
-echo "bit_driver xtx.xcore.xdac.xd3_n2 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b3_p), v(xtx.xcore.xdac.b3_n), v(xtx.xcore.xdac.dhi))
-echo "bit_driver xtx.xcore.xdac.xd3_p2 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b4_n), v(d4), v(xtx.xcore.xdac.dlo))
-echo "bit_driver xtx.xcore.xdac.xd4_n1 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b4_n), v(d4), v(xtx.xcore.xdac.dhi))
-echo "bit_driver xtx.xcore.xdac.xd4_p1 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b4_p), v(xtx.xcore.xdac.b4_n), v(xtx.xcore.xdac.dlo))
-echo "bit_driver xtx.xcore.xdac.xd4_n2 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcore.xdac.b4_p), v(xtx.xcore.xdac.b4_n), v(xtx.xcore.xdac.dhi))
-echo "bit_driver xtx.xcore.xdac.xd4_p2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b0_n), v(d0), v(xtx.xcore.xdac_dlo))
+echo "bit_driver xtx.xcore.xdac_xd0_n1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b0_n), v(d0), v(xtx.xcore.xdac_dhi))
+echo "bit_driver xtx.xcore.xdac_xd0_p1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b0_p), v(xtx.xcore.xdac_b0_n), v(xtx.xcore.xdac_dlo))
+echo "bit_driver xtx.xcore.xdac_xd0_n2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b0_p), v(xtx.xcore.xdac_b0_n), v(xtx.xcore.xdac_dhi))
+echo "bit_driver xtx.xcore.xdac_xd0_p2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b1_n), v(d1), v(xtx.xcore.xdac_dlo))
+echo "bit_driver xtx.xcore.xdac_xd1_n1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b1_n), v(d1), v(xtx.xcore.xdac_dhi))
+echo "bit_driver xtx.xcore.xdac_xd1_p1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b1_p), v(xtx.xcore.xdac_b1_n), v(xtx.xcore.xdac_dlo))
+echo "bit_driver xtx.xcore.xdac_xd1_n2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b1_p), v(xtx.xcore.xdac_b1_n), v(xtx.xcore.xdac_dhi))
+echo "bit_driver xtx.xcore.xdac_xd1_p2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b2_n), v(d2), v(xtx.xcore.xdac_dlo))
+echo "bit_driver xtx.xcore.xdac_xd2_n1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b2_n), v(d2), v(xtx.xcore.xdac_dhi))
+echo "bit_driver xtx.xcore.xdac_xd2_p1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b2_p), v(xtx.xcore.xdac_b2_n), v(xtx.xcore.xdac_dlo))
+echo "bit_driver xtx.xcore.xdac_xd2_n2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b2_p), v(xtx.xcore.xdac_b2_n), v(xtx.xcore.xdac_dhi))
+echo "bit_driver xtx.xcore.xdac_xd2_p2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b3_n), v(d3), v(xtx.xcore.xdac_dlo))
+echo "bit_driver xtx.xcore.xdac_xd3_n1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b3_n), v(d3), v(xtx.xcore.xdac_dhi))
+echo "bit_driver xtx.xcore.xdac_xd3_p1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b3_p), v(xtx.xcore.xdac_b3_n), v(xtx.xcore.xdac_dlo))
+echo "bit_driver xtx.xcore.xdac_xd3_n2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b3_p), v(xtx.xcore.xdac_b3_n), v(xtx.xcore.xdac_dhi))
+echo "bit_driver xtx.xcore.xdac_xd3_p2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b4_n), v(d4), v(xtx.xcore.xdac_dlo))
+echo "bit_driver xtx.xcore.xdac_xd4_n1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b4_n), v(d4), v(xtx.xcore.xdac_dhi))
+echo "bit_driver xtx.xcore.xdac_xd4_p1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b4_p), v(xtx.xcore.xdac_b4_n), v(xtx.xcore.xdac_dlo))
+echo "bit_driver xtx.xcore.xdac_xd4_n2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcore.xdac_b4_p), v(xtx.xcore.xdac_b4_n), v(xtx.xcore.xdac_dhi))
+echo "bit_driver xtx.xcore.xdac_xd4_p2 $&peak" >> device_peaks.txt
 
 * comparator
 let peak = devpeak(v(xtx.xcmp.pbias), v(xtx.xcmp.pbias), v(xtx.xcmp.chi))
@@ -230,7 +230,7 @@ let peak_gate_v = vecmax(gate_top)
 echo peak_gate_v = $&peak_gate_v
 
 * node between the driver devices at the final code
-meas tran mid_node_v avg v(xtx.xcore.xdriver.mid) from=270n to=290n
+meas tran mid_node_v avg v(xtx.xcore.xdriver_mid) from=270n to=290n
 
 wrdata corners.dat v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(vdd) i(vdd)
 .endc

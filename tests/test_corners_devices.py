@@ -10,6 +10,9 @@ BENCH = ROOT / "bench" / "corners.sp"
 # with the instance name prefix that selects them
 COVERED = {"bocage_driver": "x", "bocage_comparator": "x", "bocage_dac": "xd"}
 TOP_INSTANCE = "xtx"
+# The drawn core is simulated from its flat extraction, where a net n of an
+# instance x1 inside it is named x1_n.
+DRAWN = {"bocage_core"}
 GROUND = {"vss": "vss"}
 
 
@@ -58,15 +61,18 @@ def covered_transistors():
     nodes, top = top_connections()
     found = []
 
-    def walk(cell, path, netmap):
+    def walk(cell, path, netmap, flat):
+        separator = "_" if flat else "."
         for instance, connections, model in cells[cell]["instances"]:
-            nets = [netmap.get(node, f"{path}.{node}") for node in connections]
+            nets = [netmap.get(node, f"{path}{separator}{node}") for node in connections]
             if model in cells:
-                walk(model, f"{path}.{instance}", dict(zip(cells[model]["ports"], nets)))
+                inside = flat or cell in DRAWN
+                child = f"{path}{'_' if flat else '.'}{instance}"
+                walk(model, child, dict(zip(cells[model]["ports"], nets)), inside)
             elif "fet" in model and cell in COVERED and instance.startswith(COVERED[cell]):
-                found.append((f"{path}.{instance}", *nets[:3]))
+                found.append((f"{path}{separator}{instance}", *nets[:3]))
 
-    walk(top, TOP_INSTANCE, dict(zip(cells[top]["ports"], nodes)))
+    walk(top, TOP_INSTANCE, dict(zip(cells[top]["ports"], nodes)), False)
     return found
 
 
