@@ -413,7 +413,7 @@ via_stack_m4 $hi_res_center $hi_res_top
 vertical_wire m4 $hi_res_center $hi_res_top $dhi_line_y 0.4
 
 set bleed_x [expr {$hi_res_x + 1.7}]
-set bleed_length 7.46
+set bleed_length 5.0
 set bleed_y [expr {-0.7 - $bleed_length - 4.16}]
 set bleed [place_res rail_bleed 0.35 $bleed_length 6 $bleed_x $bleed_y]
 set bleed_strips [dict get $bleed strips]

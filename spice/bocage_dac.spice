@@ -120,7 +120,7 @@ xb4_dump vss b4_p b4_x vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.32 as=
 * drive the switches
 * Minimum inverters. The first gives the iout switch its low-true drive and the
 * second drives the dump switch, so a bit's current always has a path.
-* They run from rails about 50 mV inside vdd and vss. Miller kick from the code
+* They run from rails about 80 mV inside vdd and vss. Miller kick from the code
 * edges and from the switch sources lifts an inverter output 20 to 90 mV past
 * its rail, which at 1.98 V would put the inverter's other device past 1.98 V.
 xd0_n1 b0_n d0 dlo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
@@ -145,9 +145,10 @@ xd4_n2 b4_p b4_n dlo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 xd4_p2 b4_p b4_n dhi vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
 
 * bit driver rails
-* 40 uA through the bleed drops about 50 mV on each end resistor
+* About 55 uA through the bleed drops about 80 mV on each end resistor. The
+* extracted DAC's couplings lift a bit 0 inverter 12 mV past a 60 mV rail.
 xrail_hi vdd dhi vss sky130_fd_pr__res_high_po w=0.69 l=2
-xrail_bleed dhi dlo vss sky130_fd_pr__res_high_po w=0.35 l=44.75
+xrail_bleed dhi dlo vss sky130_fd_pr__res_high_po w=0.35 l=30
 xrail_lo dlo vss vss sky130_fd_pr__res_high_po w=0.69 l=2
 * hold each rail to its supply through the code edges
 xrail_hi_bypass dhi vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -1,0 +1,89 @@
+Range crossings
+===============
+
+Each block's shortest bench was run once, outside CI, at four crossings of the ranges that the specification allows. The configuration is ``bench/crossings.toml`` and ``make crossings`` repeats the runs, which call ``signoff sim bench/crossings.toml BENCH --corner CROSSING --samples 0``. The driver, DAC and detectors are simulated from the extracted core in the sparam and mismatch benches. The envdet bench uses the detector and comparator schematics.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - supply (V)
+     - temperature (C)
+     - resistors and capacitors
+   * - slow_cold
+     - ss
+     - 1.62
+     - -40
+     - nominal
+   * - fast_hot_low
+     - ff
+     - 1.62
+     - 105
+     - nominal
+   * - ss_low_rc
+     - ss
+     - 1.62
+     - 105
+     - low
+   * - ff_high_rc
+     - ff
+     - 1.98
+     - -40
+     - high
+
+.. list-table:: Figures at the crossings
+   :header-rows: 1
+
+   * - bench and figure (row)
+     - slow_cold
+     - fast_hot_low
+     - ss_low_rc
+     - ff_high_rc
+   * - envdet residual_mv (at most 1)
+     - 0.164
+     - 0.314
+     - 0.106
+     - 0.418
+   * - envdet ripple_db (at most 0.1)
+     - 0.060
+     - 0.056
+     - 0.0995
+     - 0.038
+   * - envdet slope_mv_per_db
+     - 31.2
+     - 28.9
+     - 26.9
+     - 32.7
+   * - envdet trip_db, detector difference alone
+     - -0.12
+     - +0.47
+     - +0.95
+     - -0.49
+   * - sparam s22_max_db (at most -8)
+     - -17.6
+     - -17.3
+     - -18.6
+     - -15.8
+   * - sparam mu_min (at least 1)
+     - 1.00003
+     - 1.00003
+     - 1.00003
+     - 1.00003
+   * - sparam S22 with 50 fF more and less on the drain
+     - -11.8 and -14.8
+     - -14.5 and -11.8
+     - -11.9 and -13.7
+     - -13.5 and -12.3
+   * - mismatch lo_leak_dbc, no mismatch (at least 25)
+     - 68.6
+     - 65.4
+     - 63.7
+     - 69.7
+   * - mismatch wanted_dbm at code 13
+     - -6.14
+     - -8.04
+     - -8.64
+     - -3.22
+
+Every row holds at every crossing, so no block was mended and no crossing became a row. The ripple at ss_low_rc (0.0995 dB) has almost no margin. The detector difference alone trips 0.95 dB higher at ss_low_rc than at its design point, because low poly resistance and hot slow devices lower the slope to 26.9 mV/dB. The loop calibrates against the comparator's own trip, so this moves the calibrated power at that crossing up by a similar amount. The whole-circuit corners bench was not run at the crossings, so the calibrated power there is not measured.
