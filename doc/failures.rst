@@ -61,3 +61,34 @@ Detector settling with the larger diode
 ---------------------------------------
 
 With the larger lvt diode and a 20 uA sink, the envdet bench left 5.5 to 7.4 mV at the strobe after a trial step at tt. The input node's DC restore through 2.6 kohm plus the bench's 1 kohm was too slow. The feed resistor is now 0.69 by 1 um, the sinks carry 60 uA and the hold cap is 0.18 pF, which brought the residual to 0.99 mV at tt.
+
+Trip spread from mismatch
+-------------------------
+
+The spread rows ask for the drain amplitude at the comparator's own trip to spread at most 0.3 dB 3-sigma over 20 fixed-seed samples at tt and at ss_cold. Three designs were run, each on the schematic detector and comparator.
+
+1. First cut (nmos StrongARM at a 0.75 V common mode, 16 um lvt diodes, 180 fF over 80 fF divider). The detector pair alone spread 5.19 mV sigma at 31.4 mV/dB, 0.49 dB 3-sigma at tt, before the comparator was counted.
+2. An lvt pfet StrongARM at the detector's common mode, 48 um lvt diodes with the diode's own capacitance as the divider's lower arm, one mirror diode for both sinks (``signoff sim signoff/bocage_tx.toml trip --corner tt --samples 20``). The trip spread 0.37 dB 3-sigma at tt and 0.33 dB at ss_cold. A detector-only run gave the pair 3.0 mV sigma (0.10 dB), so the comparator added about 2.2 mV. The slope stayed near 30 mV/dB, because the diode's body effect takes about 20% of it.
+3. A continuous lvt pfet preamplifier (w=96 l=1) ahead of the latch, which divides the latch's offset by its gain (the same command at tt and ss_cold). The trip spread 0.108 dB sigma (0.32 dB 3-sigma) at tt and 0.117 dB sigma (0.35 dB) at ss_cold. The comparator now adds about 1.2 mV, so the detector pair alone uses the whole budget. The preamplifier's output common mode also sits at 0.16 V at tt and 0.07 V at ss_cold, far below the 0.45 V intended, so its gain is only about 4, less at ss_cold.
+
+The rows stay unmet with these figures. A larger diode area would cut the pair's offset, but the diode is also the divider's lower arm and sets the load on the drain, whose capacitance the tank can hardly take. The next attempt is a longer diode (l=1) with a larger top plate, and a preamplifier bias that holds its output common mode.
+
+Trip servo sign with the preamplifier
+-------------------------------------
+
+The first trip runs with the preamplifier placed the trip at -1.94 dB at tt, and the samples pinned at the ramp's ends (+-2.07 dB). The pfet preamplifier inverts, so the decision had the wrong sign. The latch device on xa now takes the preamplifier's other output.
+
+Comparator device voltages on local rails
+-----------------------------------------
+
+With the latch and its inverters moved to local rails inside the supplies, the StrongARM's input pair still reached 2.02 V at ff_cold, because xa and xb were clamped to the low rail and the strobe edge kicked them 0.25 V below vss. An nfet equaliser between xa and xb replaced the clamps (1.82 V). The preamplifier pair reached 2.009 V while its tail ran from vdd, and runs from the high rail now (1.73 V). The local rails also slowed clk_logic to 4.33 ns at ss_cold, so the delay resistor went from l=58 to l=48 (1.67 to 3.76 ns over the corners).
+
+Bit driver overshoot on the extracted DAC
+-----------------------------------------
+
+The corners bench at ff_cold on the extracted core read 1.992 V on a bit 0 driver device, against 1.968 V on the schematic, because the drawn DAC couples the code edges more strongly than the schematic's estimate. The bleed between the bit-driver rails went from 44.75 to 30 um, which moves each rail from about 60 to about 85 mV inside its supply at ff_cold.
+
+Layout slips found by DRC and LVS
+---------------------------------
+
+Every block went through DRC and LVS in a scratch configuration before it joined the core, and these slips were found on the way. In the detector the filter resistors shared instance names with the filter caps, so the generator redrew the caps as resistors and LVS found four MIMs in place of six. In the driver the reference device's outer stripe vias were placed from the cell origin instead of the diffusion edge and shorted ibias to vss, and the two halves' mid buses were left apart. In the core, a second ``gds write`` of a cell in one Magic session dropped the rpm layer from the resistor subcells (rpm.1a), so every cell is now reloaded before it is written, and plain ``getcell`` placed the DAC by its bounding box rather than its origin. The remaining hits were spacing, notch and minimum-area errors around via stacks and MIM plates (capm.2b_a, capm.11, m3.2, m3.6, LU.2), each mended in place.
