@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it. Each finding below
 gives the failing case, its severity, the fix and the test or run that covers it, with the state
-of that run on the schematic. Cases C1 to C3 came from a second reading of the plan and the
-specification.
+of that run. Cases C1 to C3 came from a second reading of the plan and the specification.
+Cases D1 to D7 came from a review of the first cut's netlists and waveforms, and E1 to E6 from a
+reading of the changes that followed; they are in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +70,7 @@ specification.
      - The binding rows can all pass on the schematic core while the drawn core, with more drain capacitance, misses S22 and output power.
      - serious
      - Once the core is drawn, the typical, corners and sparam benches and the model fit load the extracted bocage_core and fail without it, and the core gets a configuration of kind analog.
-     - not built yet (layout and extraction are pending).
+     - Built. The typical, corners, mismatch and sparam benches include bocage_core, which signoff replaces by the extracted layout, and ``signoff/bocage_core.toml`` (kind analog) holds DRC, LVS and S22 on the extracted core.
    * - C2
      - Calibrating before the LO and carrier are present ends at code 31 with DONE high, and the output then runs about 3 dB high.
      - serious
@@ -91,3 +92,83 @@ The block benches moved four numbers of the level plan. The review above still a
 - The match presents about 370 ohm to the drain, not 560 ohm, because 560 ohm left S22 near -10 dB with 40 fF more drain capacitance. The drain swing at the trip point is then about 0.46 V peak and the detector diode sees about 0.32 V peak, so the detector slope is about 31 mV/dB.
 - The LO gate bias divider draws about 36 uA so that the gate bias settles within about 16 ns after the LO starts.
 - The envelope detector runs 40 uA per side into 128 fF with a wide nfet_01v8_lvt diode, and two 2.6 kohm filter sections (the second one loaded by the comparator input) take out the hold ripple.
+
+Review of the first cut and its changes
+---------------------------------------
+
+Figures below come from ``signoff sim signoff/bocage_tx.toml BENCH --corner C`` runs on the extracted core where the bench includes it, and on the detector and comparator schematics in the envdet and trip benches. Corners are given as tt, ss_cold, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - D1
+     - Detector trips in the top 1.3 dB of the window, and 16 mV of untrimmed offset calibrates ss_hot to -4.39 dBm and ss_cold to -8.38 dBm.
+     - blocking
+     - Trip set with the reference pair (1.1 V and 1.304 V) at about 0.458 V of drain amplitude, lvt pfet comparator with a preamplifier at the detector's common mode, larger diodes and one mirror for both sinks.
+     - Trip bench (trip_dbm -5.80, -6.43, -5.80, -5.72 dBm, schematic) and the spread rows at tt and ss_cold, missed (0.32 and 0.35 dB 3-sigma against 0.3 dB, pending after three attempts). Row ``pout_cal_margin`` (-6.9 to -5.1 dBm) met on the extracted core (-5.69, -6.28, -5.73, -5.50 dBm). The model's 3-sigma calibrated power is not built yet.
+   * - D2
+     - The cascode gate comes up about 30 ns after the supply ramp, so the DAC lifts the bias node to VDD and the cascode sees 2.39 V at ff_cold.
+     - serious
+     - Cascode gate bypass split six to one between vdd and vss, the divider's own ratio, so the gate follows the ramp.
+     - Corners bench ``peak_device`` from the start of the ramp, met at four corners. ``powerup_peak_ma`` printed (11.1, 8.1, 9.7, 12.8 mA against 6.3 to 7.0 mA settled).
+   * - D3
+     - About 95 fF more on the drain breaks S22.
+     - serious
+     - Tank trim re-centred on the extracted drain (75 fF).
+     - Row s22 on the extracted core in ``signoff/bocage_core.toml``, met (-18.8, -17.2, -17.7, -14.9 dB). S22 with 50 fF more and less on the drain is printed by the sparam bench (at worst -11.4 dB).
+   * - D4
+     - Comparator, clock buffer and DAC bit-driver devices above 1.98 V at ff_cold.
+     - minor
+     - Comparator latch and inverters and the DAC bit drivers on local rails inside the supplies, an nfet equaliser in place of the clamps.
+     - Corners bench ``peak_device`` covers every comparator and bit-driver device, met at four corners on the extracted core.
+   * - D5
+     - The envdet trip left the comparator's offset, kickback and common mode out of every figure.
+     - serious
+     - Trip bench that reads the comparator's own decisions on a slow ramp, at every corner and with 20 samples at tt and ss_cold.
+     - Trip bench at four corners and the spread rows (see D1).
+   * - D6
+     - res_high_po of w=1 and w=24 and a 45 um MIM cannot be drawn.
+     - serious
+     - Drawable widths and repeated 16.9 um MIM units.
+     - LVS of the drawn core, matching (159 devices, 14 ports).
+   * - D7
+     - The third LO-harmonic product at 3fLO - fBB (-28.5 dBm) was not printed.
+     - serious
+     - The typical bench prints ``lo3_product`` and ``lo5_product`` beside the harmonics.
+     - Typical bench at tt, and the test ``test_lo_harmonic_products_take_the_right_sideband``.
+   * - E1
+     - CPU after extraction reaches 290 to 430 CPU minutes.
+     - blocking
+     - Trip and envdet benches on the schematic detector and comparator, faults aimed at the sparam bench and LVS.
+     - CPU minutes per bench in the README.
+   * - E2
+     - The model bench could not read the trip bench's samples.
+     - serious
+     - Offset computed inside the model bench at its own corner.
+     - Not built yet (model pending).
+   * - E3
+     - LO ripple at the comparator input of 0.19 to 0.24 dB.
+     - serious
+     - Larger hold and filter capacitors and a quiet comparator input.
+     - Row ``det_ripple`` (at most 0.1 dB), met (0.055, 0.034, 0.032, 0.095 dB).
+   * - E4
+     - One code can eat the model agreement row.
+     - serious
+     - Calibrated codes where a code is at most about 0.3 dB, the model's trip from a transistor trip run.
+     - Calibrated codes 14, 11, 25 and 8 on the extracted core. The model is not built yet.
+   * - E5
+     - Offset checked at tt only, while ss_cold is three times more sensitive.
+     - serious
+     - Spread rows at tt and at ss_cold.
+     - Both rows run, both missed and pending (see D1).
+   * - E6
+     - The 4 pF bypass as one 45 um MIM.
+     - minor
+     - Seven 16.9 um units.
+     - LVS of the drawn core, matching.

@@ -24,30 +24,6 @@ puts "bocage_envdet: start"
 load bocage_envdet
 box 0 0 0 0
 
-# Place an lvt nfet with its lower-left corner at x y
-# The kit generator draws it like the plain nfet, so the positions follow
-# place_mos for an nfet with guard 0.
-proc place_lvt {name x y w l nf} {
-    set_box $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name \
-        w $w l $l nf $nf guard 0 topc 1 botc 0
-    set pitch [expr {$l + 0.29}]
-    set width [expr {$nf * $l + ($nf - 1) * 0.29 + 0.58}]
-    set diff_y1 [expr {$y + 0.13}]
-    set diff_y2 [expr {$diff_y1 + $w}]
-    set stripes {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend stripes [expr {$x + 0.145 + $i * $pitch}]
-    }
-    set pads {}
-    for {set i 0} {$i < $nf} {incr i} {
-        set gate_x [expr {([lindex $stripes $i] + [lindex $stripes [expr {$i + 1}]]) / 2.0}]
-        lappend pads [list $gate_x [expr {$diff_y2 + 0.275}] top]
-    }
-    return [dict create x1 $x x2 [expr {$x + $width}] y1 $diff_y1 y2 $diff_y2 \
-        stripes $stripes pads $pads l $l nf $nf]
-}
-
 # Tie every stripe of a device up to its gate strap
 proc strap_stripes {device} {
     set pad_y [lindex [lindex [dict get $device pads] 0] 1]
@@ -158,7 +134,7 @@ set diode_nets {main {na holdp} replica {nr holdn}}
 set index 1
 foreach role $diode_plan {
     set x [column_x $index]
-    set device [place_lvt diode$index $x $diode_row_y $diode_finger $diode_length $diode_half_fingers]
+    set device [place_mos diode$index nfet $x $diode_row_y $diode_finger $diode_length $diode_half_fingers 1 0 _lvt]
     set stripes [dict get $device stripes]
     set pad_y [lindex [lindex [dict get $device pads] 0] 1]
     wire_gates $device

@@ -32,9 +32,9 @@ proc vertical_wire {layer x y1 y2 width} {
 # the kit generator with guard 0: a pfet's nwell reaches 0.18 beyond the
 # diffusion sideways, 0.5 on a side with gate pads and 0.31 on one without,
 # and an nfet's box is its diffusion and poly alone.
-proc place_mos {name type x y w l nf {topc 1} {botc 1}} {
+proc place_mos {name type x y w l nf {topc 1} {botc 1} {flavor ""}} {
     set_box $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name \
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8${flavor} $name \
         w $w l $l nf $nf guard 0 topc $topc botc $botc
     if {$l < 0.26 && $nf > 1} {
         set topc 1

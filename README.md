@@ -18,25 +18,36 @@ bocage-tx is a 2.4 GHz IEEE 802.15.4 transmit front end for SKY130. Two passive 
 
 ## Results
 
-All figures below come from the schematic (transistors with junction areas and estimated wire loads, logic in the loop through d_cosim) in one `signoff run signoff/bocage_tx.toml`. Nothing is drawn or extracted yet, and the model is not built, so the model rows have no figure.
+The driver, the DAC and both detectors form the drawn core, bocage_core, which `layout/bocage_core.tcl` draws from the kit's device generators (picture in `doc/layout.png`, made by `layout/render.py`). Its KLayout and Magic DRC are clean, LVS matches (159 devices, 14 ports) and it measures 325.0 by 103.1 um. The whole-circuit, mismatch and sparam benches simulate the extracted core, and fail without it. The envdet and trip benches use the detector and comparator schematics, because the extracted core would make them about nine times slower. The figures below come from `signoff sim signoff/bocage_tx.toml BENCH --corner C` runs of this tree, one bench at one corner, and the source of each row is given. The ss_cold and ss_hot corners bench figures come from runs made before the DAC's bit-driver rails moved about 25 mV further inside the supplies, a change that touches only the bit drivers.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| output power after calibration (dBm) | -7.5 to -4.5 | -5.14 | -6.58 | -4.92 | -5.23 |
-| output power at mid code before calibration (dBm) | reported | -4.49 | -4.50 | -6.51 | -3.23 |
-| calibrated code | 1 to 30 | 13 | 7 | 24 | 7 |
-| calibration time (ns) | at most 200 | 140.2 | 141.3 | 141.3 | 139.5 |
-| S22, 2.40 to 2.48 GHz, codes 0 and 31 (dB) | at most -8 | -19.9 | -16.8 | -17.1 | -16.5 |
-| stability factor mu, 0.1 to 10 GHz | at least 1 | 1.00003 | 1.00003 | 1.00003 | 1.00003 |
-| peak device voltage at the calibrated level (V) | at most 1.98 | 1.60 | 1.52 | 1.63 | 1.62 |
-| detector residual at the strobe (mV) | at most 1 | 0.25 | 0.49 | 0.70 | 0.09 |
-| wanted tone after calibration, typical bench (dBm) | -7.5 to -4.5 | -5.12 | | | |
-| supply power at the calibrated code (mW) | at most 16 | 10.4 | | | |
-| LO leakage, worst of 20 mismatch samples (dBc) | at least 25 (30 stretch) | 56.0 | | | |
+| row | limit | source | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| output power after calibration (dBm) | -7.5 to -4.5 | extracted | -5.69 | -6.28 | -5.73 | -5.50 |
+| design target on calibrated power (dBm) | -6.9 to -5.1 | extracted | -5.69 | -6.28 | -5.73 | -5.50 |
+| output power at mid code before calibration (dBm) | reported | extracted | -5.30 | -5.33 | -7.27 | -3.78 |
+| calibrated code | 1 to 30 | extracted | 14 | 11 | 25 | 8 |
+| calibration time (ns) | at most 200 | extracted | 140.3 | 141.5 | 141.3 | 139.7 |
+| S22, 2.40 to 2.48 GHz, codes 0 and 31 (dB) | at most -8 | extracted | -18.8 | -17.2 | -17.7 | -14.9 |
+| S22 with 50 fF more / less on the drain (dB) | reported | extracted | -13.4 / -12.9 | -11.6 / -15.2 | -11.4 / -14.4 | -13.9 / -11.7 |
+| stability factor mu, 0.1 to 10 GHz | at least 1 | extracted | 1.00003 | 1.00003 | 1.00003 | 1.00003 |
+| peak device voltage over the whole run (V) | at most 1.98 | extracted | PEAK_TT | 1.72 | 1.63 | PEAK_FF |
+| supply current at power-up, peak / settled (mA) | reported | extracted | 11.1 / 6.6 | 8.1 / 6.3 | 9.7 / 6.4 | 12.8 / 7.0 |
+| detector residual at the strobe (mV) | at most 1 | schematic | 0.26 | 0.45 | 0.70 | 0.09 |
+| LO ripple at the comparator input (dB) | at most 0.1 | schematic | 0.055 | 0.034 | 0.032 | 0.095 |
+| trip at rfout from the comparator's decisions (dBm) | reported | schematic | -5.80 | -6.43 | -5.80 | -5.72 |
+| trip spread over 20 samples, sigma (dB) | at most 0.1 | schematic | 0.108 | 0.117 | | |
+| wanted tone after calibration, typical bench (dBm) | -7.5 to -4.5 | extracted | -5.67 | | | |
+| supply power at the calibrated code (mW) | at most 16 | extracted | 10.9 | | | |
+| LO leakage without mismatch, mixers and driver at code 13 (dBc) | at least 25 (30 stretch) | extracted | 67.3 | | | |
 
-The typical bench calibrates on the 5 MHz tone to code 13, the same code as the corners bench on the DC carrier at tt. Its spectrum lines at tt are -5.12 dBm wanted, -108.5 dBm image, -109.1 dBm LO, -57.6 dBm at fLO - 3 fBB, and -35.6 dBm and -54.6 dBm at the second and third harmonics of the wanted line. mu is 1.00003 at 0.1 GHz, where the output network is nearly open, and at least 1.031 from 1.5 GHz up (codes 0 and 31 at tt, from the records of `signoff sim signoff/bocage_tx.toml sparam --corner tt`). The 20 mismatch samples spread from 56.0 to 71.1 dBc of LO leakage, against 67.7 dBc without mismatch (`--samples 0`).
+The typical bench calibrates on the 5 MHz tone to code 14, the same code as the corners bench on the DC carrier at tt. Its spectrum lines at tt on the extracted core are -5.67 dBm wanted, -92.7 dBm image, -91.9 dBm LO and -58.0 dBm at fLO - 3 fBB. The four-phase mixer's LO-harmonic products are the largest spurs: -28.7 dBm at 3 fLO - fBB and -41.1 dBm at 5 fLO + fBB, against -36.9 dBm and -52.2 dBm at the second and third harmonics of the wanted line. The 20 mismatch samples of LO leakage are run by CI only.
+The trip spread is unmet at tt and ss_cold (0.32 and 0.35 dB 3-sigma against 0.3 dB) after three recorded attempts (`doc/failures.rst`), and stands in `signoff/pending`. The trip at ss_cold sits about 0.6 dB below the other corners, which comes from the detector's transfer at -40 C and 1.62 V, not from the comparator. The range crossings are in `doc/crossings.rst`.
 
-Output 1 dB compression, OIP3 and the model's agreement with the transistors are open, as are the logic bench, the reset test and the flow. `signoff/pending` lists them with every other part not built yet.
+The output model (compression, OIP3, the model's agreement with the transistors), the logic bench, the reset test, the flow, the linearity sweeps and the datasheet are not built yet. `signoff/pending` lists them with every other open item.
+
+### Run time
+
+CPU time of one run on the extracted core, from the runs above: corners about 10 minutes at each corner, typical 19 minutes, mismatch about 1.3 minutes a sample (20 samples), sparam 6 seconds. The schematic benches take about 25 seconds a trip run (4 corners and 40 samples) and 36 seconds an envdet run. One CI run is about 105 CPU minutes, dominated by the corners and typical benches on the extracted core.
 
 ## Set-up
 
@@ -44,10 +55,12 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with Verilator, and the `s
 
 ```
 make all      # Python environment and the co-simulation library
-make check    # measurement tests, signoff run on signoff/bocage_tx.toml, and the pending list
+make check    # measurement tests, layout, signoff run on every configuration in signoff/, and the pending list
 ```
 
-`make typical`, `make corners`, `make mismatch`, `make envdet` and `make sparam` run single benches and print their figures.
+`make typical`, `make corners`, `make mismatch`, `make envdet` and `make sparam` run single benches and print their figures. `make layout` draws the core into build/layout, `make extract` extracts it alone, `make layout-png` renders doc/layout.png and `make crossings` runs the range crossings.
+
+You also need Magic, Netgen and KLayout for the layout and its checks.
 
 ## Pins
 
@@ -61,7 +74,7 @@ make check    # measurement tests, signoff run on signoff/bocage_tx.toml, and th
 | cmp | out | comparator decision, high when the drain swing is above the reference |
 | clk_logic | out | clk delayed 1.5 to 4 ns by the clock buffer, clocks bocage_cal |
 | iref | in | 10 uA sunk by the chip's reference |
-| det_bias det_ref | in | detector reference pair, DC through 1 kohm each (1.30 V and 1.475 V in every bench) |
+| det_bias det_ref | in | detector reference pair, DC through 1 kohm each (1.1 V and 1.304 V in every bench) |
 | vdd vss | supply | 1.62 to 1.98 V |
 
 ## Calibration
