@@ -30,7 +30,7 @@ The driver, the DAC and both detectors form the drawn core, bocage_core, which `
 | S22, 2.40 to 2.48 GHz, codes 0 and 31 (dB) | at most -8 | extracted | -18.8 | -17.2 | -17.7 | -14.9 |
 | S22 with 50 fF more / less on the drain (dB) | reported | extracted | -13.4 / -12.9 | -11.6 / -15.2 | -11.4 / -14.4 | -13.9 / -11.7 |
 | stability factor mu, 0.1 to 10 GHz | at least 1 | extracted | 1.00003 | 1.00003 | 1.00003 | 1.00003 |
-| peak device voltage over the whole run (V) | at most 1.98 | extracted | PEAK_TT | 1.72 | 1.63 | PEAK_FF |
+| peak device voltage over the whole run (V) | at most 1.98 | extracted | 1.81 | 1.72 | 1.63 | 1.96 |
 | supply current at power-up, peak / settled (mA) | reported | extracted | 11.1 / 6.6 | 8.1 / 6.3 | 9.7 / 6.4 | 12.8 / 7.0 |
 | detector residual at the strobe (mV) | at most 1 | schematic | 0.26 | 0.45 | 0.70 | 0.09 |
 | LO ripple at the comparator input (dB) | at most 0.1 | schematic | 0.055 | 0.034 | 0.032 | 0.095 |
