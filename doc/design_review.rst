@@ -156,7 +156,7 @@ Figures below come from ``signoff sim signoff/bocage_tx.toml BENCH --corner C`` 
      - LO ripple at the comparator input of 0.19 to 0.24 dB.
      - serious
      - Larger hold and filter capacitors and a quiet comparator input.
-     - Row ``det_ripple`` (at most 0.1 dB), met (0.055, 0.034, 0.032, 0.095 dB).
+     - Row ``det_ripple`` (at most 0.1 dB), met (0.051, 0.030, 0.029, 0.091 dB).
    * - E4
      - One code can eat the model agreement row.
      - serious

@@ -92,3 +92,8 @@ Layout slips found by DRC and LVS
 ---------------------------------
 
 Every block went through DRC and LVS in a scratch configuration before it joined the core, and these slips were found on the way. In the detector the filter resistors shared instance names with the filter caps, so the generator redrew the caps as resistors and LVS found four MIMs in place of six. In the driver the reference device's outer stripe vias were placed from the cell origin instead of the diffusion edge and shorted ibias to vss, and the two halves' mid buses were left apart. In the core, a second ``gds write`` of a cell in one Magic session dropped the rpm layer from the resistor subcells (rpm.1a), so every cell is now reloaded before it is written, and plain ``getcell`` placed the DAC by its bounding box rather than its origin. The remaining hits were spacing, notch and minimum-area errors around via stacks and MIM plates (capm.2b_a, capm.11, m3.2, m3.6, LU.2), each mended in place.
+
+LO ripple at ff_cold in the sign-off run
+----------------------------------------
+
+The first whole ``signoff run`` of the reworked comparator read 0.106 dB of LO ripple at ff_cold against the 0.1 dB row, where the last block run had read 0.095 dB before the clk_logic delay resistor was shortened. A 36 fF MIM now sits on each comparator input and completes the detector's second filter section, which gives 0.091 dB at ff_cold (``signoff sim signoff/bocage_tx.toml envdet --corner ff_cold``). 100 fF brought the ripple to 0.070 dB but left 1.76 mV of residual at ss_hot against the 1 mV row, so the smaller value was kept. It leaves 0.91 mV at ss_hot, and both rows have little margin.

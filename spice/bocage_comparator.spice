@@ -31,6 +31,11 @@ xrla pa vss vss sky130_fd_pr__res_high_po w=0.35 l=47
 xrlb pb vss vss sky130_fd_pr__res_high_po w=0.35 l=47
 cwinp inp vss 4f
 cwinn inn vss 4f
+* 36 fF on each input completes the detector's second filter section, whose
+* LO ripple read 0.106 dB at ff_cold with the preamplifier's gate alone.
+* 100 fF left 1.76 mV of trial-step residual at ss_hot.
+xcinp inp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcinn inn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 cwptail ptail vss 6f
 cwpa pa vss 4f
 cwpb pb vss 4f

@@ -18,7 +18,7 @@ bocage-tx is a 2.4 GHz IEEE 802.15.4 transmit front end for SKY130. Two passive 
 
 ## Results
 
-The driver, the DAC and both detectors form the drawn core, bocage_core, which `layout/bocage_core.tcl` draws from the kit's device generators (picture in `doc/layout.png`, made by `layout/render.py`). Its KLayout and Magic DRC are clean, LVS matches (159 devices, 14 ports) and it measures 325.0 by 103.1 um. The whole-circuit, mismatch and sparam benches simulate the extracted core, and fail without it. The envdet and trip benches use the detector and comparator schematics, because the extracted core would make them about nine times slower. The figures below come from `signoff sim signoff/bocage_tx.toml BENCH --corner C` runs of this tree, one bench at one corner, and the source of each row is given. The ss_cold and ss_hot corners bench figures come from runs made before the DAC's bit-driver rails moved about 25 mV further inside the supplies, a change that touches only the bit drivers.
+The driver, the DAC and both detectors form the drawn core, bocage_core, which `layout/bocage_core.tcl` draws from the kit's device generators (picture in `doc/layout.png`, made by `layout/render.py`). Its KLayout and Magic DRC are clean, LVS matches (159 devices, 14 ports) and it measures 325.0 by 103.1 um. The whole-circuit, mismatch and sparam benches simulate the extracted core, and fail without it. The envdet and trip benches use the detector and comparator schematics, because the extracted core would make them about nine times slower. The figures below come from `signoff sim signoff/bocage_tx.toml BENCH --corner C` runs of this tree, one bench at one corner, and the source of each row is given. The trip rows come from runs made before 36 fF were added at each comparator input, which moved the residual and ripple rows to the figures shown. The ss_cold and ss_hot corners bench figures come from runs made before the DAC's bit-driver rails moved about 25 mV further inside the supplies, a change that touches only the bit drivers.
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -32,8 +32,8 @@ The driver, the DAC and both detectors form the drawn core, bocage_core, which `
 | stability factor mu, 0.1 to 10 GHz | at least 1 | extracted | 1.00003 | 1.00003 | 1.00003 | 1.00003 |
 | peak device voltage over the whole run (V) | at most 1.98 | extracted | 1.81 | 1.72 | 1.63 | 1.96 |
 | supply current at power-up, peak / settled (mA) | reported | extracted | 11.1 / 6.6 | 8.1 / 6.3 | 9.7 / 6.4 | 12.8 / 7.0 |
-| detector residual at the strobe (mV) | at most 1 | schematic | 0.26 | 0.45 | 0.70 | 0.09 |
-| LO ripple at the comparator input (dB) | at most 0.1 | schematic | 0.055 | 0.034 | 0.032 | 0.095 |
+| detector residual at the strobe (mV) | at most 1 | schematic | 0.33 | 0.60 | 0.91 | 0.11 |
+| LO ripple at the comparator input (dB) | at most 0.1 | schematic | 0.051 | 0.030 | 0.029 | 0.091 |
 | trip at rfout from the comparator's decisions (dBm) | reported | schematic | -5.80 | -6.43 | -5.80 | -5.72 |
 | trip spread over 20 samples, sigma (dB) | at most 0.1 | schematic | 0.108 | 0.117 | | |
 | wanted tone after calibration, typical bench (dBm) | -7.5 to -4.5 | extracted | -5.67 | | | |
