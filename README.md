@@ -38,9 +38,9 @@ The driver, the DAC and both detectors form the drawn core, bocage_core, which `
 | trip spread over 20 samples, sigma (dB) | at most 0.1 | schematic | 0.108 | 0.117 | | |
 | wanted tone after calibration, typical bench (dBm) | -7.5 to -4.5 | extracted | -5.67 | | | |
 | supply power at the calibrated code (mW) | at most 16 | extracted | 10.9 | | | |
-| LO leakage without mismatch, mixers and driver at code 13 (dBc) | at least 25 (30 stretch) | extracted | 67.3 | | | |
+| LO leakage, worst of 20 mismatch samples, mixers and driver at code 13 (dBc) | at least 25 (30 stretch) | extracted | 56.0 | | | |
 
-The typical bench calibrates on the 5 MHz tone to code 14, the same code as the corners bench on the DC carrier at tt. Its spectrum lines at tt on the extracted core are -5.67 dBm wanted, -92.7 dBm image, -91.9 dBm LO and -58.0 dBm at fLO - 3 fBB. The four-phase mixer's LO-harmonic products are the largest spurs: -28.7 dBm at 3 fLO - fBB and -41.1 dBm at 5 fLO + fBB, against -36.9 dBm and -52.2 dBm at the second and third harmonics of the wanted line. The 20 mismatch samples of LO leakage are run by CI only.
+The typical bench calibrates on the 5 MHz tone to code 14, the same code as the corners bench on the DC carrier at tt. Its spectrum lines at tt on the extracted core are -5.67 dBm wanted, -92.7 dBm image, -91.9 dBm LO and -58.0 dBm at fLO - 3 fBB. The four-phase mixer's LO-harmonic products are the largest spurs: -28.7 dBm at 3 fLO - fBB and -41.1 dBm at 5 fLO + fBB, against -36.9 dBm and -52.2 dBm at the second and third harmonics of the wanted line. Over the 20 fixed-seed mismatch samples of the mismatch bench on the extracted core, LO leakage spreads from 56.0 to 71.7 dBc (from the `signoff run signoff/bocage_tx.toml` of CI).
 The trip spread is unmet at tt and ss_cold (0.32 and 0.35 dB 3-sigma against 0.3 dB) after three recorded attempts (`doc/failures.rst`), and stands in `signoff/pending`. The trip at ss_cold sits about 0.6 dB below the other corners, which comes from the detector's transfer at -40 C and 1.62 V, not from the comparator. The range crossings are in `doc/crossings.rst`.
 
 The output model (compression, OIP3, the model's agreement with the transistors), the logic bench, the reset test, the flow, the linearity sweeps and the datasheet are not built yet. `signoff/pending` lists them with every other open item.
