@@ -96,7 +96,7 @@ The block benches moved four numbers of the level plan. The review above still a
 Review of the first cut and its changes
 ---------------------------------------
 
-Figures below come from ``signoff sim signoff/bocage_tx.toml BENCH --corner C`` runs on the extracted core where the bench includes it, and on the detector and comparator schematics in the envdet and trip benches. Corners are given as tt, ss_cold, ss_hot and ff_cold.
+Figures below come from the ``signoff run`` of both configurations in CI, and from ``signoff sim signoff/bocage_tx.toml BENCH --corner C`` runs for the power-up current, on the extracted core where the bench includes it, and on the detector and comparator schematics in the envdet and trip benches. Corners are given as tt, ss_cold, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ Figures below come from ``signoff sim signoff/bocage_tx.toml BENCH --corner C`` 
      - Detector trips in the top 1.3 dB of the window, and 16 mV of untrimmed offset calibrates ss_hot to -4.39 dBm and ss_cold to -8.38 dBm.
      - blocking
      - Trip set with the reference pair (1.1 V and 1.304 V) at about 0.458 V of drain amplitude, lvt pfet comparator with a preamplifier at the detector's common mode, larger diodes and one mirror for both sinks.
-     - Trip bench (trip_dbm -5.80, -6.43, -5.80, -5.72 dBm, schematic) and the spread rows at tt and ss_cold, missed (0.32 and 0.35 dB 3-sigma against 0.3 dB, pending after three attempts). Row ``pout_cal_margin`` (-6.9 to -5.1 dBm) met on the extracted core (-5.69, -6.28, -5.73, -5.50 dBm). The model's 3-sigma calibrated power is not built yet.
+     - Trip bench (trip_dbm -5.84, -6.48, -5.85, -5.76 dBm, schematic) and the spread rows at tt and ss_cold, missed (0.30 and 0.34 dB 3-sigma, sigma 0.102 and 0.112 dB against 0.1 dB, pending after three attempts). Row ``pout_cal_margin`` (-6.9 to -5.1 dBm) met on the extracted core (-5.69, -6.28, -5.73, -5.50 dBm). The model's 3-sigma calibrated power is not built yet.
    * - D2
      - The cascode gate comes up about 30 ns after the supply ramp, so the DAC lifts the bias node to VDD and the cascode sees 2.39 V at ff_cold.
      - serious
@@ -126,7 +126,7 @@ Figures below come from ``signoff sim signoff/bocage_tx.toml BENCH --corner C`` 
      - Comparator, clock buffer and DAC bit-driver devices above 1.98 V at ff_cold.
      - minor
      - Comparator latch and inverters and the DAC bit drivers on local rails inside the supplies, an nfet equaliser in place of the clamps.
-     - Corners bench ``peak_device`` covers every comparator and bit-driver device, met at four corners on the extracted core.
+     - Corners bench ``peak_device`` covers every comparator and bit-driver device, met at four corners on the extracted core (1.81, 1.69, 1.61, 1.96 V).
    * - D5
      - The envdet trip left the comparator's offset, kickback and common mode out of every figure.
      - serious

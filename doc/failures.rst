@@ -71,7 +71,7 @@ The spread rows ask for the drain amplitude at the comparator's own trip to spre
 2. An lvt pfet StrongARM at the detector's common mode, 48 um lvt diodes with the diode's own capacitance as the divider's lower arm, one mirror diode for both sinks (``signoff sim signoff/bocage_tx.toml trip --corner tt --samples 20``). The trip spread 0.37 dB 3-sigma at tt and 0.33 dB at ss_cold. A detector-only run gave the pair 3.0 mV sigma (0.10 dB), so the comparator added about 2.2 mV. The slope stayed near 30 mV/dB, because the diode's body effect takes about 20% of it.
 3. A continuous lvt pfet preamplifier (w=96 l=1) ahead of the latch, which divides the latch's offset by its gain (the same command at tt and ss_cold). The trip spread 0.108 dB sigma (0.32 dB 3-sigma) at tt and 0.117 dB sigma (0.35 dB) at ss_cold. The comparator now adds about 1.2 mV, so the detector pair alone uses the whole budget. The preamplifier's output common mode also sits at 0.16 V at tt and 0.07 V at ss_cold, far below the 0.45 V intended, so its gain is only about 4, less at ss_cold.
 
-The rows stay unmet with these figures. A larger diode area would cut the pair's offset, but the diode is also the divider's lower arm and sets the load on the drain, whose capacitance the tank can hardly take. The next attempt is a longer diode (l=1) with a larger top plate, and a preamplifier bias that holds its output common mode.
+With 36 fF added at each comparator input (see below), the sign-off run read 0.102 dB sigma (0.30 dB 3-sigma) at tt and 0.112 dB (0.34 dB) at ss_cold. The rows stay unmet with these figures. A larger diode area would cut the pair's offset, but the diode is also the divider's lower arm and sets the load on the drain, whose capacitance the tank can hardly take. The next attempt is a longer diode (l=1) with a larger top plate, and a preamplifier bias that holds its output common mode.
 
 Trip servo sign with the preamplifier
 -------------------------------------

@@ -18,7 +18,7 @@ bocage-tx is a 2.4 GHz IEEE 802.15.4 transmit front end for SKY130. Two passive 
 
 ## Results
 
-The driver, the DAC and both detectors form the drawn core, bocage_core, which `layout/bocage_core.tcl` draws from the kit's device generators (picture in `doc/layout.png`, made by `layout/render.py`). Its KLayout and Magic DRC are clean, LVS matches (159 devices, 14 ports) and it measures 325.0 by 103.1 um. The whole-circuit, mismatch and sparam benches simulate the extracted core, and fail without it. The envdet and trip benches use the detector and comparator schematics, because the extracted core would make them about nine times slower. The figures below come from `signoff sim signoff/bocage_tx.toml BENCH --corner C` runs of this tree, one bench at one corner, and the source of each row is given. The trip rows come from runs made before 36 fF were added at each comparator input, which moved the residual and ripple rows to the figures shown. The ss_cold and ss_hot corners bench figures come from runs made before the DAC's bit-driver rails moved about 25 mV further inside the supplies, a change that touches only the bit drivers.
+The driver, the DAC and both detectors form the drawn core, bocage_core, which `layout/bocage_core.tcl` draws from the kit's device generators (picture in `doc/layout.png`, made by `layout/render.py`). Its KLayout and Magic DRC are clean, LVS matches (159 devices, 14 ports) and it measures 325.0 by 103.1 um. The whole-circuit, mismatch and sparam benches simulate the extracted core, and fail without it. The envdet and trip benches use the detector and comparator schematics, because the extracted core would make them about nine times slower. The figures below come from the `signoff run` of both configurations in one clean-clone `.ci/run` of this tree (16.5 minutes on 8 cores, 107 CPU minutes), and the source of each row is given. signoff's own table labels the bocage_tx rows "schematic" because that configuration is of kind models, while every run of the typical, corners, mismatch and sparam benches holds the extracted core.
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -30,24 +30,24 @@ The driver, the DAC and both detectors form the drawn core, bocage_core, which `
 | S22, 2.40 to 2.48 GHz, codes 0 and 31 (dB) | at most -8 | extracted | -18.8 | -17.2 | -17.7 | -14.9 |
 | S22 with 50 fF more / less on the drain (dB) | reported | extracted | -13.4 / -12.9 | -11.6 / -15.2 | -11.4 / -14.4 | -13.9 / -11.7 |
 | stability factor mu, 0.1 to 10 GHz | at least 1 | extracted | 1.00003 | 1.00003 | 1.00003 | 1.00003 |
-| peak device voltage over the whole run (V) | at most 1.98 | extracted | 1.81 | 1.72 | 1.63 | 1.96 |
+| peak device voltage over the whole run (V) | at most 1.98 | extracted | 1.81 | 1.69 | 1.61 | 1.96 |
 | supply current at power-up, peak / settled (mA) | reported | extracted | 11.1 / 6.6 | 8.1 / 6.3 | 9.7 / 6.4 | 12.8 / 7.0 |
 | detector residual at the strobe (mV) | at most 1 | schematic | 0.33 | 0.60 | 0.91 | 0.11 |
 | LO ripple at the comparator input (dB) | at most 0.1 | schematic | 0.051 | 0.030 | 0.029 | 0.091 |
-| trip at rfout from the comparator's decisions (dBm) | reported | schematic | -5.80 | -6.43 | -5.80 | -5.72 |
-| trip spread over 20 samples, sigma (dB) | at most 0.1 | schematic | 0.108 | 0.117 | | |
+| trip at rfout from the comparator's decisions (dBm) | reported | schematic | -5.84 | -6.48 | -5.85 | -5.76 |
+| trip spread over 20 samples, sigma (dB) | at most 0.1 | schematic | 0.102 | 0.112 | | |
 | wanted tone after calibration, typical bench (dBm) | -7.5 to -4.5 | extracted | -5.67 | | | |
 | supply power at the calibrated code (mW) | at most 16 | extracted | 10.9 | | | |
 | LO leakage, worst of 20 mismatch samples, mixers and driver at code 13 (dBc) | at least 25 (30 stretch) | extracted | 56.0 | | | |
 
-The typical bench calibrates on the 5 MHz tone to code 14, the same code as the corners bench on the DC carrier at tt. Its spectrum lines at tt on the extracted core are -5.67 dBm wanted, -92.7 dBm image, -91.9 dBm LO and -58.0 dBm at fLO - 3 fBB. The four-phase mixer's LO-harmonic products are the largest spurs: -28.7 dBm at 3 fLO - fBB and -41.1 dBm at 5 fLO + fBB, against -36.9 dBm and -52.2 dBm at the second and third harmonics of the wanted line. Over the 20 fixed-seed mismatch samples of the mismatch bench on the extracted core, LO leakage spreads from 56.0 to 71.7 dBc (from the `signoff run signoff/bocage_tx.toml` of CI).
-The trip spread is unmet at tt and ss_cold (0.32 and 0.35 dB 3-sigma against 0.3 dB) after three recorded attempts (`doc/failures.rst`), and stands in `signoff/pending`. The trip at ss_cold sits about 0.6 dB below the other corners, which comes from the detector's transfer at -40 C and 1.62 V, not from the comparator. The range crossings are in `doc/crossings.rst`.
+The typical bench calibrates on the 5 MHz tone to code 14 (spectrum lines from `signoff sim signoff/bocage_tx.toml typical --corner tt` on the same extracted core, before 36 fF were added at each comparator input), the same code as the corners bench on the DC carrier at tt. Its spectrum lines at tt on the extracted core are -5.67 dBm wanted, -92.7 dBm image, -91.9 dBm LO and -58.0 dBm at fLO - 3 fBB. The four-phase mixer's LO-harmonic products are the largest spurs: -28.7 dBm at 3 fLO - fBB and -41.1 dBm at 5 fLO + fBB, against -36.9 dBm and -52.2 dBm at the second and third harmonics of the wanted line. Over the 20 fixed-seed mismatch samples of the mismatch bench on the extracted core, LO leakage spreads from 56.0 to 71.7 dBc .
+The trip spread is unmet at tt and ss_cold (0.30 and 0.34 dB 3-sigma, sigma 0.102 and 0.112 dB against 0.1 dB) after three recorded attempts (`doc/failures.rst`), and stands in `signoff/pending`. The trip at ss_cold sits about 0.6 dB below the other corners, which comes from the detector's transfer at -40 C and 1.62 V, not from the comparator. The range crossings are in `doc/crossings.rst`.
 
 The output model (compression, OIP3, the model's agreement with the transistors), the logic bench, the reset test, the flow, the linearity sweeps and the datasheet are not built yet. `signoff/pending` lists them with every other open item.
 
 ### Run time
 
-CPU time of one run on the extracted core, from the runs above: corners about 10 minutes at each corner, typical 19 minutes, mismatch about 1.3 minutes a sample (20 samples), sparam 6 seconds. The schematic benches take about 25 seconds a trip run (4 corners and 40 samples) and 36 seconds an envdet run. One CI run is about 105 CPU minutes, dominated by the corners and typical benches on the extracted core.
+CPU time of one run on the extracted core, from the runs above: corners about 10 minutes at each corner, typical 19 minutes, mismatch about 1.3 minutes a sample (20 samples), sparam 6 seconds. The schematic benches take about 25 seconds a trip run (4 corners and 40 samples) and 36 seconds an envdet run. One CI run took 107 CPU minutes and 16.5 minutes on 8 cores, dominated by the corners and typical benches on the extracted core.
 
 ## Set-up
 
