@@ -130,7 +130,7 @@ Figures below come from the ``signoff run`` of both configurations in CI, and fr
    * - D5
      - The envdet trip left the comparator's offset, kickback and common mode out of every figure.
      - serious
-     - Trip bench that reads the comparator's own decisions on a slow ramp, at every corner and with 20 samples at tt and ss_cold.
+     - Trip bench in which each comparator decision steps the drain level down or up, so the level dithers about the comparator's own trip. The trip is the mean level over the last 16 decisions, two turns of the strobe's phase against the LO. It runs at every corner and with 20 samples at tt and ss_cold.
      - Trip bench at four corners and the spread rows (see D1).
    * - D6
      - res_high_po of w=1 and w=24 and a 45 um MIM cannot be drawn.
