@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all venv test envdet typical corners mismatch sparam layout layout-png extract crossings check pending clean
+.PHONY: all venv test envdet typical corners mismatch sparam logic layout layout-png extract crossings check pending clean
 
 all: venv cosim
 
@@ -34,6 +34,10 @@ typical: all
 
 sparam: all
 	signoff sim $(CONFIG) sparam --corner tt --out build/sim/sparam
+
+# calibration logic testbench and reset test, once
+logic: venv
+	signoff sim $(CONFIG) logic --out build/sim/logic
 
 # every specified corner or sample
 corners: all
