@@ -1,0 +1,23 @@
+* model run: detector pair offset, mismatch copies at DC
+
+.include @HEADER@
+.include @NETLIST@
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vbias bias_src 0 1.1
+vref ref_src 0 1.304
+
+* chip reference current through the DAC's reference device
+iref iref 0 10u
+xpref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* detector pairs, each with its own mismatch draw and reference resistors
+@COPIES@
+
+.control
+set num_threads=1
+op
+@PRINTS@
+.endc
+.end
