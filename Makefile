@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all venv test envdet typical corners mismatch sparam layout layout-png extract crossings check pending clean
+.PHONY: all venv test envdet typical corners mismatch sparam flow layout layout-png extract crossings check pending clean
 
 all: venv cosim
 
@@ -43,6 +43,10 @@ corners: all
 
 mismatch: all
 	signoff sim $(CONFIG) mismatch --corner tt --samples 20 --out build/sim/mismatch
+
+# calibration logic through the stock OpenROAD flow
+flow: venv
+	$(PYTHON) flow/run_flow.py build/flow
 
 # shortest bench of each block at the range crossings, outside CI
 CROSSINGS := slow_cold fast_hot_low ss_low_rc ff_high_rc
