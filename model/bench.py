@@ -33,13 +33,13 @@ NOMINAL_PERIODS = 24
 DETECTOR_PERIODS = 4
 
 # compression staircase, dB about the nominal carrier
-COMPRESSION_START = (-10.0, 12e-9)
+COMPRESSION_START = (-10.0, 10e-9)
 COMPRESSION_STEPS = (-4.0, 0.0, 3.0, 6.0, 9.0)
-COMPRESSION_STEP = 5e-9
+COMPRESSION_STEP = 4e-9
 COMPRESSION_PERIODS = 4
 
-# two tones at fLO +- fLO/96, so 96 LO periods hold whole periods of every line
-TONE_OFFSET = F_LO / 96
+# two tones at fLO +- fLO/48, so 48 LO periods hold whole periods of every line
+TONE_OFFSET = F_LO / 48
 TWO_TONE_SETTLE = 16e-9
 TWO_TONE_LINE_EMF = 0.1125
 
@@ -49,15 +49,16 @@ SLOPE_FACTOR_GUESS = 0.57
 
 # offset runs
 DETECTOR_COPIES = 20
-COMPARATOR_COPIES = 12
-COMPARATOR_STOP = 312.5e-9
-COMPARATOR_AVERAGE = (212.5e-9, 312.5e-9)
+COMPARATOR_COPIES = 10
+COMPARATOR_STOP = 287.5e-9
+COMPARATOR_AVERAGE = (187.5e-9, 287.5e-9)
 
 # mixer output resistance seen by the driver, one 50 ohm line and one switch
 SOURCE_OHM = 65
 
-CALIBRATION_STOP = 200e-9
-CALIBRATION_ENABLE = 25.05e-9
+CALIBRATION_STOP = 182e-9
+CALIBRATION_ENABLE = 17.55e-9
+CALIBRATION_PERIODS = 24
 
 
 def emit(name, value):
@@ -250,7 +251,7 @@ class Runs:
         time = data["time"]
         first_rising_edge(time, data["done"], self.vdd / 2, CALIBRATION_ENABLE, "done")
         code = code_at(time, [data[bit] for bit in BITS], self.vdd, CALIBRATION_STOP)
-        start = CALIBRATION_STOP - 48 * PERIOD
+        start = CALIBRATION_STOP - CALIBRATION_PERIODS * PERIOD
         output = line_amplitude(time, data["rfout"], F_LO, start, CALIBRATION_STOP)
         return code, float(equations.dbm(output))
 
@@ -336,7 +337,7 @@ def model(runs, calibration):
     emfs = [EMF] * 3 + [emf for emf, _ in steps]
     fit_currents = [currents[run["code"]] for run in nominal] + [currents[code_first]] * len(steps)
     outputs = [run["output"] for run in nominal] + [output for _, output in steps]
-    start = {"g0": g_nominal * 1.05, "alpha": alpha_nominal, "vsat0": 3 * g_nominal * EMF, "smoothness": 2.0}
+    start = {"g0": g_nominal, "alpha": alpha_nominal, "vsat0": 3 * g_nominal * EMF, "smoothness": 2.0}
     parameters, fit_error = fit.rapp_model(emfs, fit_currents, outputs, reference, start)
     model_output = lambda code: float(equations.output_amplitude(EMF, currents[code], parameters))
     code_model = search_amplitude(lambda code: model_output(code) / match_ratio, trip)
@@ -360,6 +361,14 @@ def model(runs, calibration):
         shifted_trip = trip * 10 ** (3 * sign * sigma_db / 20)
         code = search_amplitude(lambda code: model_output(code) / match_ratio, shifted_trip)
         shifted[sign] = (code, float(equations.dbm(model_output(code))))
+
+    # model curve beside the runs, for the datasheet
+    measured = {run["code"]: float(equations.dbm(run["output"])) for run in nominal}
+    with (runs.folder / "model_curve.csv").open("w") as handle:
+        handle.write("code,current_ma,model_pout_dbm,run_pout_dbm\n")
+        for code in range(32):
+            run_pout = f"{measured[code]:.4f}" if code in measured else ""
+            handle.write(f"{code},{currents[code] * 1e3:.4f},{equations.dbm(model_output(code)):.4f},{run_pout}\n")
 
     # output noise floor
     density = runs.noise(code_model)

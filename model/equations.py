@@ -41,10 +41,17 @@ def output_amplitude(emf, current, parameters):
     return rapp(linear, vsat, parameters["smoothness"])
 
 
+def output_compression(vsat, smoothness, compression_db):
+    """Output amplitude at which the Rapp curve sits compression_db below its linear extension."""
+    if not 0 < compression_db < 20:
+        raise ValueError(f"compression of {compression_db} dB is outside the curve's range")
+    linear = vsat * (10 ** (smoothness * compression_db / 10) - 1) ** (1 / (2 * smoothness))
+    return linear * 10 ** (-compression_db / 20)
+
+
 def output_1db_compression(vsat, smoothness):
     """Output amplitude at which the Rapp curve sits 1 dB below its linear extension."""
-    linear = vsat * (10 ** (smoothness / 10) - 1) ** (1 / (2 * smoothness))
-    return linear * 10 ** (-1 / 20)
+    return output_compression(vsat, smoothness, 1.0)
 
 
 def cubic_from_two_tone(tone_input, fundamental, intermod):

@@ -152,3 +152,15 @@ def test_error_in_log_fails(tmp_path):
 def test_deck_needs_every_value():
     with pytest.raises(KeyError):
         ngspice.render("currents", {"HEADER": "h"})
+
+
+
+def test_compression_point_of_any_depth():
+    vsat, smoothness = 0.7, 2.0
+    assert equations.output_1db_compression(vsat, smoothness) == pytest.approx(
+        equations.output_compression(vsat, smoothness, 1.0))
+    shallow = equations.output_compression(vsat, smoothness, 0.5)
+    assert equations.rapp(shallow * 10 ** (0.5 / 20), vsat, smoothness) == pytest.approx(shallow, rel=1e-9)
+    assert shallow < equations.output_1db_compression(vsat, smoothness)
+    with pytest.raises(ValueError):
+        equations.output_compression(vsat, smoothness, -0.2)

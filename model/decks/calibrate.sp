@@ -32,8 +32,8 @@ rlo90 lo90_src lo90 50
 rlo180 lo180_src lo180 50
 rlo270 lo270_src lo270 50
 
-* 40 MHz clock through 50 ohm, rising at 12.5 ns + k 25 ns
-vclk clk_src 0 pulse(0 {vdd} 12.5n 100p 100p 12.4n 25n)
+* 40 MHz clock through 50 ohm, rising at 5 ns + k 25 ns
+vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 12.4n 25n)
 rclk clk_src clk 50
 
 iref iref 0 10u
@@ -42,12 +42,12 @@ vref ref_src 0 1.304
 rbias bias_src det_bias 1k
 rref ref_src det_ref 1k
 
-* reset released and enable raised on the falling clock edge at 25 ns
+* reset released and enable raised on the falling clock edge at 17.5 ns
 * The supply and carrier start settled, so the search begins at once. The
-* first strobe that decides a bit comes at 62.5 ns, after the detector has
-* settled on the mid code.
-vrst rst_src 0 pwl(0 0 25n 0 25.1n {vdd})
-ven en_src 0 pwl(0 0 25n 0 25.1n {vdd})
+* first strobe that decides a bit comes at 55 ns, after the detector has
+* settled on the mid code, which takes about 30 ns from the operating point.
+vrst rst_src 0 pwl(0 0 17.5n 0 17.6n {vdd})
+ven en_src 0 pwl(0 0 17.5n 0 17.6n {vdd})
 
 xtx bbip bbin bbqp bbqn lo0 lo90 lo180 lo270 rfout clk d0 d1 d2 d3 d4
 + cmp clk_logic iref det_bias det_ref vdd vss bocage_tx
@@ -55,6 +55,11 @@ rload rfout 0 50
 
 .ic v(xtx.g0)={@GATE_START@*vdd} v(xtx.g90)={@GATE_START@*vdd}
 + v(xtx.g180)={@GATE_START@*vdd} v(xtx.g270)={@GATE_START@*vdd}
+
+* start the sum node at the baseband common mode
+* With every switch off in the operating point the sum node floats near 0.29 V,
+* and its step to 0.5 V through Cc lifts the driver gate for about 10 ns.
+.ic v(xtx.sum)=0.5 v(xtx.acgnd)=0.5
 
 * calibration logic
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
@@ -68,7 +73,8 @@ abridge_out [ddone dc4 dc3 dc2 dc1 dc0] [done d4 d3 d2 d1 d0] toanalog
 .control
 set num_threads=1
 save v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4)
-tran 4p @STOP@ 0 4p
+* 6 ps steps moved the calibrated power 0.01 dB against 4 ps at tt and kept the code
+tran 6p @STOP@ 0 6p
 wrdata calibrate.dat v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4)
 .endc
 .end

@@ -11,8 +11,8 @@ vcm cm 0 @COMMON_MODE@
 vclk clk_src 0 pulse(0 {vdd} 12.5n 100p 100p 12.4n 25n)
 rclk clk_src clk 50
 
-* servo step, 2 mV for four decisions, then 0.5 mV and 0.2 mV
-vstep step 0 pwl(0 0 10n 0 10.1n 2m 110n 2m 110.1n 0.5m 210n 0.5m 210.1n 0.2m)
+* servo step, 2 mV for four decisions, then 0.5 mV for three and 0.2 mV
+vstep step 0 pwl(0 0 10n 0 10.1n 2m 110n 2m 110.1n 0.5m 185n 0.5m 185.1n 0.2m)
 
 * comparators, each stepping its own input difference down while CMP is high
 * The 5.2 kohm feeds stand for the detector's output sections.

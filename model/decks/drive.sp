@@ -58,6 +58,11 @@ rload rfout 0 50
 .ic v(xtx.g0)={@GATE_START@*vdd} v(xtx.g90)={@GATE_START@*vdd}
 + v(xtx.g180)={@GATE_START@*vdd} v(xtx.g270)={@GATE_START@*vdd}
 
+* start the sum node at the baseband common mode
+* With every switch off in the operating point the sum node floats near 0.29 V,
+* and its step to 0.5 V through Cc lifts the driver gate for about 10 ns.
+.ic v(xtx.sum)=0.5 v(xtx.acgnd)=0.5
+
 .options method=gear maxord=2
 .control
 set num_threads=1

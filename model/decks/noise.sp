@@ -29,7 +29,7 @@ rload rfout 0 50
 set num_threads=1
 noise v(rfout) vin lin 1 2.405g 2.405g
 setplot noise1
-let density = onoise_spectrum[0]
+let density = onoise_spectrum
 echo output_noise_density = $&density
 .endc
 .end
