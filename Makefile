@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all venv test envdet typical corners mismatch sparam logic flow layout layout-png extract crossings check pending clean
+.PHONY: all venv test envdet typical corners mismatch model sparam logic flow layout layout-png datasheet-plots extract crossings check pending clean
 
 all: venv cosim
 
@@ -48,6 +48,12 @@ corners: all
 mismatch: all
 	signoff sim $(CONFIG) mismatch --corner tt --samples 20 --out build/sim/mismatch
 
+# model fitted at every corner and compared with one transistor calibration
+model: all layout
+	for corner in tt ss_cold ss_hot ff_cold; do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/sim/model_$$corner || exit 1; \
+	done
+
 # calibration logic through the stock OpenROAD flow
 flow: venv
 	$(PYTHON) flow/run_flow.py build/flow
@@ -76,6 +82,10 @@ layout:
 # extracted core, alone
 extract: layout
 	signoff extract $(CORE_CONFIG) bocage_core
+
+# datasheet figures from the last signoff run of bocage_tx
+datasheet-plots: venv
+	$(PYTHON) -m measure.datasheet_plots build/signoff/bocage_tx doc/figures
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/$(LAYOUT_CELL).gds doc/layout.png

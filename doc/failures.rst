@@ -97,3 +97,18 @@ LO ripple at ff_cold in the sign-off run
 ----------------------------------------
 
 The first whole ``signoff run`` of the reworked comparator read 0.106 dB of LO ripple at ff_cold against the 0.1 dB row, where the last block run had read 0.095 dB before the clk_logic delay resistor was shortened. A 36 fF MIM now sits on each comparator input and completes the detector's second filter section, which gives 0.091 dB at ff_cold (``signoff sim signoff/bocage_tx.toml envdet --corner ff_cold``). 100 fF brought the ripple to 0.070 dB but left 1.76 mV of residual at ss_hot against the 1 mV row, so the smaller value was kept. It leaves 0.91 mV at ss_hot, and both rows have little margin.
+
+Model compression from an unsettled start
+-----------------------------------------
+
+The model bench's first compression staircase at tt read the gain at -10 dB of drive 0.46 dB above the gain at -4 dB, and the Rapp fit followed it with a knee so soft (smoothness 0.36) that OP1dB came out at -3.51 dBm, below the -4 dBm row's margin (``signoff sim signoff/bocage_tx.toml model --corner tt``, extracted core). At ss_cold the same step read 1.13 dB. The lowest step was not settled. In the operating point every mixer switch is off, so the sum node floats near 0.29 V. When the LO starts it steps to the 0.5 V baseband common mode, and through Cc this lifts the driver gate for about 10 ns. The model's decks now start the sum node and the quads' AC ground at 0.5 V, and the output settles within about 2 ns. The gain then stays within 0.1 dB from -10 dB to 0 dB of drive, and OP1dB reads +2.7 dBm at tt and -1.0 dBm at ss_cold.
+
+Flow constraints that paired unrelated corners
+----------------------------------------------
+
+The first flow constraints gave clk_logic a source latency of 1.5 to 4 ns and CMP an input delay of 0.79 to 2.12 ns. OpenSTA launched the code outputs with the late latency and checked them against the early one, and paired the ss_cold decision delay with the ff_cold clock delay, so setup read -2.32 ns on the code outputs and -1.06 ns on CMP. Both delays come from the comparator on the same die, so they move together. flow/slack.tcl now names the corner before it reads flow/bocage_cal.sdc, and the SDC takes the clk_logic delay and the decision delay of that corner (4.0 ns with 1.86 to 2.12 ns at slow, 1.5 ns with 0.79 to 0.88 ns at fast).
+
+Code output budget at the slow corner
+-------------------------------------
+
+With the 100 C slow library the routed logic met setup on code[4] with 0.178 ns, but the -40 C library at 1.60 V, which matches ss_cold, read -0.061 ns. code[4] came from a weak set flip-flop (1.36 ns clock to output) followed by a 0.27 ns output buffer, and the resizer does not resize flip-flops. The flow now buffers only the inputs (BUFFER_PORTS_ARGS = -inputs). Synthesis then picks a stronger flip-flop, and setup reads +0.119 ns at the slow corner.

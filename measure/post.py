@@ -25,7 +25,7 @@ BITS = ["d0", "d1", "d2", "d3", "d4"]
 # bench timing, as in the decks
 CORNERS = {"mid_end": 95e-9, "enable": 100.05e-9, "end": 290e-9,
            "powerup_end": 40e-9, "settle_start": 80e-9}
-TYPICAL = {"enable": 100.05e-9, "start": 250e-9, "end": 450e-9}
+TYPICAL = {"enable": 1.05e-9, "start": 155e-9, "end": 355e-9}
 MISMATCH = {"start": 20e-9, "end": 60e-9}
 
 

@@ -31,16 +31,17 @@ GATE_START = 7 / 18 - 0.19
 NOMINAL_STOP = 30e-9
 NOMINAL_PERIODS = 24
 DETECTOR_PERIODS = 4
+NOMINAL_WEIGHT = 3.0
 
 # compression staircase, dB about the nominal carrier
-COMPRESSION_START = (-10.0, 10e-9)
+COMPRESSION_START = (-10.0, 6e-9)
 COMPRESSION_STEPS = (-4.0, 0.0, 3.0, 6.0, 9.0)
 COMPRESSION_STEP = 4e-9
 COMPRESSION_PERIODS = 4
 
 # two tones at fLO +- fLO/48, so 48 LO periods hold whole periods of every line
 TONE_OFFSET = F_LO / 48
-TWO_TONE_SETTLE = 16e-9
+TWO_TONE_SETTLE = 8e-9
 TWO_TONE_LINE_EMF = 0.1125
 
 # first guesses that pick the second and third fit codes
@@ -56,8 +57,8 @@ COMPARATOR_AVERAGE = (187.5e-9, 287.5e-9)
 # mixer output resistance seen by the driver, one 50 ohm line and one switch
 SOURCE_OHM = 65
 
-CALIBRATION_STOP = 182e-9
-CALIBRATION_ENABLE = 17.55e-9
+CALIBRATION_STOP = 164e-9
+CALIBRATION_ENABLE = 1.05e-9
 CALIBRATION_PERIODS = 24
 
 
@@ -173,7 +174,7 @@ class Runs:
         ends = list(starts[1:]) + [stop]
         points = []
         for level, end in zip(levels, ends):
-            periods = 10 if level == COMPRESSION_START[0] else COMPRESSION_PERIODS
+            periods = 6 if level == COMPRESSION_START[0] else COMPRESSION_PERIODS
             output = line_amplitude(data["time"], data["rfout"], F_LO, end - periods * PERIOD, end)
             points.append((EMF * 10 ** (level / 20), output))
         return points
@@ -271,13 +272,46 @@ def collect(figures, prefix, count):
 
 
 def neighbour_codes(first, currents, trip_guess):
-    """Second and third fit codes: the guessed calibrated code and its neighbour across the trip."""
+    """Second fit code: the calibrated code guessed from the mid-code run alone."""
     amplitude = lambda code: first["drain"] * (currents[code] / currents[first["code"]]) ** ALPHA_GUESS
     second = search_amplitude(amplitude, trip_guess)
     second = min(max(second, 1), 30)
     if second == first["code"]:
         second += -1 if first["drain"] > trip_guess else 1
     return second
+
+
+def third_code(first, second, currents, comparator_offset):
+    """Third fit code: the calibrated code or its upper neighbour predicted from two runs.
+
+    Together with the nearer of the first two runs it brackets the trip, so the
+    trip is interpolated between codes that the search actually decides on.
+    """
+    slope_factor, offset = fit.detector_line([first["drain"], second["drain"]],
+                                             [first["difference"], second["difference"]])
+    trip = equations.trip_amplitude(slope_factor, offset, comparator_offset)
+    g0, alpha = fit.power_law([currents[first["code"]], currents[second["code"]]],
+                              [first["drain"], second["drain"]], currents[MID_CODE])
+    predicted = search_amplitude(lambda code: g0 * (currents[code] / currents[MID_CODE]) ** alpha, trip)
+    for code in (predicted, predicted + 1, predicted - 1, predicted + 2):
+        if 0 <= code <= 31 and code not in (first["code"], second["code"]):
+            return code
+    raise fit.FitError("no third fit code near the trip")
+
+
+def trip_pair_first(results, comparator_offset):
+    """Runs ordered so that the first two bracket the trip where two of them do.
+
+    Without a bracketing pair the two nearest the trip come first.
+    """
+    distance = lambda run: abs(run["difference"] - comparator_offset)
+    below = sorted((run for run in results if run["difference"] < comparator_offset), key=distance)
+    above = sorted((run for run in results if run["difference"] >= comparator_offset), key=distance)
+    if below and above:
+        pair = [below[0], above[0]]
+    else:
+        pair = sorted(results, key=distance)[:2]
+    return pair + [run for run in results if run not in pair]
 
 
 def main():
@@ -307,17 +341,10 @@ def model(runs, calibration):
     trip_guess = first["drain"] - (first["difference"] - comparator_offset) / SLOPE_FACTOR_GUESS
     second = runs.nominal(neighbour_codes(first, currents, trip_guess))
 
-    slope_factor, offset = fit.detector_line([first["drain"], second["drain"]],
-                                             [first["difference"], second["difference"]])
-    trip = equations.trip_amplitude(slope_factor, offset, comparator_offset)
-    above = second["drain"] > trip
-    third_code = second["code"] - 1 if above else second["code"] + 1
-    if third_code == first["code"] or not 0 <= third_code <= 31:
-        third_code = second["code"] + 1 if above else second["code"] - 1
-    third = runs.nominal(third_code)
-    nominal = sorted([first, second, third], key=lambda run: abs(run["drain"] - trip))
+    third = runs.nominal(third_code(first, second, currents, comparator_offset))
+    nominal = trip_pair_first([first, second, third], comparator_offset)
 
-    # detector transfer and trip from the two runs nearest the trip
+    # detector transfer and trip from the pair that brackets it
     slope_factor, offset = fit.detector_line([run["drain"] for run in nominal[:2]],
                                              [run["difference"] for run in nominal[:2]])
     trip = equations.trip_amplitude(slope_factor, offset, comparator_offset)
@@ -333,12 +360,16 @@ def model(runs, calibration):
     code_first = search_amplitude(nominal_drain, trip)
 
     # compression and the full model
+    # The settled nominal runs weigh three times a staircase step, because the
+    # search decides on them and a step reads up to 0.04 dB low while the
+    # detector recharges after it.
     steps = runs.compression(code_first)
     emfs = [EMF] * 3 + [emf for emf, _ in steps]
     fit_currents = [currents[run["code"]] for run in nominal] + [currents[code_first]] * len(steps)
     outputs = [run["output"] for run in nominal] + [output for _, output in steps]
     start = {"g0": g_nominal, "alpha": alpha_nominal, "vsat0": 3 * g_nominal * EMF, "smoothness": 2.0}
-    parameters, fit_error = fit.rapp_model(emfs, fit_currents, outputs, reference, start)
+    weights = [NOMINAL_WEIGHT] * 3 + [1.0] * len(steps)
+    parameters, fit_error = fit.rapp_model(emfs, fit_currents, outputs, reference, start, weights)
     model_output = lambda code: float(equations.output_amplitude(EMF, currents[code], parameters))
     code_model = search_amplitude(lambda code: model_output(code) / match_ratio, trip)
     pout_model = float(equations.dbm(model_output(code_model)))

@@ -29,10 +29,11 @@ def power_law(currents, gains, reference_current):
     return float(np.exp(log_g0)), float(alpha)
 
 
-def rapp_model(emfs, currents, outputs, reference_current, start):
+def rapp_model(emfs, currents, outputs, reference_current, start, weights=None):
     """Every parameter of output_amplitude, fitted in dB to points at several levels and codes.
 
-    start holds first guesses for g0, alpha, vsat0 and smoothness.
+    start holds first guesses for g0, alpha, vsat0 and smoothness, and weights, if
+    given, scales each point's error.
     """
     emfs = _finite_positive("baseband levels", emfs)
     currents = _finite_positive("currents", currents)
@@ -41,11 +42,17 @@ def rapp_model(emfs, currents, outputs, reference_current, start):
         raise FitError("levels, currents and outputs differ in number")
     if emfs.size < 5:
         raise FitError("compression fit needs at least five points")
+    weights = np.ones(emfs.size) if weights is None else _finite_positive("weights", weights)
+    if weights.size != emfs.size:
+        raise FitError("weights and points differ in number")
 
-    def residual(vector):
+    def error_db(vector):
         parameters = dict(zip(("g0", "alpha", "vsat0", "smoothness"), vector), i0=reference_current)
         model = equations.output_amplitude(emfs, currents, parameters)
         return 20 * np.log10(model / outputs)
+
+    def residual(vector):
+        return weights * error_db(vector)
 
     first = [start["g0"], start["alpha"], start["vsat0"], start["smoothness"]]
     result = least_squares(residual, first, bounds=([1e-3, 0.0, 1e-3, 0.3], [1e3, 1.5, 10.0, 10.0]),
@@ -54,7 +61,7 @@ def rapp_model(emfs, currents, outputs, reference_current, start):
         raise FitError(f"compression fit did not converge: {result.message}")
     parameters = dict(zip(("g0", "alpha", "vsat0", "smoothness"), map(float, result.x)),
                       i0=reference_current)
-    return parameters, float(np.max(np.abs(result.fun)))
+    return parameters, float(np.max(np.abs(error_db(result.x))))
 
 
 def detector_line(amplitudes, differences):

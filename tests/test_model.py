@@ -164,3 +164,34 @@ def test_compression_point_of_any_depth():
     assert shallow < equations.output_1db_compression(vsat, smoothness)
     with pytest.raises(ValueError):
         equations.output_compression(vsat, smoothness, -0.2)
+
+
+def test_trip_pair_brackets_the_trip_in_either_order():
+    from model.bench import trip_pair_first
+    low = {"code": 9, "difference": -0.004}
+    lower = {"code": 8, "difference": -0.002 - 0.009}
+    high = {"code": 11, "difference": 0.012}
+    for order in ([low, lower, high], [high, lower, low], [lower, high, low]):
+        pair = trip_pair_first(order, 0.0)
+        assert {run["code"] for run in pair[:2]} == {9, 11}
+        assert pair[2]["code"] == 8
+    # no bracket: the two nearest come first
+    far = {"code": 3, "difference": -0.050}
+    pair = trip_pair_first([far, lower, low], 0.0)
+    assert [run["code"] for run in pair] == [9, 8, 3]
+
+
+def test_rapp_fit_weights_pull_toward_weighted_points():
+    emfs, currents, outputs = synthetic_points()
+    outputs = outputs.copy()
+    outputs[3] *= 10 ** (0.2 / 20)
+    start = {"g0": 2.0, "alpha": 0.4, "vsat0": 0.6, "smoothness": 2.0}
+    plain, _ = fit.rapp_model(emfs, currents, outputs, 6e-3, start)
+    weights = np.ones(emfs.size)
+    weights[3] = 10
+    weighted, _ = fit.rapp_model(emfs, currents, outputs, 6e-3, start, weights)
+    error = lambda parameters: abs(20 * np.log10(
+        equations.output_amplitude(emfs[3], currents[3], parameters) / outputs[3]))
+    assert error(weighted) < error(plain)
+    with pytest.raises(fit.FitError):
+        fit.rapp_model(emfs, currents, outputs, 6e-3, start, weights[:4])

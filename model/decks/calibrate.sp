@@ -32,8 +32,8 @@ rlo90 lo90_src lo90 50
 rlo180 lo180_src lo180 50
 rlo270 lo270_src lo270 50
 
-* 40 MHz clock through 50 ohm, rising at 5 ns + k 25 ns
-vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 12.4n 25n)
+* 40 MHz clock through 50 ohm, falling at 1 ns and rising at 13.6 ns + k 25 ns
+vclk clk_src 0 pulse({vdd} 0 1n 100p 100p 12.4n 25n)
 rclk clk_src clk 50
 
 iref iref 0 10u
@@ -42,12 +42,12 @@ vref ref_src 0 1.304
 rbias bias_src det_bias 1k
 rref ref_src det_ref 1k
 
-* reset released and enable raised on the falling clock edge at 17.5 ns
+* reset released and enable raised on the first falling clock edge
 * The supply and carrier start settled, so the search begins at once. The
-* first strobe that decides a bit comes at 55 ns, after the detector has
-* settled on the mid code, which takes about 30 ns from the operating point.
-vrst rst_src 0 pwl(0 0 17.5n 0 17.6n {vdd})
-ven en_src 0 pwl(0 0 17.5n 0 17.6n {vdd})
+* first strobe that decides a bit comes at 38.6 ns, when the detector has
+* settled on the mid code to well within that decision's margin.
+vrst rst_src 0 pwl(0 0 1n 0 1.1n {vdd})
+ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
 
 xtx bbip bbin bbqp bbqn lo0 lo90 lo180 lo270 rfout clk d0 d1 d2 d3 d4
 + cmp clk_logic iref det_bias det_ref vdd vss bocage_tx
