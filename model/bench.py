@@ -22,13 +22,19 @@ PERIOD = 1 / F_LO
 EMF = 0.225
 BITS = ["d0", "d1", "d2", "d3", "d4"]
 
+# detector nodes of the extracted core, main side first
+MAIN_NODES = ["xtx.detp", "xtx.xcore.xdet_midm", "xtx.xcore.xdet_holdp"]
+REPLICA_NODES = ["xtx.detn", "xtx.xcore.xdet_midr", "xtx.xcore.xdet_holdn"]
+
 # switch gates at the start of a run, as a fraction of VDD
 # The bias divider sets 7/18 VDD and the LO's mean lifts the gates by about
 # 0.76 of VDD/4 through the coupling caps, so the gates start that much lower.
 GATE_START = 7 / 18 - 0.19
 
-# nominal-level runs: detector settled within about 0.3 mV by 30 ns
+# nominal-level runs: detector settled within about 0.3 mV by 30 ns from its
+# operating point, and by 20 ns when it starts from the first run's state
 NOMINAL_STOP = 30e-9
+NEIGHBOUR_STOP = 20e-9
 NOMINAL_PERIODS = 24
 DETECTOR_PERIODS = 4
 NOMINAL_WEIGHT = 3.0
@@ -50,9 +56,9 @@ SLOPE_FACTOR_GUESS = 0.57
 
 # offset runs
 DETECTOR_COPIES = 20
-COMPARATOR_COPIES = 10
-COMPARATOR_STOP = 287.5e-9
-COMPARATOR_AVERAGE = (187.5e-9, 287.5e-9)
+COMPARATOR_COPIES = 8
+COMPARATOR_STOP = 262.5e-9
+COMPARATOR_AVERAGE = (187.5e-9, 262.5e-9)
 
 # mixer output resistance seen by the driver, one 50 ohm line and one switch
 SOURCE_OHM = 65
@@ -138,25 +144,43 @@ class Runs:
             raise fit.FitError("drain current does not rise with every code")
         return currents
 
-    def drive(self, name, code, bbip, bbin, stop):
+    def drive(self, name, code, bbip, bbin, stop, detector_start=None):
         folder = self.folder / name
-        ngspice.run("drive", self.values(BBIP=bbip, BBIN=bbin, STOP=spice_time(stop),
-                                         **bit_levels(code, self.vdd)), folder)
+        nodes = " ".join(f"v({node})" for node in MAIN_NODES + REPLICA_NODES)
+        start = ""
+        if detector_start:
+            start = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in detector_start.items())
+        ngspice.run("drive", self.values(BBIP=bbip, BBIN=bbin, STOP=spice_time(stop), DETECTOR_NODES=nodes,
+                                         DETECTOR_START=start, **bit_levels(code, self.vdd)), folder)
         return ngspice.record(folder, "drive.dat", ["rfout", "drain", "detp", "detn"])
 
-    def nominal(self, code):
-        """Output, drain and detector at the nominal carrier, settled."""
-        bbip, bbin = staircase([0.0], [0.0], NOMINAL_STOP)
-        data = self.drive(f"nominal_code{code}", code, bbip, bbin, NOMINAL_STOP)
-        start = NOMINAL_STOP - NOMINAL_PERIODS * PERIOD
-        detector_start = NOMINAL_STOP - DETECTOR_PERIODS * PERIOD
-        window = (data["time"] >= detector_start) & (data["time"] <= NOMINAL_STOP)
+    def nominal(self, code, previous=None, drain_guess=None):
+        """Output, drain and detector at the nominal carrier, settled.
+
+        After the first run the detector starts from that run's final state, its
+        main side moved by the guessed change of drain amplitude, so it settles sooner.
+        """
+        stop = NOMINAL_STOP
+        detector_start = None
+        if previous is not None:
+            stop = NEIGHBOUR_STOP
+            shift = SLOPE_FACTOR_GUESS * (drain_guess - previous["drain"])
+            detector_start = {node: previous["detector"][node] + (shift if node in MAIN_NODES else 0.0)
+                              for node in MAIN_NODES + REPLICA_NODES}
+        bbip, bbin = staircase([0.0], [0.0], stop)
+        name = f"nominal_code{code}"
+        data = self.drive(name, code, bbip, bbin, stop, detector_start)
+        detector = ngspice.record(self.folder / name, "detector.dat", MAIN_NODES + REPLICA_NODES)
+        start = stop - NOMINAL_PERIODS * PERIOD
+        detector_start_time = stop - DETECTOR_PERIODS * PERIOD
+        window = (data["time"] >= detector_start_time) & (data["time"] <= stop)
         result = {
             "code": code,
-            "output": line_amplitude(data["time"], data["rfout"], F_LO, start, NOMINAL_STOP),
-            "drain": line_amplitude(data["time"], data["drain"], F_LO, start, NOMINAL_STOP),
+            "output": line_amplitude(data["time"], data["rfout"], F_LO, start, stop),
+            "drain": line_amplitude(data["time"], data["drain"], F_LO, start, stop),
             "difference": average(data["time"], data["detp"] - data["detn"], window),
             "common_mode": average(data["time"], (data["detp"] + data["detn"]) / 2, window),
+            "detector": {node: float(detector[node][-1]) for node in MAIN_NODES + REPLICA_NODES},
         }
         print(f"model: code {code}: rfout {equations.dbm(result['output']):.3f} dBm, drain "
               f"{result['drain'] * 1e3:.1f} mV, detector difference {result['difference'] * 1e3:.2f} mV",
@@ -272,17 +296,17 @@ def collect(figures, prefix, count):
 
 
 def neighbour_codes(first, currents, trip_guess):
-    """Second fit code: the calibrated code guessed from the mid-code run alone."""
+    """Second fit code, the calibrated code guessed from the mid-code run alone, and its drain guess."""
     amplitude = lambda code: first["drain"] * (currents[code] / currents[first["code"]]) ** ALPHA_GUESS
     second = search_amplitude(amplitude, trip_guess)
     second = min(max(second, 1), 30)
     if second == first["code"]:
         second += -1 if first["drain"] > trip_guess else 1
-    return second
+    return second, float(amplitude(second))
 
 
 def third_code(first, second, currents, comparator_offset):
-    """Third fit code: the calibrated code or its upper neighbour predicted from two runs.
+    """Third fit code, the calibrated code or its upper neighbour predicted from two runs, and its drain guess.
 
     Together with the nearer of the first two runs it brackets the trip, so the
     trip is interpolated between codes that the search actually decides on.
@@ -292,10 +316,11 @@ def third_code(first, second, currents, comparator_offset):
     trip = equations.trip_amplitude(slope_factor, offset, comparator_offset)
     g0, alpha = fit.power_law([currents[first["code"]], currents[second["code"]]],
                               [first["drain"], second["drain"]], currents[MID_CODE])
-    predicted = search_amplitude(lambda code: g0 * (currents[code] / currents[MID_CODE]) ** alpha, trip)
+    amplitude = lambda code: g0 * (currents[code] / currents[MID_CODE]) ** alpha
+    predicted = search_amplitude(amplitude, trip)
     for code in (predicted, predicted + 1, predicted - 1, predicted + 2):
         if 0 <= code <= 31 and code not in (first["code"], second["code"]):
-            return code
+            return code, float(amplitude(code))
     raise fit.FitError("no third fit code near the trip")
 
 
@@ -339,9 +364,10 @@ def model(runs, calibration):
     comparator = runs.comparator_offsets(first["common_mode"])
     comparator_offset = float(np.mean(comparator))
     trip_guess = first["drain"] - (first["difference"] - comparator_offset) / SLOPE_FACTOR_GUESS
-    second = runs.nominal(neighbour_codes(first, currents, trip_guess))
-
-    third = runs.nominal(third_code(first, second, currents, comparator_offset))
+    code, drain_guess = neighbour_codes(first, currents, trip_guess)
+    second = runs.nominal(code, first, drain_guess)
+    code, drain_guess = third_code(first, second, currents, comparator_offset)
+    third = runs.nominal(code, first, drain_guess)
     nominal = trip_pair_first([first, second, third], comparator_offset)
 
     # detector transfer and trip from the pair that brackets it
@@ -373,6 +399,7 @@ def model(runs, calibration):
     model_output = lambda code: float(equations.output_amplitude(EMF, currents[code], parameters))
     code_model = search_amplitude(lambda code: model_output(code) / match_ratio, trip)
     pout_model = float(equations.dbm(model_output(code_model)))
+    nominal_error = max(abs(20 * math.log10(model_output(run["code"]) / run["output"])) for run in nominal)
 
     # compression and intercept at the model's code
     current = currents[code_model]
@@ -413,8 +440,10 @@ def model(runs, calibration):
     emit("current_code0_ma", currents[0] * 1e3)
     emit("current_code31_ma", currents[31] * 1e3)
     emit("gain_alpha", parameters["alpha"])
+    emit("gain_span_db", 20 * parameters["alpha"] * math.log10(currents[31] / currents[0]))
     emit("rapp_smoothness", parameters["smoothness"])
     emit("fit_error_db", fit_error)
+    emit("nominal_fit_error_db", nominal_error)
     emit("detector_slope_mv_per_db", slope)
     emit("detector_law_error_mv", law_error * 1e3)
     emit("comparator_offset_mv", comparator_offset * 1e3)

@@ -62,12 +62,14 @@ rload rfout 0 50
 * With every switch off in the operating point the sum node floats near 0.29 V,
 * and its step to 0.5 V through Cc lifts the driver gate for about 10 ns.
 .ic v(xtx.sum)=0.5 v(xtx.acgnd)=0.5
+@DETECTOR_START@
 
 .options method=gear maxord=2
 .control
 set num_threads=1
-save v(rfout) v(xtx.drain) v(xtx.detp) v(xtx.detn)
+save v(rfout) v(xtx.drain) v(xtx.detp) v(xtx.detn) @DETECTOR_NODES@
 tran 4p @STOP@ 0 4p
 wrdata drive.dat v(rfout) v(xtx.drain) v(xtx.detp) v(xtx.detn)
+wrdata detector.dat @DETECTOR_NODES@
 .endc
 .end
