@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all venv test envdet typical corners mismatch sparam logic layout layout-png extract crossings check pending clean
+.PHONY: all venv test envdet typical corners mismatch sparam logic layout layout-png extract crossings sweep-linearity check pending clean
 
 all: venv cosim
 
@@ -57,6 +57,18 @@ crossings: all layout
 	      --out build/sim/crossings_$${bench}_$$corner || exit 1; \
 	  done; \
 	done
+
+# transistor compression and two-tone sweeps at the calibrated code, outside CI
+# Both corners run even when the first fails, so that each leaves its record.
+SWEEP_CORNERS := tt ss_cold
+sweep-linearity: all layout
+	@status=0; \
+	for corner in $(SWEEP_CORNERS); do \
+	  signoff sim bench/sweeps.toml sweep --corner $$corner --out build/sim/sweep_$$corner || status=1; \
+	done; \
+	$(PYTHON) -m model.plot_sweeps $(foreach corner,$(SWEEP_CORNERS),--corner $(corner)=build/sim/sweep_$(corner)) \
+	  || status=1; \
+	exit $$status
 
 # drawn core, every cell and its GDS into build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
