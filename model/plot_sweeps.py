@@ -13,7 +13,8 @@ import numpy as np  # noqa: E402
 
 from measure.records import RecordError  # noqa: E402
 from model.sweep import (COMPRESSION_COLUMNS, SLOPE_WINDOW, TWO_TONE_COLUMNS,  # noqa: E402
-                         SweepError, intercept, one_db_point, read_record)
+                         SweepError, intercept, level_intercept, lowest_slope, one_db_point,
+                         read_record)
 
 SCRIPT = "model/plot_sweeps.py"
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:red"}
@@ -59,11 +60,15 @@ def plot_compression(records, path):
     for corner, (table, _, _) in records.items():
         colour = COLOURS.get(corner, "black")
         levels, pout = table["level_db"], table["pout_dbm"]
-        level_1db, op1db = one_db_point(levels, pout)
         small_signal = pout[np.argmin(levels)] - levels.min()
-        axes.plot(levels, pout, "o-", color=colour, markersize=3, label=f"{corner}, OP1dB {op1db:+.1f} dBm")
+        try:
+            level_1db, op1db = one_db_point(levels, pout)
+        except SweepError:
+            axes.plot(levels, pout, "o-", color=colour, markersize=3, label=f"{corner}, no 1 dB point")
+        else:
+            axes.plot(levels, pout, "o-", color=colour, markersize=3, label=f"{corner}, OP1dB {op1db:+.1f} dBm")
+            axes.plot([level_1db], [op1db], "s", color=colour, markersize=8, markerfacecolor="none")
         axes.plot(levels, levels + small_signal, "--", color=colour, linewidth=0.8)
-        axes.plot([level_1db], [op1db], "s", color=colour, markersize=8, markerfacecolor="none")
     axes.set_xlabel("DC carrier, dB about the nominal carrier")
     axes.set_ylabel("output power at rfout (dBm)")
     axes.set_title("Compression at the calibrated code", fontsize=10)
@@ -81,15 +86,22 @@ def plot_two_tone(records, path):
     for corner, (_, table, _) in records.items():
         colour = COLOURS.get(corner, "black")
         inputs, tones, products = table["tone_in_db"], table["tone_dbm"], table["im3_dbm"]
-        oip3, slope, first = intercept(inputs, tones, products)
-        window = slice(first, first + SLOPE_WINDOW)
         order = np.argsort(inputs)
+        # without a slope-3 window the lines go through the lowest level alone
+        try:
+            oip3, slope, first = intercept(inputs, tones, products)
+            window = slice(first, first + SLOPE_WINDOW)
+            label = f"{corner} IM3, OIP3 {oip3:+.1f} dBm, slope {slope:.2f}"
+        except SweepError:
+            window = slice(0, 1)
+            oip3 = float(level_intercept(tones[order][0], products[order][0]))
+            label = (f"{corner} IM3, slope {lowest_slope(inputs, products):.2f}, no slope-3 window; "
+                     f"lowest level {oip3:+.1f} dBm")
         tone_line = np.mean(tones[order][window] - inputs[order][window])
         iip3 = oip3 - tone_line
         span = np.array([inputs.min() - 2, iip3])
         axes.plot(inputs, tones, "o-", color=colour, markersize=3, label=f"{corner} tone")
-        axes.plot(inputs, products, "^-", color=colour, markersize=3,
-                  label=f"{corner} IM3, OIP3 {oip3:+.1f} dBm, slope {slope:.2f}")
+        axes.plot(inputs, products, "^-", color=colour, markersize=3, label=label)
         axes.plot(span, span + tone_line, "--", color=colour, linewidth=0.8)
         axes.plot(span, oip3 + 3 * (span - iip3), ":", color=colour, linewidth=0.8)
         axes.plot([iip3], [oip3], "s", color=colour, markersize=8, markerfacecolor="none")
@@ -106,8 +118,9 @@ def plot_two_tone(records, path):
 
 
 def write_summary(path, rows):
-    names = ["code", "pout_cal_dbm", "op1db_dbm", "op1db_5ns_dbm", "dwell_change_db", "oip3_dbm",
-             "im3_slope", "im3_window_low_db", "cpu_minutes"]
+    names = ["code", "pout_cal_dbm", "gain_small_signal_db", "op1db_dbm", "op1db_5ns_dbm", "dwell_change_db",
+             "oip3_dbm", "im3_slope", "im3_window_low_db", "im3_slope_lowest", "oip3_lowest_level_dbm",
+             "cpu_minutes"]
     with Path(path).open("w") as handle:
         handle.write(f"# figures made by model/sweep.py, bench sweep of bench/sweeps.toml, "
                      f"extracted bocage_core, gathered by {SCRIPT}\n")
@@ -137,8 +150,11 @@ def main(argv=None):
         if status != "passed":
             (doc / f"failed_{corner}.txt").write_text(
                 f"# written by {SCRIPT} from {folder}\nstatus = {status}\nreason = {reason}\n")
-            summary.append((corner, status, {}))
             failed.append(corner)
+        # a failed run's records are still drawn where both were written
+        names = ("compression", "two_tone", "summary")
+        if status != "passed" and not all((folder / f"{name}.csv").is_file() for name in names):
+            summary.append((corner, status, {}))
             continue
         for name in ("compression", "two_tone"):
             shutil.copyfile(folder / f"{name}.csv", doc / f"{name}_{corner}.csv")

@@ -30,7 +30,7 @@ SHORT_DWELL = 5e-9
 PERIODS = 4
 
 # two-tone runs, each tone in dB about the nominal carrier
-TONE_LEVELS = (-22.0, -18.0, -14.0, -10.0, -6.0, -2.0, 2.0)
+TONE_LEVELS = (-26.0, -22.0, -18.0, -14.0, -10.0, -6.0, -2.0, 2.0)
 TWO_TONE_SETTLE = bench.TWO_TONE_SETTLE
 
 # intercept from the lowest window of levels whose IM3 slope is near 3
@@ -38,7 +38,7 @@ SLOPE_WINDOW = 3
 SLOPE_TOLERANCE = 0.3
 
 COMPRESSION_COLUMNS = ["level_db", "emf_v", "pout_dbm", "gain_db", "pout_5ns_dbm"]
-TWO_TONE_COLUMNS = ["tone_in_db", "tone_emf_v", "tone_dbm", "im3_dbm", "im3_dbc",
+TWO_TONE_COLUMNS = ["tone_in_db", "tone_emf_v", "tone_dbm", "im3_dbm", "im3_dbc", "oip3_level_dbm",
                     "tone_low_dbm", "tone_high_dbm", "im3_low_dbm", "im3_high_dbm"]
 
 
@@ -80,6 +80,22 @@ def one_db_point(levels_db, pout_dbm):
     return float(level), float(level + line)
 
 
+def level_intercept(tone_dbm, im3_dbm):
+    """Intercept of slope 1 and slope 3 lines through one level's tone and product."""
+    tones = np.asarray(tone_dbm, dtype=float)
+    return tones + (tones - np.asarray(im3_dbm, dtype=float)) / 2
+
+
+def lowest_slope(tone_in_db, im3_dbm):
+    """Least-squares IM3 slope over the lowest SLOPE_WINDOW levels."""
+    inputs = checked(tone_in_db, "tone inputs", SLOPE_WINDOW)
+    products = checked(im3_dbm, "IM3 outputs", SLOPE_WINDOW)
+    if inputs.size != products.size:
+        raise SweepError("tone inputs and IM3 differ in count")
+    order = np.argsort(inputs)[:SLOPE_WINDOW]
+    return float(np.polyfit(inputs[order], products[order], 1)[0])
+
+
 def intercept(tone_in_db, tone_dbm, im3_dbm):
     """OIP3, its window's IM3 slope and the window's lowest index.
 
@@ -102,7 +118,7 @@ def intercept(tone_in_db, tone_dbm, im3_dbm):
         slope = float(np.polyfit(inputs[window], products[window], 1)[0])
         slopes.append(f"{slope:.2f}")
         if abs(slope - 3) <= SLOPE_TOLERANCE:
-            oip3 = np.mean(tones[window] + (tones[window] - products[window]) / 2)
+            oip3 = np.mean(level_intercept(tones[window], products[window]))
             return float(oip3), slope, first
     raise SweepError(f"no {SLOPE_WINDOW} levels with an IM3 slope of 3 +- {SLOPE_TOLERANCE} "
                      f"(slopes {', '.join(slopes)})")
@@ -195,7 +211,8 @@ class Sweep:
         im3 = max(im3_low, im3_high)
         print(f"sweep: tones {level:+.0f} dB: {tone:.3f} dBm, IM3 {im3:.3f} dBm ({im3 - tone:.2f} dBc)",
               flush=True)
-        return [level, emf, tone, im3, im3 - tone, tone_low, tone_high, im3_low, im3_high]
+        return [level, emf, tone, im3, im3 - tone, float(level_intercept(tone, im3)),
+                tone_low, tone_high, im3_low, im3_high]
 
 
 def emit(name, value):
@@ -226,28 +243,29 @@ def sweep(env):
                  TWO_TONE_COLUMNS, tones)
 
     # figures from both records, once every run is written
-    table = np.array(rows)
-    op1db_level, op1db = one_db_point(table[:, 0], table[:, 2])
-    _, op1db_short = one_db_point(table[:, 0], table[:, 4])
-    table = np.array(tones)
-    oip3, slope, first = intercept(table[:, 0], table[:, 2], table[:, 3])
-
+    # A figure that cannot be had is left out and fails the run at the end, so
+    # the others are still printed.
     times = os.times()
-    figures = {
-        "code": code,
-        "pout_cal_dbm": pout_cal,
-        "gain_small_signal_db": rows[0][3],
-        "op1db_input_db": op1db_level,
-        "op1db_dbm": op1db,
-        "op1db_5ns_dbm": op1db_short,
-        "dwell_change_db": dwell_change,
-        "oip3_dbm": oip3,
-        "im3_slope": slope,
-        "im3_window_low_db": TONE_LEVELS[first],
-        "cpu_minutes": (times.children_user + times.children_system) / 60,
-    }
-    print(f"sweep: OIP3 from tone levels {TONE_LEVELS[first]:+g} to "
-          f"{TONE_LEVELS[first + SLOPE_WINDOW - 1]:+g} dB, slopes 1 and 3 through their mean", flush=True)
+    figures = {"code": code, "pout_cal_dbm": pout_cal, "gain_small_signal_db": rows[0][3],
+               "dwell_change_db": dwell_change}
+    failures = []
+    compression, two_tone = np.array(rows), np.array(tones)
+    try:
+        figures["op1db_input_db"], figures["op1db_dbm"] = one_db_point(compression[:, 0], compression[:, 2])
+        figures["op1db_5ns_dbm"] = one_db_point(compression[:, 0], compression[:, 4])[1]
+    except SweepError as error:
+        failures.append(f"compression: {error}")
+    figures["im3_slope_lowest"] = lowest_slope(two_tone[:, 0], two_tone[:, 3])
+    figures["oip3_lowest_level_dbm"] = two_tone[np.argmin(two_tone[:, 0]), 5]
+    try:
+        oip3, slope, first = intercept(two_tone[:, 0], two_tone[:, 2], two_tone[:, 3])
+        figures.update(oip3_dbm=oip3, im3_slope=slope, im3_window_low_db=TONE_LEVELS[first])
+        print(f"sweep: OIP3 from tone levels {TONE_LEVELS[first]:+g} to "
+              f"{TONE_LEVELS[first + SLOPE_WINDOW - 1]:+g} dB, slopes 1 and 3 through their mean", flush=True)
+    except SweepError as error:
+        failures.append(f"two-tone: {error}")
+    figures["cpu_minutes"] = (times.children_user + times.children_system) / 60
+
     for name, value in figures.items():
         emit(name, value)
     with (folder / "summary.csv").open("w") as handle:
@@ -255,6 +273,8 @@ def sweep(env):
         handle.write("name,value\n")
         for name, value in figures.items():
             handle.write(f"{name},{value:.6g}\n")
+    if failures:
+        raise SweepError("; ".join(failures))
     return 0
 
 
