@@ -3,8 +3,8 @@ import pytest
 
 from measure.records import RecordError
 from model import equations, plot_sweeps
-from model.sweep import (COMPRESSION_COLUMNS, SweepError, intercept, one_db_point, read_record,
-                         write_record)
+from model.sweep import (COMPRESSION_COLUMNS, TWO_TONE_COLUMNS, SweepError, intercept, level_intercept,
+                         lowest_slope, one_db_point, read_record, write_record)
 
 
 def rapp_curve(levels, gain_db=-7.0, vsat=0.6, smoothness=2.0):
@@ -99,6 +99,19 @@ def test_intercept_refuses_a_slope_far_from_three():
         intercept(inputs, inputs - 7, 2 * inputs - 20)
 
 
+def test_level_intercept_and_lowest_slope():
+    # a tone at -20 dBm with IM3 at -60 dBm meets the slope-3 line at 0 dBm
+    assert level_intercept(-20.0, -60.0) == pytest.approx(0.0)
+    inputs = np.array([-6.0, -26.0, -14.0, -22.0, -18.0])
+    products = np.where(inputs <= -18, 2 * inputs - 40, 3 * inputs)
+    assert lowest_slope(inputs, products) == pytest.approx(2.0)
+    assert lowest_slope(inputs[::-1], products[::-1]) == pytest.approx(2.0)
+    with pytest.raises(SweepError):
+        lowest_slope(inputs[:2], products[:2])
+    with pytest.raises(SweepError):
+        lowest_slope(inputs, products[:4])
+
+
 def test_intercept_refuses_garbled_input():
     inputs = np.array([-20.0, -16.0, -12.0, -8.0])
     products = 3 * inputs + 8
@@ -154,3 +167,44 @@ def test_missing_summary_fails(tmp_path):
     (tmp_path / "summary.csv").write_text("name,value\ncode,eight\n")
     with pytest.raises(RecordError):
         plot_sweeps.read_summary(tmp_path / "summary.csv")
+
+
+def write_corner(out, corner, status, im3_slope):
+    folder = plot_sweeps.run_folder(out, corner)
+    folder.mkdir(parents=True)
+    levels = np.arange(-16.0, 13.0, 2.0)
+    pout = rapp_curve(levels)
+    write_record(folder / "compression.csv", "synthetic", COMPRESSION_COLUMNS,
+                 [[level, 0.225 * 10 ** (level / 20), power, power - level, power]
+                  for level, power in zip(levels, pout)])
+    tones_in = np.arange(-26.0, 3.0, 4.0)
+    tones, products = tones_in - 6.0, im3_slope * tones_in - 20.0
+    write_record(folder / "two_tone.csv", "synthetic", TWO_TONE_COLUMNS,
+                 [[level, 0.0, tone, product, product - tone, level_intercept(tone, product),
+                   tone, tone, product, product] for level, tone, product in zip(tones_in, tones, products)])
+    (folder / "summary.csv").write_text("# synthetic\nname,value\ncode,14\n")
+    (folder / "status.txt").write_text(f"status = {status}\n")
+
+
+def test_plots_of_both_corners(tmp_path):
+    write_corner(tmp_path / "tt", "tt", "passed", 3.0)
+    write_corner(tmp_path / "ss_cold", "ss_cold", "passed", 3.0)
+    doc = tmp_path / "doc"
+    arguments = ["--corner", f"tt={tmp_path / 'tt'}", "--corner", f"ss_cold={tmp_path / 'ss_cold'}",
+                 "--doc", str(doc)]
+    assert plot_sweeps.main(arguments) == 0
+    for name in ("compression.png", "two_tone.png"):
+        assert 0 < (doc / name).stat().st_size < 60_000
+    assert (doc / "two_tone_ss_cold.csv").read_text().startswith("# synthetic")
+    assert not list(doc.glob("failed_*"))
+
+
+def test_failed_corner_with_records_is_drawn_and_fails(tmp_path):
+    write_corner(tmp_path / "tt", "tt", "passed", 3.0)
+    write_corner(tmp_path / "ss_cold", "ss_cold", "failed", 2.0)
+    doc = tmp_path / "doc"
+    arguments = ["--corner", f"ss_cold={tmp_path / 'ss_cold'}", "--corner", f"tt={tmp_path / 'tt'}",
+                 "--doc", str(doc)]
+    assert plot_sweeps.main(arguments) == 1
+    assert (doc / "failed_ss_cold.txt").is_file() and (doc / "two_tone.png").is_file()
+    assert "ss_cold,failed" in (doc / "summary.csv").read_text()
