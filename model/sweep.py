@@ -31,11 +31,16 @@ PERIODS = 4
 
 # two-tone runs, each tone in dB about the nominal carrier
 TONE_LEVELS = (-26.0, -22.0, -18.0, -14.0, -10.0, -6.0, -2.0, 2.0)
-TWO_TONE_SETTLE = bench.TWO_TONE_SETTLE
+# The gain still settles from time zero over the model bench's 16 ns, and at
+# ss_cold that drift leaks into the IM3 lines about 13 dB above them at the
+# lowest level, so the lines are measured over the second tone period.
+TWO_TONE_SETTLE = bench.TWO_TONE_SETTLE + 1 / TONE_OFFSET
 
 # intercept from the lowest window of levels whose IM3 slope is near 3
 SLOPE_WINDOW = 3
 SLOPE_TOLERANCE = 0.3
+# levels whose tones lie further than this from their small-signal line are left out
+TONE_COMPRESSION_DB = 0.5
 
 COMPRESSION_COLUMNS = ["level_db", "emf_v", "pout_dbm", "gain_db", "pout_5ns_dbm"]
 TWO_TONE_COLUMNS = ["tone_in_db", "tone_emf_v", "tone_dbm", "im3_dbm", "im3_dbc", "oip3_level_dbm",
@@ -100,8 +105,10 @@ def intercept(tone_in_db, tone_dbm, im3_dbm):
     """OIP3, its window's IM3 slope and the window's lowest index.
 
     The window is the lowest run of SLOPE_WINDOW levels whose least-squares IM3
-    slope is within SLOPE_TOLERANCE of 3. Over it the tone line is taken with slope
-    1 and the IM3 line with slope 3, so OIP3 = P1 + (P1 - P3)/2 averaged over the window.
+    slope is within SLOPE_TOLERANCE of 3 and whose tones lie within
+    TONE_COMPRESSION_DB of the slope-1 line through the lowest level. Over it the
+    tone line is taken with slope 1 and the IM3 line with slope 3, so
+    OIP3 = P1 + (P1 - P3)/2 averaged over the window.
     """
     inputs = checked(tone_in_db, "tone inputs", SLOPE_WINDOW)
     tones = checked(tone_dbm, "tone outputs", SLOPE_WINDOW)
@@ -112,16 +119,19 @@ def intercept(tone_in_db, tone_dbm, im3_dbm):
     inputs, tones, products = inputs[order], tones[order], products[order]
     if np.any(np.diff(inputs) <= 0):
         raise SweepError("a tone level appears twice")
+    compression = (tones[0] - inputs[0]) - (tones - inputs)
     slopes = []
     for first in range(inputs.size - SLOPE_WINDOW + 1):
         window = slice(first, first + SLOPE_WINDOW)
+        if np.any(np.abs(compression[window]) > TONE_COMPRESSION_DB):
+            break
         slope = float(np.polyfit(inputs[window], products[window], 1)[0])
         slopes.append(f"{slope:.2f}")
         if abs(slope - 3) <= SLOPE_TOLERANCE:
             oip3 = np.mean(level_intercept(tones[window], products[window]))
             return float(oip3), slope, first
-    raise SweepError(f"no {SLOPE_WINDOW} levels with an IM3 slope of 3 +- {SLOPE_TOLERANCE} "
-                     f"(slopes {', '.join(slopes)})")
+    raise SweepError(f"no {SLOPE_WINDOW} levels within {TONE_COMPRESSION_DB} dB of small signal with "
+                     f"an IM3 slope of 3 +- {SLOPE_TOLERANCE} (slopes {', '.join(slopes) or 'none'})")
 
 
 def write_record(path, comment, columns, rows):

@@ -93,6 +93,17 @@ def test_intercept_skips_a_floor_at_the_lowest_levels_in_either_order():
     assert forward[2] == 2
 
 
+def test_intercept_leaves_out_compressed_levels():
+    # slope 2 where the tones are linear, slope 3 only where they compress
+    inputs = np.array([-20.0, -16.0, -12.0, -8.0, -4.0, 0.0])
+    tones = inputs - 7.0 - np.array([0.0, 0.0, 0.1, 0.3, 0.7, 1.5])
+    products = np.array([-60.0, -52.0, -44.0, -32.0, -20.0, -8.0])
+    with pytest.raises(SweepError):
+        intercept(inputs, tones, products)
+    with pytest.raises(SweepError):
+        intercept(inputs[::-1], tones[::-1], products[::-1])
+
+
 def test_intercept_refuses_a_slope_far_from_three():
     inputs = np.array([-20.0, -16.0, -12.0, -8.0])
     with pytest.raises(SweepError):
