@@ -70,7 +70,9 @@ abridge_out [ddone dc4 dc3 dc2 dc1 dc0] [done d4 d3 d2 d1 d0] toanalog
 .control
 set num_threads=1
 save v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(vdd) i(vdd)
-tran 4p 355n 0 4p
+* 6 ps steps moved the wanted line 0.01 dB and every other line above -60 dBm
+* by at most 0.2 dB against 4 ps, and took a third less time
+tran 6p 355n 0 6p
 wrdata typical.dat v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(vdd) i(vdd)
 .endc
 .end

@@ -112,3 +112,10 @@ Code output budget at the slow corner
 -------------------------------------
 
 With the 100 C slow library the routed logic met setup on code[4] with 0.178 ns, but the -40 C library at 1.60 V, which matches ss_cold, read -0.061 ns. code[4] came from a weak set flip-flop (1.36 ns clock to output) followed by a 0.27 ns output buffer, and the resizer does not resize flip-flops. The flow now buffers only the inputs (BUFFER_PORTS_ARGS = -inputs). Synthesis then picks a stronger flip-flop, and setup reads +0.119 ns at the slow corner.
+
+Two-tone products lifted by start-up drift
+------------------------------------------
+
+The first ``make sweep-linearity`` run measured its two-tone lines over the first tone period after a 16 ns settle, before the model's decks started the sum node settled. The gain was still drifting, and the drift leaked into the third-order lines. Against the same runs measured from 96 to 136 ns, the lowest products read 7 dB high at tt and 13 dB high at ss_cold (-26 dB tone level). The sweep now measures over the second tone period and leaves out tone levels compressed by more than 0.5 dB. The model bench's two-tone run starts its detector where a nominal run at that code leaves it, because the tones' peak envelope equals the nominal carrier.
+
+Even when settled, the products do not grow with a slope of 3 below compression. The settled slope is about 2.6 at tt and 2.1 to 2.4 at ss_cold, and the intercept extrapolated from each low level is +1 to +3 dBm at tt. The gain rises by about 0.14 dB from -16 to -2 dB of drive at tt, and such an expansion gives products that grow with a slope of 2. The model's OIP3 is the cubic of one two-tone run at the operating level (each tone 6 dB below the carrier), where the products are far above that floor.

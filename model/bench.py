@@ -164,9 +164,7 @@ class Runs:
         detector_start = None
         if previous is not None:
             stop = NEIGHBOUR_STOP
-            shift = SLOPE_FACTOR_GUESS * (drain_guess - previous["drain"])
-            detector_start = {node: previous["detector"][node] + (shift if node in MAIN_NODES else 0.0)
-                              for node in MAIN_NODES + REPLICA_NODES}
+            detector_start = moved_detector(previous, drain_guess)
         bbip, bbin = staircase([0.0], [0.0], stop)
         name = f"nominal_code{code}"
         data = self.drive(name, code, bbip, bbin, stop, detector_start)
@@ -203,13 +201,18 @@ class Runs:
             points.append((EMF * 10 ** (level / 20), output))
         return points
 
-    def two_tone(self, code):
-        """Tone and third-order product amplitudes at rfout, each the mean of both sides."""
+    def two_tone(self, code, detector_start):
+        """Tone and third-order product amplitudes at rfout, each the mean of both sides.
+
+        The tones' peak envelope equals the nominal carrier, so the detector starts
+        where a nominal run at this code leaves it, and its recharge does not leak
+        into the products.
+        """
         stop = ceil_ps(TWO_TONE_SETTLE + 1 / TONE_OFFSET)
         phase = f"sin(0.5 {{}}{TWO_TONE_LINE_EMF:g} {TONE_OFFSET:.6g} 0 0 90)"
         bbip = phase.format("")
         bbin = phase.format("-")
-        data = self.drive(f"two_tone_code{code}", code, bbip, bbin, stop)
+        data = self.drive(f"two_tone_code{code}", code, bbip, bbin, stop, detector_start)
         start = stop - 1 / TONE_OFFSET
         line = lambda frequency: line_amplitude(data["time"], data["rfout"], frequency, start, stop)
         tones = [line(F_LO - TONE_OFFSET), line(F_LO + TONE_OFFSET)]
@@ -279,6 +282,13 @@ class Runs:
         start = CALIBRATION_STOP - CALIBRATION_PERIODS * PERIOD
         output = line_amplitude(time, data["rfout"], F_LO, start, CALIBRATION_STOP)
         return code, float(equations.dbm(output))
+
+
+def moved_detector(previous, drain_guess):
+    """Detector node voltages of a settled run, the main side moved to another drain amplitude."""
+    shift = SLOPE_FACTOR_GUESS * (drain_guess - previous["drain"])
+    return {node: previous["detector"][node] + (shift if node in MAIN_NODES else 0.0)
+            for node in MAIN_NODES + REPLICA_NODES}
 
 
 def average(time, values, window):
@@ -405,7 +415,7 @@ def model(runs, calibration):
     current = currents[code_model]
     vsat = float(equations.saturation(current, parameters["vsat0"], reference))
     op1db = float(equations.dbm(equations.output_1db_compression(vsat, parameters["smoothness"])))
-    tone, product = runs.two_tone(code_model)
+    tone, product = runs.two_tone(code_model, moved_detector(first, model_output(code_model) / match_ratio))
     a1, a3 = equations.cubic_from_two_tone(TWO_TONE_LINE_EMF, tone, product)
     oip3 = float(equations.dbm(equations.output_intercept(a1, a3)))
 

@@ -1,0 +1,171 @@
+bocage-tx datasheet
+===================
+
+2.4 GHz IEEE 802.15.4 transmit front end for SKY130 with start-up output power calibration
+
+Description
+-----------
+
+bocage-tx upconverts a quadrature baseband to the 2.4 GHz band and drives 50 ohm at -6 dBm. Two passive NMOS switch quads, driven by a four-phase 25% LO, sum the I and Q baseband at the gate of a cascode driver. A 5-bit binary-weighted current DAC sets the driver's bias. At start-up the calibration logic (bocage_cal) runs a successive-approximation search on the DAC code. Each trial compares the drain swing, seen by a diode envelope detector, against a reference translated by a matched replica detector. A StrongARM comparator decides once per clock. The loop measures the quantity it controls, so the output holds its level over supply, temperature and process without trimming.
+
+The drawn core (bocage_core) contains the driver, the DAC and both detectors. The drain inductor and the L-C output match are lumped parts outside it, and the mixers, LO gate bias and comparator are schematic blocks.
+
+.. code-block:: text
+
+    BBIP/BBIN --> I quad --+             VDD
+    BBQP/BBQN --> Q quad --+ sum          | Ld (Q 8)
+    LO0..LO270 -> LO bias -+  |           |
+                              +-- Cc --> driver --+-- drain -- L-C match (Q 40) --> RFOUT 50 ohm
+                                         ^        |
+                                DAC (5 b)+        +--> envelope detector --+
+                                   ^              |    replica detector ---+ (DET_BIAS, DET_REF)
+                               CODE[4:0]     CLK --> clock buffer --> StrongARM + SR latch --> CMP
+                                   |                    +--> CLK_LOGIC                          |
+                                   +----------- bocage_cal (SystemVerilog) <--------------------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - pin
+     - direction
+     - range and use
+   * - bbip bbin bbqp bbqn
+     - in
+     - baseband lines, 0.50 V common mode, each driven through 50 ohm. Nominal level is -12 dBm available per channel (0.112 V EMF peak per line).
+   * - lo0 lo90 lo180 lo270
+     - in
+     - four-phase 25% duty LO at the channel frequency, 0 to VDD with 25 ps edges, each through 50 ohm
+   * - rfout
+     - out
+     - RF output into 50 ohm
+   * - clk
+     - in
+     - 40 MHz calibration clock, 0 to VDD, 100 ps edges, through 50 ohm. The comparator strobes on its rising edge.
+   * - clk_logic
+     - out
+     - clk delayed 1.5 to 4 ns by the clock buffer. It clocks bocage_cal.
+   * - cmp
+     - out
+     - comparator decision, high when the drain swing is above the reference
+   * - d0 to d4
+     - in
+     - bias code from bocage_cal (d0 is the LSB), CMOS levels
+   * - iref
+     - in
+     - 10 uA sunk by the chip's reference
+   * - det_bias det_ref
+     - in
+     - detector reference pair, DC through 1 kohm each. 1.1 V and 1.304 V set the trip.
+   * - vdd vss
+     - supply
+     - 1.62 to 1.98 V
+
+bocage_cal has the ports clk, rst_n, en, cmp, code[4:0] and done.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - condition
+     - min
+     - typ
+     - max
+   * - supply vdd (V)
+     - 1.62
+     - 1.80
+     - 1.98
+   * - junction temperature (C)
+     - -40
+     - 27
+     - 105
+   * - LO frequency (GHz)
+     - 2.405
+     -
+     - 2.480
+   * - iref (uA)
+     -
+     - 10
+     -
+   * - load at rfout (ohm)
+     -
+     - 50
+     -
+
+The corners used for every figure below are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 105 C) and ff_cold (1.98 V, -40 C, low R and C).
+
+Operation
+---------
+
+In normal operation the LO and the baseband run, EN is high and DONE is high. The DAC code found at start-up stays on d0 to d4, so the output power does not move while data is sent. The driver runs class A at the calibrated current. The comparator keeps strobing, but bocage_cal ignores CMP once DONE is high.
+
+Supply current at tt is about 6 mA at the calibrated code, and the driver draws most of it. The LO drive is supplied from outside and is not counted.
+
+Calibration
+-----------
+
+Calibrate once after power-up, with the LO and a constant-envelope baseband at nominal level running (a DC carrier on I, or the modulated tone). The sequence is:
+
+1. Hold RST_N low while the supply comes up. The code is 16 and DONE is low.
+2. Start the LO and the carrier and let them run for at least 80 ns, so the LO gate bias and the detector settle.
+3. Release RST_N and raise EN, each on a falling CLK edge. bocage_cal has no synchroniser, and these edges leave half a period to the clk_logic edge that samples them.
+4. The first clk_logic edge that sees EN starts the search at code 16. Each of the next five edges reads CMP for the current bit (CMP high clears it) and sets the next lower bit. DONE rises with the final code, about 140 ns after EN.
+5. Keep EN high. Dropping EN aborts a search or discards its result and restores code 16.
+
+A search without a carrier sees no drain swing, keeps every bit and ends at code 31, so the output then runs about 3 dB high. The search ends at the highest code whose output lies below the trip, so the calibrated power sits up to one code (0.2 to 0.4 dB) below the trip.
+
+Electrical characteristics
+--------------------------
+
+Each figure names its source: the extracted core (transistors with the drawn core's layout parasitics), the schematic, or the model fitted at that corner. Unless a row says otherwise, the run is the ``signoff run signoff/bocage_tx.toml`` of CI, whose benches are listed in the last column, and min and max are taken over the four corners.
+
+@TABLE@
+
+Unmet rows
+----------
+
+The trip spread of the detector pair and comparator misses its 0.1 dB sigma row at tt and at ss_cold on the schematic (@SPREAD@). Three attempts are recorded in doc/failures.rst. The model's own offset runs give a 3-sigma calibrated power of @SIGMA_RANGE@ dBm over the four corners, inside the -7.5 to -4.5 dBm window.
+
+Typical curves
+--------------
+
+The figures are in doc/figures (made by ``make datasheet-plots`` from the records of the signoff run, script measure/datasheet_plots.py) and in doc/linearity (made by ``make sweep-linearity``).
+
+.. figure:: figures/calibrated_power.png
+
+   Calibrated output power at each corner: the transistors' calibration (crosses), the model's prediction (circles) and the model's calibrated power with the trip moved by a 3-sigma offset either way (bars). Solid lines mark the -7.5 to -4.5 dBm window, dotted lines the -6.9 to -5.1 dBm design target.
+
+.. figure:: figures/spectrum.png
+
+   Output spectrum of the typical bench at tt after calibration, 5 MHz quadrature tone, 200 ns window (extracted core).
+
+.. figure:: figures/s22.png
+
+   S22 at codes 0 and 31 at every corner, extracted core. The band is 2.40 to 2.48 GHz.
+
+.. figure:: figures/gain_code.png
+
+   Output power at the nominal carrier against code at every corner: the model (lines) and its fit runs (crosses).
+
+.. figure:: linearity/compression.png
+
+   Compression sweep at the calibrated code at tt and ss_cold, transistors on the extracted core.
+
+.. figure:: linearity/two_tone.png
+
+   Two-tone sweep at the calibrated code at tt and ss_cold, transistors on the extracted core.
+
+Layout
+------
+
+The core measures 325.0 by 103.1 um. Its KLayout and Magic DRC are clean and LVS matches the schematic (159 devices, 14 ports), from ``signoff run signoff/bocage_core.toml``. layout/bocage_core.tcl draws it with the kit's device generators.
+
+.. figure:: layout.png
+
+   bocage_core, drawn by layout/bocage_core.tcl and rendered by layout/render.py.
