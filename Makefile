@@ -67,6 +67,8 @@ crossings: all layout
 	      --out build/sim/crossings_$${bench}_$$corner || exit 1; \
 	  done; \
 	done
+	signoff sim bench/crossings.toml headroom --corner slow_cold --samples 0 \
+	  --out build/sim/crossings_headroom_slow_cold
 
 # transistor compression and two-tone sweeps at the calibrated code, outside CI
 # Both corners run even when the first fails, so that each leaves its record.

@@ -87,3 +87,35 @@ Each block's shortest bench was run once, outside CI, at four crossings of the r
      - -3.22
 
 Every row holds at every crossing, so no block was mended and no crossing became a row. The ripple at ss_low_rc (0.0995 dB) has almost no margin. The detector difference alone trips 0.95 dB higher at ss_low_rc than at its design point, because low poly resistance and hot slow devices lower the slope to 26.9 mV/dB. The loop calibrates against the comparator's own trip, so this moves the calibrated power at that crossing up by a similar amount. The whole-circuit corners bench was not run at the crossings, so the calibrated power there is not measured.
+
+Driver headroom at the top code
+-------------------------------
+
+The input device has the least headroom at slow_cold with the code at 31, where the DAC's full current flows at the lowest supply. The headroom bench (``model/headroom.py``, the model's compression staircase on the extracted core at code 31) ran once at slow_cold:
+
+.. list-table:: Compression at code 31, slow_cold
+   :header-rows: 1
+
+   * - drive about the nominal carrier (dB)
+     - rfout (dBm)
+     - compression (dB)
+   * - -10
+     - -13.72
+     - 0 (reference)
+   * - -4
+     - -7.70
+     - -0.02
+   * - 0
+     - -3.85
+     - 0.13
+   * - +3
+     - -1.14
+     - 0.42
+   * - +6
+     - +1.24
+     - 1.04
+   * - +9
+     - +3.01
+     - 2.27
+
+At -4 dBm output the driver is compressed by 0.13 dB (``compression_at_target_db``), and it reaches 1 dB near +1.2 dBm, so the input device stays in saturation at the top code with the cascode gate at 6/7 VDD.

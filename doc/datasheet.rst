@@ -105,7 +105,7 @@ Operation
 
 In normal operation the LO and the baseband run, EN is high and DONE is high. The DAC code found at start-up stays on d0 to d4, so the output power does not move while data is sent. The driver runs class A at the calibrated current. The comparator keeps strobing, but bocage_cal ignores CMP once DONE is high.
 
-Supply current at tt is about 6 mA at the calibrated code, and the driver draws most of it. The LO drive is supplied from outside and is not counted.
+Supply current at tt is 6.6 mA at the calibrated code (10.9 mW with the 5 MHz tone), and the driver draws most of it. The LO drive is supplied from outside and is not counted.
 
 Calibration
 -----------
@@ -123,14 +123,329 @@ A search without a carrier sees no drain swing, keeps every bit and ends at code
 Electrical characteristics
 --------------------------
 
-Each figure names its source: the extracted core (transistors with the drawn core's layout parasitics), the schematic, or the model fitted at that corner. Unless a row says otherwise, the run is the ``signoff run signoff/bocage_tx.toml`` of CI, whose benches are listed in the last column, and min and max are taken over the four corners.
+Each figure names its source. Extracted means the whole circuit on transistors with the drawn core's layout parasitics (the mixers, LO bias, comparator and match are schematics, because they are not drawn), schematic means the envelope detector and comparator schematics driven at the drain node, and model means the model fitted at that corner from runs on the extracted core. Every figure comes from one ``signoff run signoff/bocage_tx.toml`` in a clean-clone ``.ci/run``, and the last column names the bench. Min and max are taken over the four corners, with the corner that gave them in parentheses, and typ is the tt figure. The limit column gives the specification's bound where it has one.
 
-@TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 9 8 9 6 10 14
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - limit
+     - source, bench
+   * - output power after calibration
+     - DC carrier, 2.405 GHz, 20 ns at the final code
+     - -6.28 (ss_cold)
+     - -5.70
+     - -5.50 (ff_cold)
+     - dBm
+     - -7.5 to -4.5
+     - extracted, corners
+   * - wanted tone after calibration
+     - 5 MHz quadrature tone, -12 dBm baseband
+     -
+     - -5.66
+     -
+     - dBm
+     - -7.5 to -4.5
+     - extracted, typical
+   * - output power at mid code
+     - code 16, before calibration
+     - -7.27 (ss_hot)
+     - -5.30
+     - -3.78 (ff_cold)
+     - dBm
+     -
+     - extracted, corners
+   * - calibrated code
+     - DC carrier
+     - 8 (ff_cold)
+     - 14
+     - 25 (ss_hot)
+     -
+     - 1 to 30
+     - extracted, corners
+   * - calibration time
+     - EN to the final code and DONE
+     - 139.7 (ff_cold)
+     - 140.3
+     - 141.5 (ss_cold)
+     - ns
+     - at most 200
+     - extracted, corners
+   * - calibrated power, model
+     - the model's own search
+     - -6.28 (ss_cold)
+     - -5.72
+     - -5.54 (ff_cold)
+     - dBm
+     -
+     - model, model
+   * - model minus transistors
+     - calibrated power
+     - -0.057 (ff_cold)
+     - -0.039
+     - +0.101 (ss_hot)
+     - dB
+     - -0.5 to 0.5
+     - model and extracted, model
+   * - calibrated power, 3-sigma offset low
+     - detector pair and comparator offset
+     - -6.82 (ss_cold)
+     - -5.96
+     - -5.83 (ff_cold)
+     - dBm
+     - at least -7.5
+     - model, model
+   * - calibrated power, 3-sigma offset high
+     - detector pair and comparator offset
+     - -5.79 (ss_cold)
+     - -5.28
+     - -5.03 (ff_cold)
+     - dBm
+     - at most -4.5
+     - model, model
+   * - offset sigma at the output
+     - 20 detector pairs and 8 comparators, seeded
+     - 0.122 (ff_cold)
+     - 0.135
+     - 0.147 (ss_cold)
+     - dB
+     -
+     - model, model
+   * - trip at rfout
+     - from the comparator's own decisions
+     - -6.48 (ss_cold)
+     - -5.84
+     - -5.76 (ff_cold)
+     - dBm
+     -
+     - schematic, trip
+   * - trip spread, sigma of 20 samples
+     - tt and ss_cold
+     -
+     - 0.102
+     - 0.112 (ss_cold)
+     - dB
+     - at most 0.1 (unmet)
+     - schematic, trip
+   * - detector slope
+     - at the trip
+     - 30.7 (ss_hot)
+     - 31.0
+     - 32.1 (ff_cold)
+     - mV/dB
+     -
+     - model, model
+   * - detector residual at the strobe
+     - after the 16 to 8 code step
+     - 0.11 (ff_cold)
+     - 0.33
+     - 0.91 (ss_hot)
+     - mV
+     - at most 1
+     - schematic, envdet
+   * - LO ripple at the comparator input
+     - peak to peak through the slope
+     - 0.029 (ss_hot)
+     - 0.051
+     - 0.091 (ff_cold)
+     - dB
+     - at most 0.1
+     - schematic, envdet
+   * - output 1 dB compression
+     - at the calibrated code
+     - -0.91 (ss_cold)
+     - +2.53
+     - +3.75 (ff_cold)
+     - dBm
+     - at least -4
+     - model, model
+   * - OIP3
+     - at the calibrated code, tones at fLO +- fLO/48
+     - +8.29 (ss_cold)
+     - +12.36
+     - +12.36 (tt)
+     - dBm
+     - at least +4 (+7 stretch)
+     - model, model
+   * - output noise floor
+     - estimate from .noise at a fixed operating point
+     - -158.0 (ff_cold)
+     - -156.1
+     - -153.7 (ss_hot)
+     - dBm/Hz
+     -
+     - model, model
+   * - image
+     - 5 MHz tone
+     -
+     - -98.1
+     -
+     - dBm
+     -
+     - extracted, typical
+   * - LO line
+     - 5 MHz tone
+     -
+     - -99.2
+     -
+     - dBm
+     -
+     - extracted, typical
+   * - LO leakage below the wanted tone
+     - worst of 20 mismatch samples, 25 MHz tone, code 13
+     - 56.0
+     -
+     - 71.7
+     - dBc
+     - at least 25 (30 stretch)
+     - extracted, mismatch
+   * - counter-IM3 at fLO - 3 fBB
+     - 5 MHz tone
+     -
+     - -58.1
+     -
+     - dBm
+     -
+     - extracted, typical
+   * - second and third harmonic
+     - 5 MHz tone
+     -
+     - -36.9, -52.2
+     -
+     - dBm
+     -
+     - extracted, typical
+   * - LO-harmonic products at 3 fLO - fBB and 5 fLO + fBB
+     - 5 MHz tone
+     -
+     - -28.7, -41.3
+     -
+     - dBm
+     -
+     - extracted, typical
+   * - S22
+     - 2.40 to 2.48 GHz, codes 0 and 31, worst
+     - -18.8 (tt)
+     - -18.8
+     - -14.9 (ff_cold)
+     - dB
+     - at most -8
+     - extracted, sparam
+   * - S22 with 50 fF more or less on the drain
+     - 2.40 to 2.48 GHz, worst
+     - -12.9 (tt)
+     - -12.9
+     - -11.4 (ss_hot)
+     - dB
+     -
+     - extracted, sparam
+   * - stability factor mu
+     - 0.1 to 10 GHz, least value
+     - 1.00003
+     - 1.00003
+     - 1.00003
+     -
+     - at least 1
+     - extracted, sparam
+   * - supply power
+     - at the calibrated code, 5 MHz tone
+     -
+     - 10.9
+     -
+     - mW
+     - at most 16
+     - extracted, typical
+   * - supply current, settled
+     - after calibration
+     - 6.35 (ss_cold)
+     - 6.60
+     - 6.97 (ff_cold)
+     - mA
+     -
+     - extracted, corners
+   * - supply current at power-up, peak
+     - 5 ns supply ramp
+     - 8.0 (ss_cold)
+     - 11.1
+     - 12.8 (ff_cold)
+     - mA
+     -
+     - extracted, corners
+   * - peak device voltage
+     - whole run from the supply ramp, every driver, DAC, switch and comparator device
+     - 1.61 (ss_hot)
+     - 1.81
+     - 1.96 (ff_cold)
+     - V
+     - at most 1.98
+     - extracted, corners
+   * - drain current at code 0 and code 31
+     - DC, no drive
+     - 1.92, 9.43 (ss_cold)
+     - 2.01, 9.73
+     - 2.23, 10.05 (ff_cold)
+     - mA
+     -
+     - extracted, model
+   * - gain span, code 0 to code 31
+     - fitted power law
+     - 6.51 (ss_hot)
+     - 8.06
+     - 8.06 (tt)
+     - dB
+     -
+     - model, model
+   * - calibration logic failures
+     - 318 searches, 8538 checks
+     -
+     - 0
+     -
+     -
+     - 0
+     - RTL in Verilator, logic
+   * - unknown outputs after reset
+     - 34 checks
+     -
+     - 0
+     -
+     -
+     - 0
+     - RTL in Icarus, logic
+   * - setup slack of bocage_cal
+     - 40 MHz, ss_n40C_1v60 library, 5% derate
+     - 0.119
+     -
+     -
+     - ns
+     - at least 0
+     - routed sky130hd, flow
+   * - hold slack of bocage_cal
+     - 40 MHz, ff_n40C_1v95 library, 5% derate
+     - 0.328
+     -
+     -
+     - ns
+     - at least 0
+     - routed sky130hd, flow
+   * - routing, DRC and antenna violations of bocage_cal
+     - stock OpenROAD flow
+     -
+     - 0
+     -
+     -
+     - 0
+     - routed sky130hd, flow
 
 Unmet rows
 ----------
 
-The trip spread of the detector pair and comparator misses its 0.1 dB sigma row at tt and at ss_cold on the schematic (@SPREAD@). Three attempts are recorded in doc/failures.rst. The model's own offset runs give a 3-sigma calibrated power of @SIGMA_RANGE@ dBm over the four corners, inside the -7.5 to -4.5 dBm window.
+The trip spread of the detector pair and comparator misses its 0.1 dB sigma row at tt and at ss_cold on the schematic (sigma 0.102 dB at tt and 0.112 dB at ss_cold, 0.30 and 0.34 dB 3-sigma). Three attempts are recorded in doc/failures.rst. The model's own offset runs give a 3-sigma calibrated power of -6.82 to -5.03 dBm over the four corners, inside the -7.5 to -4.5 dBm window.
 
 Typical curves
 --------------

@@ -20,32 +20,32 @@ reading of the changes that followed; they are in the second table.
      - Cascode gate at 0.65 VDD puts the input device in triode at 1.62 V, so the search rails at code 31 at both slow corners.
      - blocking
      - Cascode gate divider at 6/7 VDD with MIM bypass, input device (384 um) wide enough for its saturation voltage at ss_hot and code 31.
-     - corners bench prints ``mid_node_v`` and the code at ss_cold and ss_hot (codes 7 and 24, passing). The slow-and-cold crossing at code 31 with -4 dBm drive and the model's op1db at ss_cold are not built yet (pending).
+     - corners bench prints ``mid_node_v`` and the code at ss_cold and ss_hot (codes 11 and 25 on the extracted core, passing). The model's op1db at ss_cold is -0.91 dBm (row ``op1db_least_headroom``, at least -4 dBm, met), and the fault ``drain_loss_decade`` takes it below the row. The headroom run at the slow_cold crossing and code 31, outside CI, reads 0.13 dB of compression at -4 dBm output (doc/crossings.rst).
    * - R2
      - DAC span too small for ss_hot, so the search pins at code 31 and the output is open loop.
      - serious
      - I_LSB 0.25 mA, tt near the lower codes, search at least one code from each rail.
-     - corners bench rows ``code_low`` and ``code_high`` (1 to 30) at four corners, passing (codes 7 to 24). The model's span print is not built yet.
+     - corners bench rows ``code_low`` and ``code_high`` (1 to 30) at four corners, passing (codes 8 to 25 on the extracted core). The model prints ``gain_alpha`` (0.47 to 0.59) and ``gain_span_db`` from code 0 to 31 (6.5 dB at ss_hot to 8.1 dB at tt).
    * - R3
      - Detector tail at the strobe gives a false "above" after a large downward trial step.
      - serious
      - Strobe on the rising CLK edge, logic on clk_logic, about 21 ns a trial, detector settling checked at trial timing.
-     - envdet bench row ``det_residual`` (at most 1 mV) at four corners with the comparator as load, passing (0.70 mV worst, ss_hot).
+     - envdet bench row ``det_residual`` (at most 1 mV) at four corners with the comparator as load, passing (0.91 mV worst, ss_hot).
    * - R4
      - Match loss left out of the level plan, so the mid code lands 0.8 dB low.
      - serious
      - Level plan carries 280 ohm at the drain and 0.58 V peak for -6 dBm.
-     - corners bench ``pout_mid`` and the code at tt. The model fit is not built yet.
+     - corners bench ``pout_mid`` (-5.30 dBm) and the code (14) at tt on the extracted core. The model's fit at tt misses its nominal-level runs by at most 0.02 dB.
    * - R5
      - Device voltages above 1.98 V at ff_cold with the old cascode ratio, and switch gates up to 2.02 V.
      - serious
      - Cascode gate at 6/7 VDD, LO gate bias at 0.39 VDD, rule restated as peak Vgs, Vgd and Vds within 1.98 V at the calibrated level with junctions excluded.
-     - corners bench row ``peak_device`` (at most 1.98 V) at four corners, passing (1.63 V worst, ss_hot). The comparator's own devices are not in that row.
+     - corners bench row ``peak_device`` (at most 1.98 V) at four corners, covering the driver, DAC, switch and comparator devices, passing (1.96 V worst, ff_cold, a DAC bit driver).
    * - R6
      - Power error budget exceeded on the low side.
      - serious
      - About 0.4 V peak on the diode, tt trip near -5.7 dBm, summed budget in the plan.
-     - ``pout_cal`` at four corners, passing (-6.58 to -4.92 dBm). The model's 3-sigma shift is not built yet.
+     - ``pout_cal`` at four corners, passing (-6.28 to -5.50 dBm, extracted). The model prints the calibrated power at a 3-sigma offset both ways, -6.82 to -5.03 dBm over the corners (rows ``pout_3sigma_low`` and ``pout_3sigma_high``, met).
    * - R7
      - cal_time as the start of the final band alone passes a search that is slow or never moves.
      - serious
@@ -55,7 +55,7 @@ reading of the changes that followed; they are in the second table.
      - S22 bench without the detector divider on the drain reads 3 dB better than the product.
      - serious
      - sparam bench on bocage_core with biased detectors plus bocage_match.
-     - sparam bench at four corners on the schematic core, passing (-16.5 dB worst). The extracted core is not drawn yet.
+     - sparam bench at four corners on the extracted core, passing (-14.9 dB worst, ff_cold).
    * - R9
      - A bin-based tone power over 48.1 LO periods reads 0.14 dB low.
      - minor
@@ -65,7 +65,7 @@ reading of the changes that followed; they are in the second table.
      - LO harmonics of the quad's staircase move the detected peak with the baseband phase, so the tone run can calibrate one code away from the DC carrier.
      - minor
      - Typical bench prints its code beside the corners bench's tt code, and the detector tap is low-passed if they differ by more than one code.
-     - typical ``code_cal`` against corners ``code_cal`` at tt (both 13, so no extra low-pass was needed), and the envdet bench with 2.3 percent third and 0.6 percent fifth harmonic.
+     - typical ``code_cal`` against corners ``code_cal`` at tt (both 14 on the extracted core, so no extra low-pass was needed), and the envdet bench with 2.3 percent third and 0.6 percent fifth harmonic.
    * - C1
      - The binding rows can all pass on the schematic core while the drawn core, with more drain capacitance, misses S22 and output power.
      - serious
@@ -80,7 +80,7 @@ reading of the changes that followed; they are in the second table.
      - EN arrives with no defined timing to the delayed logic clock, so flops can disagree on it.
      - serious
      - EN and the release of RST_N are launched on the falling CLK edge, half a period from the clk_logic edges that sample them. The flow constraints must state this with the 1.5 to 4 ns clock delay.
-     - benches launch EN and RST_N on falling CLK edges. The flow and its constraints are not built yet (pending).
+     - benches launch EN and RST_N on falling CLK edges. ``flow/bocage_cal.sdc`` launches EN and RST_N from the falling edge of a virtual CLK with the 1.5 to 4 ns clk_logic delay as input delay, and the flow meets setup by 0.119 ns and hold by 0.328 ns (rows ``flow_setup`` and ``flow_hold``).
 
 Changes from the plan found in simulation
 -----------------------------------------
@@ -111,7 +111,7 @@ Figures below come from the ``signoff run`` of both configurations in CI, and fr
      - Detector trips in the top 1.3 dB of the window, and 16 mV of untrimmed offset calibrates ss_hot to -4.39 dBm and ss_cold to -8.38 dBm.
      - blocking
      - Trip set with the reference pair (1.1 V and 1.304 V) at about 0.458 V of drain amplitude, lvt pfet comparator with a preamplifier at the detector's common mode, larger diodes and one mirror for both sinks.
-     - Trip bench (trip_dbm -5.84, -6.48, -5.85, -5.76 dBm, schematic) and the spread rows at tt and ss_cold, missed (0.30 and 0.34 dB 3-sigma, sigma 0.102 and 0.112 dB against 0.1 dB, pending after three attempts). Row ``pout_cal_margin`` (-6.9 to -5.1 dBm) met on the extracted core (-5.69, -6.28, -5.73, -5.50 dBm). The model's 3-sigma calibrated power is not built yet.
+     - Trip bench (trip_dbm -5.84, -6.48, -5.85, -5.76 dBm, schematic) and the spread rows at tt and ss_cold, missed (0.30 and 0.34 dB 3-sigma, sigma 0.102 and 0.112 dB against 0.1 dB, pending after three attempts). Row ``pout_cal_margin`` (-6.9 to -5.1 dBm) met on the extracted core (-5.70, -6.28, -5.73, -5.50 dBm). The model's calibrated power at a 3-sigma offset, low and high, is -5.96 and -5.28, -6.82 and -5.79, -6.14 and -5.26, -5.83 and -5.03 dBm (model, met).
    * - D2
      - The cascode gate comes up about 30 ns after the supply ramp, so the DAC lifts the bias node to VDD and the cascode sees 2.39 V at ff_cold.
      - serious
@@ -146,12 +146,12 @@ Figures below come from the ``signoff run`` of both configurations in CI, and fr
      - CPU after extraction reaches 290 to 430 CPU minutes.
      - blocking
      - Trip and envdet benches on the schematic detector and comparator, faults aimed at the sparam bench and LVS.
-     - CPU minutes per bench in the README.
+     - Run times per bench in the README. One clean-clone CI run took 28.7 minutes on 8 cores and 187 CPU minutes.
    * - E2
      - The model bench could not read the trip bench's samples.
      - serious
      - Offset computed inside the model bench at its own corner.
-     - Not built yet (model pending).
+     - The model bench runs 20 seeded detector pairs and 8 comparator copies at its own corner. Its offset sigma at the output is 0.135, 0.147, 0.142 and 0.122 dB, against 0.102 (tt) and 0.112 dB (ss_cold) from the trip bench's samples, which hold both sources in one run. The model's figure is the larger, so its 3-sigma calibrated power is the more pessimistic of the two.
    * - E3
      - LO ripple at the comparator input of 0.19 to 0.24 dB.
      - serious
@@ -161,7 +161,7 @@ Figures below come from the ``signoff run`` of both configurations in CI, and fr
      - One code can eat the model agreement row.
      - serious
      - Calibrated codes where a code is at most about 0.3 dB, the model's trip from a transistor trip run.
-     - Calibrated codes 14, 11, 25 and 8 on the extracted core. The model is not built yet.
+     - Row ``model_agreement`` met (-0.039, -0.003, +0.101, -0.057 dB), with model and transistor codes 14 and 14, 11 and 11, 26 and 25, 8 and 8. The budget of one code, trip and fit is 0.38 dB (see doc/model.rst).
    * - E5
      - Offset checked at tt only, while ss_cold is three times more sensitive.
      - serious

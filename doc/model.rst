@@ -70,3 +70,108 @@ Shortening
 ----------
 
 Both the nominal runs and the calibration start settled. The operating point sees every LO phase low, so the LO coupling caps are started at the charge that the LO's own mean holds (switch gates at 0.19 VDD), and the sum node, which floats with every switch off, at the 0.5 V baseband common mode. Without that start the driver gate is lifted for about 10 ns (see doc/failures.rst). The calibration runs with 6 ps steps, which moved its power 0.01 dB against 4 ps at tt with the same code.
+8 ps steps kept the code at all four corners and moved the power by at most 0.015 dB, but cut the time points by only 4%, because the truncation error, not the step limit, sets most steps. The calibration therefore stays at 6 ps.
+
+Results
+-------
+
+Figures from the model bench in one clean-clone ``.ci/run``, fitted on the extracted core. Transistor figures come from the bench's own calibration run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - drain current at codes 0 and 31 (mA)
+     - 2.01, 9.73
+     - 1.92, 9.43
+     - 1.96, 9.64
+     - 2.23, 10.05
+   * - gain exponent alpha
+     - 0.587
+     - 0.538
+     - 0.470
+     - 0.531
+   * - gain span, code 0 to 31 (dB)
+     - 8.06
+     - 7.43
+     - 6.51
+     - 6.94
+   * - Rapp smoothness p
+     - 1.87
+     - 1.56
+     - 1.54
+     - 2.43
+   * - fit error, worst point / nominal runs (dB)
+     - 0.121 / 0.020
+     - 0.110 / 0.027
+     - 0.069 / 0.024
+     - 0.108 / 0.031
+   * - detector slope (mV/dB)
+     - 30.97
+     - 31.26
+     - 30.70
+     - 32.11
+   * - comparator offset, mean of 8 (mV)
+     - 0.41
+     - 0.56
+     - 0.54
+     - 0.33
+   * - trip (dBm)
+     - -5.51
+     - -6.18
+     - -5.61
+     - -5.36
+   * - calibrated code, model / transistors
+     - 14 / 14
+     - 11 / 11
+     - 26 / 25
+     - 8 / 8
+   * - calibrated power, model / transistors (dBm)
+     - -5.72 / -5.68
+     - -6.28 / -6.27
+     - -5.62 / -5.72
+     - -5.54 / -5.49
+   * - model minus transistors (dB)
+     - -0.039
+     - -0.003
+     - +0.101
+     - -0.057
+   * - output 1 dB compression (dBm)
+     - +2.53
+     - -0.91
+     - +1.31
+     - +3.75
+   * - OIP3 (dBm)
+     - +12.36
+     - +8.29
+     - +10.57
+     - +12.05
+   * - detector pair and comparator sigma (mV)
+     - 3.46, 2.36
+     - 3.72, 2.70
+     - 3.63, 2.43
+     - 3.23, 2.23
+   * - offset sigma at the output (dB)
+     - 0.135
+     - 0.147
+     - 0.142
+     - 0.122
+   * - calibrated power at a 3-sigma offset, low / high (dBm)
+     - -5.96 / -5.28
+     - -6.82 / -5.79
+     - -6.14 / -5.26
+     - -5.83 / -5.03
+   * - output noise floor, estimate (dBm/Hz)
+     - -156.1
+     - -156.9
+     - -153.7
+     - -158.0
+
+The trip here is the model's trip at the nominal carrier, fitted from the bench's own nominal runs. It differs from the trip bench's figure (-5.84, -6.48, -5.85, -5.76 dBm), which steps the drain level about the comparator's decisions with the detector and comparator schematics alone.
+
+The OIP3 is the cubic fitted to one two-tone run at the operating level, with each tone 6 dB below the nominal carrier. The transistor sweeps (``make sweep-linearity``) find that below compression the third-order products grow with a slope of 2 to 2.6, not 3, so an intercept extrapolated from lower levels differs from the model's figure.

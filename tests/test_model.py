@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import equations, fit, ngspice
+from model import equations, fit, headroom, ngspice
 from model.search import search, search_amplitude
 from measure.records import RecordError
 
@@ -195,3 +195,14 @@ def test_rapp_fit_weights_pull_toward_weighted_points():
     assert error(weighted) < error(plain)
     with pytest.raises(fit.FitError):
         fit.rapp_model(emfs, currents, outputs, 6e-3, start, weights[:4])
+
+
+def test_headroom_compression_between_steps():
+    outputs = np.array([-12.0, -6.0, -2.0, 1.0])
+    compression = np.array([0.0, 0.1, 0.5, 1.1])
+    assert headroom.compression_at(outputs, compression, -4.0) == pytest.approx(0.3)
+
+
+def test_headroom_level_outside_staircase_fails():
+    with pytest.raises(fit.FitError):
+        headroom.compression_at(np.array([-12.0, -6.0]), np.array([0.0, 0.1]), -4.0)

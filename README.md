@@ -18,12 +18,14 @@ bocage-tx is a 2.4 GHz IEEE 802.15.4 transmit front end for SKY130. Two passive 
 
 ## Results
 
-The driver, the DAC and both detectors form the drawn core, bocage_core, which `layout/bocage_core.tcl` draws from the kit's device generators (picture in `doc/layout.png`, made by `layout/render.py`). Its KLayout and Magic DRC are clean, LVS matches (159 devices, 14 ports) and it measures 325.0 by 103.1 um. The whole-circuit, mismatch and sparam benches simulate the extracted core, and fail without it. The envdet and trip benches use the detector and comparator schematics, because the extracted core would make them about nine times slower. The figures below come from the `signoff run` of both configurations in one clean-clone `.ci/run` of this tree (16.5 minutes on 8 cores, 107 CPU minutes), and the source of each row is given. signoff's own table labels the bocage_tx rows "schematic" because that configuration is of kind models, while every run of the typical, corners, mismatch and sparam benches holds the extracted core.
+The driver, the DAC and both detectors form the drawn core, bocage_core, which `layout/bocage_core.tcl` draws from the kit's device generators (picture in `doc/layout.png`, made by `layout/render.py`). Its KLayout and Magic DRC are clean, LVS matches (159 devices, 14 ports) and it measures 325.0 by 103.1 um. The whole-circuit, mismatch, sparam and model benches simulate the extracted core, and fail without it. The envdet and trip benches use the detector and comparator schematics, because the extracted core would make them about nine times slower. The datasheet, `doc/datasheet.rst`, lists every figure with its conditions.
+
+The figures below come from the `signoff run` of both configurations in one clean-clone `.ci/run` of this tree, and the source of each row is given. signoff's own table labels the bocage_tx rows "schematic" because that configuration is of kind models, while every run of the typical, corners, mismatch, sparam and model benches holds the extracted core. Model rows come from the model fitted at that corner (`doc/model.rst`).
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| output power after calibration (dBm) | -7.5 to -4.5 | extracted | -5.69 | -6.28 | -5.73 | -5.50 |
-| design target on calibrated power (dBm) | -6.9 to -5.1 | extracted | -5.69 | -6.28 | -5.73 | -5.50 |
+| output power after calibration (dBm) | -7.5 to -4.5 | extracted | -5.70 | -6.28 | -5.73 | -5.50 |
+| design target on calibrated power (dBm) | -6.9 to -5.1 | extracted | -5.70 | -6.28 | -5.73 | -5.50 |
 | output power at mid code before calibration (dBm) | reported | extracted | -5.30 | -5.33 | -7.27 | -3.78 |
 | calibrated code | 1 to 30 | extracted | 14 | 11 | 25 | 8 |
 | calibration time (ns) | at most 200 | extracted | 140.3 | 141.5 | 141.3 | 139.7 |
@@ -31,23 +33,39 @@ The driver, the DAC and both detectors form the drawn core, bocage_core, which `
 | S22 with 50 fF more / less on the drain (dB) | reported | extracted | -13.4 / -12.9 | -11.6 / -15.2 | -11.4 / -14.4 | -13.9 / -11.7 |
 | stability factor mu, 0.1 to 10 GHz | at least 1 | extracted | 1.00003 | 1.00003 | 1.00003 | 1.00003 |
 | peak device voltage over the whole run (V) | at most 1.98 | extracted | 1.81 | 1.69 | 1.61 | 1.96 |
-| supply current at power-up, peak / settled (mA) | reported | extracted | 11.1 / 6.6 | 8.1 / 6.3 | 9.7 / 6.4 | 12.8 / 7.0 |
+| supply current at power-up, peak / settled (mA) | reported | extracted | 11.1 / 6.6 | 8.0 / 6.4 | 9.7 / 6.4 | 12.8 / 7.0 |
 | detector residual at the strobe (mV) | at most 1 | schematic | 0.33 | 0.60 | 0.91 | 0.11 |
 | LO ripple at the comparator input (dB) | at most 0.1 | schematic | 0.051 | 0.030 | 0.029 | 0.091 |
 | trip at rfout from the comparator's decisions (dBm) | reported | schematic | -5.84 | -6.48 | -5.85 | -5.76 |
 | trip spread over 20 samples, sigma (dB) | at most 0.1 | schematic | 0.102 | 0.112 | | |
-| wanted tone after calibration, typical bench (dBm) | -7.5 to -4.5 | extracted | -5.67 | | | |
+| output 1 dB compression at the calibrated code (dBm) | at least -4 | model | +2.53 | -0.91 | +1.31 | +3.75 |
+| OIP3 at the calibrated code (dBm) | at least +4 (+7 stretch) | model | +12.36 | +8.29 | +10.57 | +12.05 |
+| model minus transistors, calibrated power (dB) | -0.5 to 0.5 | model, extracted | -0.039 | -0.003 | +0.101 | -0.057 |
+| calibrated code, model / transistors | reported | model, extracted | 14 / 14 | 11 / 11 | 26 / 25 | 8 / 8 |
+| calibrated power at a 3-sigma offset, low / high (dBm) | -7.5 to -4.5 | model | -5.96 / -5.28 | -6.82 / -5.79 | -6.14 / -5.26 | -5.83 / -5.03 |
+| offset sigma at the output (dB) | reported | model | 0.135 | 0.147 | 0.142 | 0.122 |
+| output noise floor, an estimate from .noise (dBm/Hz) | reported | model | -156.1 | -156.9 | -153.7 | -158.0 |
+| wanted tone after calibration, typical bench (dBm) | -7.5 to -4.5 | extracted | -5.66 | | | |
 | supply power at the calibrated code (mW) | at most 16 | extracted | 10.9 | | | |
 | LO leakage, worst of 20 mismatch samples, mixers and driver at code 13 (dBc) | at least 25 (30 stretch) | extracted | 56.0 | | | |
+| calibration logic, failed checks of 8538 / unknown output bits after reset | 0 / 0 | RTL | 0 / 0 | | | |
+| bocage_cal routed, violations / setup slack / hold slack (ns) | 0 / at least 0 / at least 0 | sky130hd | 0 / 0.119 / 0.328 | | | |
 
-The typical bench calibrates on the 5 MHz tone to code 14 (spectrum lines from `signoff sim signoff/bocage_tx.toml typical --corner tt` on the same extracted core, before 36 fF were added at each comparator input), the same code as the corners bench on the DC carrier at tt. Its spectrum lines at tt on the extracted core are -5.67 dBm wanted, -92.7 dBm image, -91.9 dBm LO and -58.0 dBm at fLO - 3 fBB. The four-phase mixer's LO-harmonic products are the largest spurs: -28.7 dBm at 3 fLO - fBB and -41.1 dBm at 5 fLO + fBB, against -36.9 dBm and -52.2 dBm at the second and third harmonics of the wanted line. Over the 20 fixed-seed mismatch samples of the mismatch bench on the extracted core, LO leakage spreads from 56.0 to 71.7 dBc .
-The trip spread is unmet at tt and ss_cold (0.30 and 0.34 dB 3-sigma, sigma 0.102 and 0.112 dB against 0.1 dB) after three recorded attempts (`doc/failures.rst`), and stands in `signoff/pending`. The trip at ss_cold sits about 0.6 dB below the other corners, which comes from the detector's transfer at -40 C and 1.62 V, not from the comparator. The range crossings are in `doc/crossings.rst`.
+The typical bench calibrates on the 5 MHz tone to code 14, the same code as the corners bench on the DC carrier at tt. Its spectrum lines at tt are -5.66 dBm wanted, -98.1 dBm image, -99.2 dBm LO and -58.1 dBm at fLO - 3 fBB. The four-phase mixer's LO-harmonic products are the largest spurs: -28.7 dBm at 3 fLO - fBB and -41.3 dBm at 5 fLO + fBB, against -36.9 dBm and -52.2 dBm at the second and third harmonics of the wanted line. Over the 20 fixed-seed mismatch samples of the mismatch bench, LO leakage spreads from 56.0 to 71.7 dBc.
 
-The output model (compression, OIP3, the model's agreement with the transistors), the logic bench, the reset test, the flow, the linearity sweeps and the datasheet are not built yet. `signoff/pending` lists them with every other open item.
+The trip spread is unmet at tt and ss_cold (0.30 and 0.34 dB 3-sigma, sigma 0.102 and 0.112 dB against 0.1 dB) after three recorded attempts (`doc/failures.rst`), and stands in `signoff/pending`. The model's own offset runs at each corner, on the extracted core, put the calibrated power at a 3-sigma offset between -6.82 and -5.03 dBm, inside the -7.5 to -4.5 dBm window. The trip at ss_cold sits about 0.6 dB below the other corners, which comes from the detector's transfer at -40 C and 1.62 V, not from the comparator. The range crossings are in `doc/crossings.rst`.
+
+The model bench fits the model at each corner from short runs on the extracted core and runs the same search as the logic. It calibrates once on transistors to compare. One code at the calibrated code, the trip and the fit add up to at most 0.38 dB against the 0.5 dB agreement row (`doc/model.rst`). Its OIP3 is the cubic of one two-tone run at the operating level. The transistor sweeps below show that the third-order products do not grow with a slope of 3 below compression, so an intercept extrapolated from low levels differs from it.
+
+The calibration logic's bench (Verilator 5.046) runs every target code over a range of detector offsets, CMP stuck low and high, EN dropped and RST_N asserted in mid-search, in 318 searches and 8538 checks. The reset test (Icarus Verilog 13.0) checks for unknown outputs after reset in 34 checks. The stock OpenROAD flow places and routes bocage_cal for sky130hd at 40 MHz with the clk_logic delay and the comparator's decision delay in its constraints (`flow/bocage_cal.sdc`).
+
+`make sweep-linearity` records transistor compression and two-tone sweeps at the calibrated code at tt and at ss_cold, the corner with the least headroom, on the extracted core. It runs outside CI, and its records are in `doc/linearity` (made by `model/sweep.py` and `model/plot_sweeps.py`).
+
+@SWEEPS@
 
 ### Run time
 
-CPU time of one run on the extracted core, from the runs above: corners about 10 minutes at each corner, typical 19 minutes, mismatch about 1.3 minutes a sample (20 samples), sparam 6 seconds. The schematic benches take about 25 seconds a trip run (4 corners and 40 samples) and 36 seconds an envdet run. One CI run took 107 CPU minutes and 16.5 minutes on 8 cores, dominated by the corners and typical benches on the extracted core.
+One clean-clone `.ci/run` of this tree took 28.7 minutes on 8 cores and 187 CPU minutes, with the model bench listed after the mismatch samples. The bocage_tx benches took 22.4 minutes and its three planted faults 5.3 minutes, because the compression fault reruns the model bench at ss_cold. Inside that run, with every core busy, a typical run took 19 minutes, a corners run 13 to 16.5 minutes, a mismatch sample 1.5 to 2.3 minutes, a model run 8.7 to 11 minutes a corner (two ngspice processes, the shortened transistor calibration being the longest), a trip run 25 to 47 seconds, an envdet run about 1 minute, the flow 2 minutes, the logic benches 18 seconds and a sparam run 3 seconds.
 
 ## Set-up
 
@@ -58,9 +76,9 @@ make all      # Python environment and the co-simulation library
 make check    # measurement tests, layout, signoff run on every configuration in signoff/, and the pending list
 ```
 
-`make typical`, `make corners`, `make mismatch`, `make envdet` and `make sparam` run single benches and print their figures. `make layout` draws the core into build/layout, `make extract` extracts it alone, `make layout-png` renders doc/layout.png and `make crossings` runs the range crossings.
+`make typical`, `make corners`, `make mismatch`, `make envdet` and `make sparam` run single benches and print their figures. `make model` fits the model at every corner and prints it beside the transistors. `make logic` runs the calibration logic's bench and reset test, and `make flow` places and routes bocage_cal with the stock OpenROAD flow. `make layout` draws the core into build/layout, `make extract` extracts it alone, `make layout-png` renders doc/layout.png and `make crossings` runs the range crossings. `make sweep-linearity` runs the transistor linearity sweeps (about 30 CPU minutes a corner) and `make datasheet-plots` draws the datasheet's curves from the last signoff run.
 
-You also need Magic, Netgen and KLayout for the layout and its checks.
+You also need Magic, Netgen and KLayout for the layout and its checks, Icarus Verilog for the reset test, and the OpenROAD flow scripts under `$FLOW_HOME` with Yosys (slang front end) for the flow.
 
 ## Pins
 
@@ -85,3 +103,5 @@ Two conditions must hold for a valid search:
 
 - The LO and a constant-envelope baseband at nominal level must run for at least 80 ns before EN rises and stay until DONE. A search without a carrier sees no drain swing, keeps every bit and ends at code 31.
 - EN and the release of RST_N must be launched on the falling CLK edge, half a period away from the clk_logic edges that sample them. bocage_cal has no synchroniser.
+
+The typical bench and the model's shortened calibration start the LO gate bias and the summing node at their settled voltages, so they raise EN at 1 ns. This shortens the runs and is not a way to operate the product. The corners bench follows the full sequence from the supply ramp.
