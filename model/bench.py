@@ -479,9 +479,14 @@ def model(runs, calibration):
     return 0
 
 
-if __name__ == "__main__":
+def command(entry):
+    """Run a command bench's main, turning a failed run or fit into exit status 1."""
     try:
-        sys.exit(main())
+        sys.exit(entry())
     except (ngspice.SimulationError, fit.FitError, RecordError, RuntimeError, ValueError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    command(main)

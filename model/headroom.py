@@ -1,11 +1,8 @@
 """Driver headroom at code 31"""
 
-import sys
-
 import numpy as np
 
-from measure.records import RecordError
-from model import bench, equations, fit, ngspice
+from model import bench, equations, fit
 
 CODE = 31
 TARGET_DBM = -4.0
@@ -42,8 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ngspice.SimulationError, fit.FitError, RecordError, RuntimeError, ValueError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.command(main)

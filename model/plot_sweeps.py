@@ -55,6 +55,19 @@ def footer(figure, text):
     figure.text(0.01, 0.01, text, fontsize=6, color="0.35")
 
 
+def finish(figure, axes, path, records, xlabel, title, legend_size):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel("output power at rfout (dBm)")
+    axes.set_title(title, fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=legend_size, loc="lower right")
+    footer(figure, f"{SCRIPT} from model/sweep.py runs, bench sweep of bench/sweeps.toml, "
+                   f"corners {', '.join(records)}, extracted bocage_core")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
 def plot_compression(records, path):
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner, (table, _, _) in records.items():
@@ -69,16 +82,8 @@ def plot_compression(records, path):
             axes.plot(levels, pout, "o-", color=colour, markersize=3, label=f"{corner}, OP1dB {op1db:+.1f} dBm")
             axes.plot([level_1db], [op1db], "s", color=colour, markersize=8, markerfacecolor="none")
         axes.plot(levels, levels + small_signal, "--", color=colour, linewidth=0.8)
-    axes.set_xlabel("DC carrier, dB about the nominal carrier")
-    axes.set_ylabel("output power at rfout (dBm)")
-    axes.set_title("Compression at the calibrated code", fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="lower right")
-    footer(figure, f"{SCRIPT} from model/sweep.py runs, bench sweep of bench/sweeps.toml, "
-                   f"corners {', '.join(records)}, extracted bocage_core")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    finish(figure, axes, path, records, "DC carrier, dB about the nominal carrier",
+           "Compression at the calibrated code", legend_size=8)
 
 
 def plot_two_tone(records, path):
@@ -105,16 +110,8 @@ def plot_two_tone(records, path):
         axes.plot(span, span + tone_line, "--", color=colour, linewidth=0.8)
         axes.plot(span, oip3 + 3 * (span - iip3), ":", color=colour, linewidth=0.8)
         axes.plot([iip3], [oip3], "s", color=colour, markersize=8, markerfacecolor="none")
-    axes.set_xlabel("each tone, dB about the nominal carrier")
-    axes.set_ylabel("output power at rfout (dBm)")
-    axes.set_title("Two tones at fLO +- fLO/96 and their third-order products", fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="lower right")
-    footer(figure, f"{SCRIPT} from model/sweep.py runs, bench sweep of bench/sweeps.toml, "
-                   f"corners {', '.join(records)}, extracted bocage_core")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    finish(figure, axes, path, records, "each tone, dB about the nominal carrier",
+           "Two tones at fLO +- fLO/96 and their third-order products", legend_size=7)
 
 
 def write_summary(path, rows):

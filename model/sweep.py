@@ -3,7 +3,6 @@
 import csv
 import math
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -301,8 +300,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ngspice.SimulationError, fit.FitError, RecordError, RuntimeError, ValueError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.command(main)
