@@ -266,12 +266,12 @@ Each figure names its source. Extracted means the whole circuit on transistors w
      - at least -4
      - model, model
    * - OIP3
-     - at the calibrated code, tones at fLO +- fLO/48
-     - +8.29 (ss_cold)
-     - +12.36
-     - +12.36 (tt)
+     - at the calibrated code, tones at fLO +- fLO/48 each 6 dB below the carrier, worse product
+     - +6.70 (ss_cold)
+     - +9.83
+     - +10.84 (ff_cold)
      - dBm
-     - at least +4 (+7 stretch)
+     - at least +4 (+7 stretch, missed at ss_cold)
      - model, model
    * - output noise floor
      - estimate from .noise at a fixed operating point
@@ -446,6 +446,15 @@ Unmet rows
 ----------
 
 The trip spread of the detector pair and comparator misses its 0.1 dB sigma row at tt and at ss_cold on the schematic (sigma 0.102 dB at tt and 0.112 dB at ss_cold, 0.30 and 0.34 dB 3-sigma). Three attempts are recorded in doc/failures.rst. The model's own offset runs give a 3-sigma calibrated power of -6.82 to -5.03 dBm over the four corners, inside the -7.5 to -4.5 dBm window.
+
+The OIP3 stretch row (+7 dBm, which gates nothing) is missed at ss_cold, where the model reads +6.70 dBm on the worse third-order product. The binding +4 dBm row holds at every corner.
+
+Linearity
+---------
+
+The linearity sweeps run on transistors with the extracted core at the calibrated code, at tt (code 14) and at ss_cold (code 11), the corner with the least headroom. The compression sweep steps a DC carrier from -16 to +12 dB about the nominal carrier in 2 dB steps of 10 ns. It gives an output 1 dB compression point of +3.05 dBm at tt and -0.28 dBm at ss_cold, 0.5 and 0.6 dB above the model's figures, so the model's compression row is the more cautious.
+
+The two-tone sweep sets each tone from -26 to +2 dB about the nominal carrier. The third-order products grow with a slope of 1.9 to 2.5 at tt and 2.2 to 2.4 at ss_cold, not 3, so no three levels follow a slope of 3 and the sweep gives no extrapolated intercept (doc/linearity/failed_tt.txt and failed_ss_cold.txt). The intercept computed at each level rises from +1.0 dBm at -26 dB to +11.1 dBm at -2 dB at tt, and from -1.6 dBm to +6.7 dBm at ss_cold. At -6 dB, the level of the model's two-tone run, the sweep reads +9.57 dBm at tt and +6.11 dBm at ss_cold, against the model's +9.83 and +6.70 dBm. You should therefore read the OIP3 row as the intercept at the operating level, and expect third-order products at low drive to lie above the line of slope 3 drawn through it.
 
 Typical curves
 --------------

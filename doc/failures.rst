@@ -118,4 +118,9 @@ Two-tone products lifted by start-up drift
 
 The first ``make sweep-linearity`` run measured its two-tone lines over the first tone period after a 16 ns settle, before the model's decks started the sum node settled. The gain was still drifting, and the drift leaked into the third-order lines. Against the same runs measured from 96 to 136 ns, the lowest products read 7 dB high at tt and 13 dB high at ss_cold (-26 dB tone level). The sweep now measures over the second tone period and leaves out tone levels compressed by more than 0.5 dB. The model bench's two-tone run starts its detector where a nominal run at that code leaves it, because the tones' peak envelope equals the nominal carrier.
 
-Even when settled, the products do not grow with a slope of 3 below compression. The settled slope is about 2.6 at tt and 2.1 to 2.4 at ss_cold, and the intercept extrapolated from each low level is +1 to +3 dBm at tt. The gain rises by about 0.14 dB from -16 to -2 dB of drive at tt, and such an expansion gives products that grow with a slope of 2. The model's OIP3 is the cubic of one two-tone run at the operating level (each tone 6 dB below the carrier), where the products are far above that floor.
+Even when settled, the products do not grow with a slope of 3 below compression. In the sweeps made again with the settled start, the slope between neighbouring levels is 1.9 to 2.5 at tt and 2.2 to 2.4 at ss_cold, and the intercept computed at each level from -26 to -14 dB is +1.0 to +5.1 dBm at tt and -1.6 to +2.9 dBm at ss_cold. The gain rises by about 0.1 dB from -16 to -2 dB of drive at tt, and a nonlinearity that grows with the amplitude itself, not its square, gives products with a slope of 2. Which part of the circuit gives it was not isolated. The sweeps therefore record a failure at both corners, and the model's OIP3 is the cubic of one two-tone run at the operating level (each tone 6 dB below the carrier).
+
+Model intercept from uneven products
+------------------------------------
+
+The model first fitted its cubic to the mean amplitude of the two third-order products. At tt it read +12.36 dBm, while the sweep at the same level read +9.57 dBm. The two products are uneven, the one below the lower tone lying 21.7 dB above the other at tt and 6 to 11 dB at the other corners, so their mean hides the worse one by up to 6 dB. The model now fits the worse product and reads +9.83, +6.70, +8.80 and +10.84 dBm at tt, ss_cold, ss_hot and ff_cold (same two-tone runs of the model bench in CI). At ss_cold this misses the +7 dBm stretch row.

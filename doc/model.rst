@@ -21,7 +21,7 @@ model/equations.py holds the equations. With e the differential baseband EMF and
    * - output 1 dB compression
      - the output at which the Rapp curve sits 1 dB below G e
    * - intermodulation
-     - y = a1 x + a3 x^3. With two tones of amplitude B, each tone leaves at a1 B + 9/4 a3 B^3 and each third-order product at 3/4 abs(a3) B^3. The output intercept is a1 (4 a1 / (3 abs(a3)))^(1/2)
+     - y = a1 x + a3 x^3. With two tones of amplitude B, each tone leaves at a1 B + 9/4 a3 B^3 and each third-order product at 3/4 abs(a3) B^3. The output intercept is a1 (4 a1 / (3 abs(a3)))^(1/2). The cubic is fitted to the worse of the two products
    * - detector transfer
      - peak detection, linear in the drain amplitude A: V_diff = k A + c, with the slope factor k fitted. The slope in dB is k A ln(10)/20
    * - trip
@@ -146,11 +146,11 @@ Figures from the model bench in one clean-clone ``.ci/run``, fitted on the extra
      - -0.91
      - +1.31
      - +3.75
-   * - OIP3 (dBm)
-     - +12.36
-     - +8.29
-     - +10.57
-     - +12.05
+   * - OIP3, worse product (dBm)
+     - +9.83
+     - +6.70
+     - +8.80
+     - +10.84
    * - detector pair and comparator sigma (mV)
      - 3.46, 2.36
      - 3.72, 2.70
@@ -174,4 +174,4 @@ Figures from the model bench in one clean-clone ``.ci/run``, fitted on the extra
 
 The trip here is the model's trip at the nominal carrier, fitted from the bench's own nominal runs. It differs from the trip bench's figure (-5.84, -6.48, -5.85, -5.76 dBm), which steps the drain level about the comparator's decisions with the detector and comparator schematics alone.
 
-The OIP3 is the cubic fitted to one two-tone run at the operating level, with each tone 6 dB below the nominal carrier. The transistor sweeps (``make sweep-linearity``) find that below compression the third-order products grow with a slope of 2 to 2.6, not 3, so an intercept extrapolated from lower levels differs from the model's figure.
+The OIP3 is the cubic fitted to one two-tone run at the operating level, with each tone 6 dB below the nominal carrier. The two products are uneven, the one below the lower tone being 21.7, 9.6, 10.7 and 6.2 dB above the one above the upper tone at tt, ss_cold, ss_hot and ff_cold, so the cubic takes the worse one. At the same level the transistor sweeps (``make sweep-linearity``) read the same products within 0.1 dB. They also find that below compression the products grow with a slope of 1.9 to 2.5, not 3, so an intercept extrapolated from lower levels lies 4 to 9 dB below the model's figure (see the datasheet).

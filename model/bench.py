@@ -202,7 +202,7 @@ class Runs:
         return points
 
     def two_tone(self, code, detector_start):
-        """Tone and third-order product amplitudes at rfout, each the mean of both sides.
+        """Tone amplitude at rfout, the mean of both sides, and the worse third-order product.
 
         The tones' peak envelope equals the nominal carrier, so the detector starts
         where a nominal run at this code leaves it, and its recharge does not leak
@@ -217,7 +217,11 @@ class Runs:
         line = lambda frequency: line_amplitude(data["time"], data["rfout"], frequency, start, stop)
         tones = [line(F_LO - TONE_OFFSET), line(F_LO + TONE_OFFSET)]
         products = [line(F_LO - 3 * TONE_OFFSET), line(F_LO + 3 * TONE_OFFSET)]
-        return float(np.mean(tones)), float(np.mean(products))
+
+        # take the worse product
+        # The products are uneven, the lower one up to 21 dB above the upper, so
+        # their mean would read the intercept up to 6 dB high.
+        return float(np.mean(tones)), float(max(products))
 
     def detector_offsets(self):
         copies, prints = [], []

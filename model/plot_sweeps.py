@@ -111,7 +111,7 @@ def plot_two_tone(records, path):
         axes.plot(span, oip3 + 3 * (span - iip3), ":", color=colour, linewidth=0.8)
         axes.plot([iip3], [oip3], "s", color=colour, markersize=8, markerfacecolor="none")
     finish(figure, axes, path, records, "each tone, dB about the nominal carrier",
-           "Two tones at fLO +- fLO/96 and their third-order products", legend_size=7)
+           "Two tones at fLO +- fLO/48 and their third-order products", legend_size=7)
 
 
 def write_summary(path, rows):

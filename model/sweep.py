@@ -248,7 +248,7 @@ def sweep(env):
 
     # two-tone levels
     tones = [runs.two_tone(code, level) for level in TONE_LEVELS]
-    write_record(folder / "two_tone.csv", comment(env, "two tones at fLO +- fLO/96", code),
+    write_record(folder / "two_tone.csv", comment(env, "two tones at fLO +- fLO/48", code),
                  TWO_TONE_COLUMNS, tones)
 
     # figures from both records, once every run is written

@@ -39,7 +39,7 @@ The figures below come from the `signoff run` of both configurations in one clea
 | trip at rfout from the comparator's decisions (dBm) | reported | schematic | -5.84 | -6.48 | -5.85 | -5.76 |
 | trip spread over 20 samples, sigma (dB) | at most 0.1 | schematic | 0.102 | 0.112 | | |
 | output 1 dB compression at the calibrated code (dBm) | at least -4 | model | +2.53 | -0.91 | +1.31 | +3.75 |
-| OIP3 at the calibrated code (dBm) | at least +4 (+7 stretch) | model | +12.36 | +8.29 | +10.57 | +12.05 |
+| OIP3 at the calibrated code, worse product (dBm) | at least +4 (+7 stretch) | model | +9.83 | +6.70 | +8.80 | +10.84 |
 | model minus transistors, calibrated power (dB) | -0.5 to 0.5 | model, extracted | -0.039 | -0.003 | +0.101 | -0.057 |
 | calibrated code, model / transistors | reported | model, extracted | 14 / 14 | 11 / 11 | 26 / 25 | 8 / 8 |
 | calibrated power at a 3-sigma offset, low / high (dBm) | -7.5 to -4.5 | model | -5.96 / -5.28 | -6.82 / -5.79 | -6.14 / -5.26 | -5.83 / -5.03 |
@@ -55,7 +55,7 @@ The typical bench calibrates on the 5 MHz tone to code 14, the same code as the 
 
 The trip spread is unmet at tt and ss_cold (0.30 and 0.34 dB 3-sigma, sigma 0.102 and 0.112 dB against 0.1 dB) after three recorded attempts (`doc/failures.rst`), and stands in `signoff/pending`. The model's own offset runs at each corner, on the extracted core, put the calibrated power at a 3-sigma offset between -6.82 and -5.03 dBm, inside the -7.5 to -4.5 dBm window. The trip at ss_cold sits about 0.6 dB below the other corners, which comes from the detector's transfer at -40 C and 1.62 V, not from the comparator. The range crossings are in `doc/crossings.rst`.
 
-The model bench fits the model at each corner from short runs on the extracted core and runs the same search as the logic. It calibrates once on transistors to compare. One code at the calibrated code, the trip and the fit add up to at most 0.38 dB against the 0.5 dB agreement row (`doc/model.rst`). Its OIP3 is the cubic of one two-tone run at the operating level. The transistor sweeps below show that the third-order products do not grow with a slope of 3 below compression, so an intercept extrapolated from low levels differs from it.
+The model bench fits the model at each corner from short runs on the extracted core and runs the same search as the logic. It calibrates once on transistors to compare. One code at the calibrated code, the trip and the fit add up to at most 0.38 dB against the 0.5 dB agreement row (`doc/model.rst`). Its OIP3 is the cubic of one two-tone run at the operating level, fitted to the worse of the two third-order products, because the lower product lies 6 to 22 dB above the upper one. The OIP3 stretch row (+7 dBm) is missed at ss_cold (+6.70 dBm) and listed in `signoff/pending`. The transistor sweeps below show that the third-order products do not grow with a slope of 3 below compression, so an intercept extrapolated from low levels differs from it.
 
 The calibration logic's bench (Verilator 5.046) runs every target code over a range of detector offsets, CMP stuck low and high, EN dropped and RST_N asserted in mid-search, in 318 searches and 8538 checks. The reset test (Icarus Verilog 13.0) checks for unknown outputs after reset in 34 checks. The stock OpenROAD flow places and routes bocage_cal for sky130hd at 40 MHz with the clk_logic delay and the comparator's decision delay in its constraints (`flow/bocage_cal.sdc`).
 
