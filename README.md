@@ -61,7 +61,14 @@ The calibration logic's bench (Verilator 5.046) runs every target code over a ra
 
 `make sweep-linearity` records transistor compression and two-tone sweeps at the calibrated code at tt and at ss_cold, the corner with the least headroom, on the extracted core. It runs outside CI, and its records are in `doc/linearity` (made by `model/sweep.py` and `model/plot_sweeps.py`).
 
-@SWEEPS@
+| sweep figure (transistors, extracted core) | tt, code 14 | ss_cold, code 11 | model at that corner |
+|---|---|---|---|
+| output 1 dB compression (dBm) | +3.05 | -0.28 | +2.53 / -0.91 |
+| third-order slope between neighbouring levels, -26 to +2 dB | 1.9 to 2.5 | 2.2 to 2.4 | 3 by its cubic |
+| intercept at the model's two-tone level, each tone -6 dB (dBm) | +9.57 | +6.11 | +9.83 / +6.70 |
+| intercept at the lowest level, each tone -26 dB (dBm) | +1.04 | -1.57 | |
+
+The compression figures lie 0.5 and 0.6 dB above the model's, so the model's compression row is the more cautious. The sweeps find no three levels with a slope of 3, so they record a failure and give no extrapolated intercept (`doc/linearity/failed_tt.txt` and `failed_ss_cold.txt`, listed in `signoff/pending`). At the model's two-tone level the sweeps read the same products as the model's run within 0.1 dB.
 
 ### Run time
 
