@@ -61,7 +61,7 @@ The calibration logic's bench (Verilator 5.046) runs every target code over a ra
 
 `make sweep-linearity` records transistor compression and two-tone sweeps at the calibrated code at tt and at ss_cold, the corner with the least headroom, on the extracted core. It runs outside CI, and its records are in `doc/linearity` (made by `model/sweep.py` and `model/plot_sweeps.py`).
 
-| sweep figure (transistors, extracted core) | tt, code 14 | ss_cold, code 11 | model at that corner |
+| sweep figure (transistors, extracted core) | tt, code 14 | ss_cold, code 11 | model, tt / ss_cold |
 |---|---|---|---|
 | output 1 dB compression (dBm) | +3.05 | -0.28 | +2.53 / -0.91 |
 | third-order slope between neighbouring levels, -26 to +2 dB | 1.9 to 2.5 | 2.2 to 2.4 | 3 by its cubic |
