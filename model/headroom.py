@@ -24,9 +24,10 @@ def main():
     points = runs.compression(CODE)
     inputs = np.array([point[0] for point in points])
     outputs = np.array([point[1] for point in points])
-    compression = equations.dbm(outputs[0] / inputs[0] * inputs) - equations.dbm(outputs)
+    levels_db = 20 * np.log10(inputs / inputs[0])
     outputs_dbm = equations.dbm(outputs)
-    for level, output, loss in zip(equations.dbm(inputs) - equations.dbm(inputs[0]), outputs_dbm, compression):
+    compression = levels_db - (outputs_dbm - outputs_dbm[0])
+    for level, output, loss in zip(levels_db, outputs_dbm, compression):
         print(f"headroom: drive {level:+.1f} dB from the first step, rfout {output:.2f} dBm, "
               f"compression {loss:.3f} dB", flush=True)
     if np.any(np.diff(outputs_dbm) <= 0):
