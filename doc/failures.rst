@@ -124,3 +124,8 @@ Model intercept from uneven products
 ------------------------------------
 
 The model first fitted its cubic to the mean amplitude of the two third-order products. At tt it read +12.36 dBm, while the sweep at the same level read +9.57 dBm. The two products are uneven, the one below the lower tone lying 21.7 dB above the other at tt and 6 to 11 dB at the other corners, so their mean hides the worse one by up to 6 dB. The model now fits the worse product and reads +9.83, +6.70, +8.80 and +10.84 dBm at tt, ss_cold, ss_hot and ff_cold (same two-tone runs of the model bench in CI). At ss_cold this misses the +7 dBm stretch row.
+
+Typical run against the run time limit
+--------------------------------------
+
+A clean-clone CI run ended with the bocage_tx spec check failed after 40.6 minutes, where the run before it, on the same tree, had ended SIGNOFF OPEN with only the two pending trip-spread rows failing. The part of that run's output that was kept does not name the failing item, so the cause is inferred, not read: every figure of the tree comes from fixed-seed runs, and the only run within a fifth of signoff's 30-minute limit for one run was the typical deck (355 ns of the whole circuit at up to 6 ps), which had taken 19 and then 24 minutes with every core busy. The machine's speed varies: a 40 ns cut of the typical deck ran 76 s, and an hour later 114 s, each on an idle machine. The typical deck now has a 60-minute limit and the corners deck and the model bench 45 minutes (signoff/bocage_tx.toml), and every run of bocage_tx uses the KLU solver, which takes 15 to 18% less time on the cut with the same time points and waveforms within 1e-8 of the signal.
