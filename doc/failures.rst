@@ -129,3 +129,5 @@ Typical run against the run time limit
 --------------------------------------
 
 A clean-clone CI run ended with the bocage_tx spec check failed after 40.6 minutes, where the run before it, on the same tree, had ended SIGNOFF OPEN with only the two pending trip-spread rows failing. The part of that run's output that was kept does not name the failing item, so the cause is inferred, not read: every figure of the tree comes from fixed-seed runs, and the only run within a fifth of signoff's 30-minute limit for one run was the typical deck (355 ns of the whole circuit at up to 6 ps), which had taken 19 and then 24 minutes with every core busy. The machine's speed varies: a 40 ns cut of the typical deck ran 76 s, and an hour later 114 s, each on an idle machine. The typical deck now has a 60-minute limit and the corners deck and the model bench 45 minutes (signoff/bocage_tx.toml), and every run of bocage_tx uses the KLU solver, which takes 15 to 18% less time on the cut with the same time points and waveforms within 1e-8 of the signal.
+
+The first clean-clone run with KLU stopped every model bench at its .noise run, because ngspice runs no noise analysis with KLU ("Noise simulation is not (yet) supported with 'option KLU'"), and the compression fault then had nothing to catch. The noise deck of the model (model/decks/noise.sp) now selects ngspice's sparse solver for itself, and gives the same density as before at tt (3.506e-9 V per root hertz, -156.09 dBm/Hz).

@@ -3,6 +3,9 @@
 .include @HEADER@
 .include @NETLIST@
 
+* ngspice runs no .noise with the KLU solver that the header may select
+.options sparse
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref iref 0 10u
