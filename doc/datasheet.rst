@@ -211,8 +211,8 @@ Each figure names its source. Extracted means the whole circuit on transistors w
      - model, model
    * - offset sigma at the output
      - 20 detector pairs and 8 comparators, seeded
-     - 0.122 (ff_cold)
-     - 0.135
+     - 0.121 (ff_cold)
+     - 0.136
      - 0.147 (ss_cold)
      - dB
      -
@@ -282,17 +282,17 @@ Each figure names its source. Extracted means the whole circuit on transistors w
      -
      - model, model
    * - image
-     - 5 MHz tone
+     - 5 MHz tone; near the run's numerical floor (the solver alone moves it by up to 2.5 dB)
      -
-     - -98.1
+     - -95.6
      -
      - dBm
      -
      - extracted, typical
    * - LO line
-     - 5 MHz tone
+     - 5 MHz tone; near the run's numerical floor (the solver alone moves it by up to 2.5 dB)
      -
-     - -99.2
+     - -98.5
      -
      - dBm
      -

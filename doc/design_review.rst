@@ -146,12 +146,12 @@ Figures below come from the ``signoff run`` of both configurations in CI, and fr
      - CPU after extraction reaches 290 to 430 CPU minutes.
      - blocking
      - Trip and envdet benches on the schematic detector and comparator, faults aimed at the sparam bench and LVS.
-     - Run times per bench in the README. One clean-clone CI run took 28.7 minutes on 8 cores and 187 CPU minutes.
+     - Run times per bench in the README. One clean-clone CI run took 24.3 minutes on 8 cores and 159 CPU minutes, with the KLU solver.
    * - E2
      - The model bench could not read the trip bench's samples.
      - serious
      - Offset computed inside the model bench at its own corner.
-     - The model bench runs 20 seeded detector pairs and 8 comparator copies at its own corner. Its offset sigma at the output is 0.135, 0.147, 0.142 and 0.122 dB, against 0.102 (tt) and 0.112 dB (ss_cold) from the trip bench's samples, which hold both sources in one run. The model's figure is the larger, so its 3-sigma calibrated power is the more pessimistic of the two.
+     - The model bench runs 20 seeded detector pairs and 8 comparator copies at its own corner. Its offset sigma at the output is 0.136, 0.147, 0.142 and 0.121 dB, against 0.102 (tt) and 0.112 dB (ss_cold) from the trip bench's samples, which hold both sources in one run. The model's figure is the larger, so its 3-sigma calibrated power is the more pessimistic of the two.
    * - E3
      - LO ripple at the comparator input of 0.19 to 0.24 dB.
      - serious

@@ -131,3 +131,10 @@ Typical run against the run time limit
 A clean-clone CI run ended with the bocage_tx spec check failed after 40.6 minutes, where the run before it, on the same tree, had ended SIGNOFF OPEN with only the two pending trip-spread rows failing. The part of that run's output that was kept does not name the failing item, so the cause is inferred, not read: every figure of the tree comes from fixed-seed runs, and the only run within a fifth of signoff's 30-minute limit for one run was the typical deck (355 ns of the whole circuit at up to 6 ps), which had taken 19 and then 24 minutes with every core busy. The machine's speed varies: a 40 ns cut of the typical deck ran 76 s, and an hour later 114 s, each on an idle machine. The typical deck now has a 60-minute limit and the corners deck and the model bench 45 minutes (signoff/bocage_tx.toml), and every run of bocage_tx uses the KLU solver, which takes 15 to 18% less time on the cut with the same time points and waveforms within 1e-8 of the signal.
 
 The first clean-clone run with KLU stopped every model bench at its .noise run, because ngspice runs no noise analysis with KLU ("Noise simulation is not (yet) supported with 'option KLU'"), and the compression fault then had nothing to catch. The noise deck of the model (model/decks/noise.sp) now selects ngspice's sparse solver for itself, and gives the same density as before at tt (3.506e-9 V per root hertz, -156.09 dBm/Hz).
+
+Over the whole clean-clone run on KLU that followed, the row values moved by at most 0.001 dB (0.1 mV for the peak device voltage) against the sparse solver's run, except the model's comparator offsets and sigmas, whose ramps step 0.2 mV and moved by up to 0.05 mV, and the typical run's image and LO lines near -96 dBm, which moved by 2.5 and 0.7 dB and therefore lie at the run's numerical floor.
+
+Datasheet spectrum from a window past the run's end
+---------------------------------------------------
+
+The datasheet's spectrum figure took its FFT from 250 to 450 ns, the window of the typical run before it was shortened to 355 ns. Interpolation held the last sample from 355 to 450 ns, so the figure showed a -6 dBm line at DC, the wanted line 6 dB low at about -12 dBm and wide leakage skirts, while the bench's own lines were right. measure/datasheet_plots.py now takes the bench's window (155 to 355 ns, from measure/post.py) and fails when the record does not cover it (tests/test_datasheet_plots.py). The figure redrawn from the last clean-clone run reads -5.66 dBm at 2.41 GHz, as the bench does.

@@ -113,18 +113,18 @@ Figures from the model bench in one clean-clone ``.ci/run``, fitted on the extra
      - 0.108 / 0.031
    * - detector slope (mV/dB)
      - 30.97
-     - 31.26
+     - 31.25
      - 30.70
      - 32.11
    * - comparator offset, mean of 8 (mV)
-     - 0.41
-     - 0.56
-     - 0.54
-     - 0.33
+     - 0.43
+     - 0.55
+     - 0.52
+     - 0.37
    * - trip (dBm)
      - -5.51
      - -6.18
-     - -5.61
+     - -5.62
      - -5.36
    * - calibrated code, model / transistors
      - 14 / 14
@@ -152,15 +152,15 @@ Figures from the model bench in one clean-clone ``.ci/run``, fitted on the extra
      - +8.80
      - +10.84
    * - detector pair and comparator sigma (mV)
-     - 3.46, 2.36
-     - 3.72, 2.70
+     - 3.46, 2.38
+     - 3.72, 2.71
      - 3.63, 2.43
-     - 3.23, 2.23
+     - 3.23, 2.18
    * - offset sigma at the output (dB)
-     - 0.135
+     - 0.136
      - 0.147
      - 0.142
-     - 0.122
+     - 0.121
    * - calibrated power at a 3-sigma offset, low / high (dBm)
      - -5.96 / -5.28
      - -6.82 / -5.79

@@ -14,6 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from measure.post import TYPICAL  # noqa: E402
 from measure.records import RecordError, read_wrdata  # noqa: E402
 from measure.sparam import read_sparam  # noqa: E402
 
@@ -80,7 +81,11 @@ def calibrated_power(run, out):
 def spectrum(run, out):
     names = ["rfout", "done", "d0", "d1", "d2", "d3", "d4", "vdd", "ivdd"]
     record = read_wrdata(run / "spec" / "typical" / "tt" / "typical.dat", names)
-    start, stop, samples = 250e-9, 450e-9, 2 ** 15
+    # the window that the typical bench's lines are measured over: one baseband period after DONE
+    start, stop, samples = TYPICAL["start"], TYPICAL["end"], 2 ** 15
+    if record["time"][0] > start or record["time"][-1] < stop * (1 - 1e-9):
+        raise RecordError(f"typical.dat covers {record['time'][0]:.4g} to {record['time'][-1]:.4g} s, "
+                          f"not the window {start:.4g} to {stop:.4g} s")
     grid = start + (stop - start) * np.arange(samples) / samples
     voltage = np.interp(grid, record["time"], record["rfout"])
     amplitude = np.abs(np.fft.rfft(voltage)) * 2 / samples

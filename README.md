@@ -43,7 +43,7 @@ The figures below come from the `signoff run` of both configurations in one clea
 | model minus transistors, calibrated power (dB) | -0.5 to 0.5 | model, extracted | -0.039 | -0.003 | +0.101 | -0.057 |
 | calibrated code, model / transistors | reported | model, extracted | 14 / 14 | 11 / 11 | 26 / 25 | 8 / 8 |
 | calibrated power at a 3-sigma offset, low / high (dBm) | -7.5 to -4.5 | model | -5.96 / -5.28 | -6.82 / -5.79 | -6.14 / -5.26 | -5.83 / -5.03 |
-| offset sigma at the output (dB) | reported | model | 0.135 | 0.147 | 0.142 | 0.122 |
+| offset sigma at the output (dB) | reported | model | 0.136 | 0.147 | 0.142 | 0.121 |
 | output noise floor, an estimate from .noise (dBm/Hz) | reported | model | -156.1 | -156.9 | -153.7 | -158.0 |
 | wanted tone after calibration, typical bench (dBm) | -7.5 to -4.5 | extracted | -5.66 | | | |
 | supply power at the calibrated code (mW) | at most 16 | extracted | 10.9 | | | |
@@ -51,7 +51,7 @@ The figures below come from the `signoff run` of both configurations in one clea
 | calibration logic, failed checks of 8538 / unknown output bits after reset | 0 / 0 | RTL | 0 / 0 | | | |
 | bocage_cal routed, violations / setup slack / hold slack (ns) | 0 / at least 0 / at least 0 | sky130hd | 0 / 0.119 / 0.328 | | | |
 
-The typical bench calibrates on the 5 MHz tone to code 14, the same code as the corners bench on the DC carrier at tt. Its spectrum lines at tt are -5.66 dBm wanted, -98.1 dBm image, -99.2 dBm LO and -58.1 dBm at fLO - 3 fBB. The four-phase mixer's LO-harmonic products are the largest spurs: -28.7 dBm at 3 fLO - fBB and -41.3 dBm at 5 fLO + fBB, against -36.9 dBm and -52.2 dBm at the second and third harmonics of the wanted line. Over the 20 fixed-seed mismatch samples of the mismatch bench, LO leakage spreads from 56.0 to 71.7 dBc.
+The typical bench calibrates on the 5 MHz tone to code 14, the same code as the corners bench on the DC carrier at tt. Its spectrum lines at tt are -5.66 dBm wanted, -95.6 dBm image, -98.5 dBm LO and -58.1 dBm at fLO - 3 fBB. The image and LO lines lie near the run's numerical floor: changing only the matrix solver, from ngspice's sparse solver to KLU, moved them from -98.1 and -99.2 dBm, while every other line moved by at most 0.03 dB. The four-phase mixer's LO-harmonic products are the largest spurs: -28.7 dBm at 3 fLO - fBB and -41.3 dBm at 5 fLO + fBB, against -36.9 dBm and -52.2 dBm at the second and third harmonics of the wanted line. Over the 20 fixed-seed mismatch samples of the mismatch bench, LO leakage spreads from 56.0 to 71.7 dBc.
 
 The trip spread is unmet at tt and ss_cold (0.30 and 0.34 dB 3-sigma, sigma 0.102 and 0.112 dB against 0.1 dB) after three recorded attempts (`doc/failures.rst`), and stands in `signoff/pending`. The model's own offset runs at each corner, on the extracted core, put the calibrated power at a 3-sigma offset between -6.82 and -5.03 dBm, inside the -7.5 to -4.5 dBm window. The trip at ss_cold sits about 0.6 dB below the other corners, which comes from the detector's transfer at -40 C and 1.62 V, not from the comparator. The range crossings are in `doc/crossings.rst`.
 
@@ -72,7 +72,7 @@ The compression figures lie 0.5 and 0.6 dB above the model's, so the model's com
 
 ### Run time
 
-One clean-clone `.ci/run` of this tree took 28.7 minutes on 8 cores and 187 CPU minutes, with the model bench listed after the mismatch samples. The bocage_tx benches took 22.4 minutes and its three planted faults 5.3 minutes, because the compression fault reruns the model bench at ss_cold. Inside that run, with every core busy, a typical run took 19 minutes, a corners run 13 to 16.5 minutes, a mismatch sample 1.5 to 2.3 minutes, a model run 8.7 to 11 minutes a corner (two ngspice processes, the shortened transistor calibration being the longest), a trip run 25 to 47 seconds, an envdet run about 1 minute, the flow 2 minutes, the logic benches 18 seconds and a sparam run 3 seconds.
+One clean-clone `.ci/run` of this tree took 24.3 minutes on 8 cores and 159 CPU minutes, with every bocage_tx simulation on the KLU solver (the model's .noise run, which KLU cannot do, on the sparse solver). The bocage_tx benches took 19.2 minutes and its three planted faults 4.1 minutes, because the compression fault reruns the model bench at ss_cold. Inside that run, with every core busy, the typical run took 16 minutes, a corners run 11.6 to 14.5 minutes, a mismatch sample 1.4 to 1.9 minutes, the model bench 6.6 to 7.6 minutes a corner (two ngspice processes, the shortened transistor calibration being the longest), a trip run 23 to 37 seconds, an envdet run about 1 minute, the flow 1.8 minutes, the logic benches 11 seconds and a sparam run 3 to 4 seconds. The machine's speed varies: the same benches on the default solver took 28.5 minutes in one clean-clone run and 37.2 minutes in the next, so the typical run has a 60-minute limit and the corners and model benches 45 minutes, above signoff's default of 30 for one run.
 
 ## Set-up
 
