@@ -17,6 +17,7 @@ import numpy as np  # noqa: E402
 from measure.post import TYPICAL  # noqa: E402
 from measure.records import RecordError, read_wrdata  # noqa: E402
 from measure.sparam import read_sparam  # noqa: E402
+from measure.tone import uniform_window  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ss_hot": "tab:red", "ff_cold": "tab:purple"}
@@ -83,11 +84,7 @@ def spectrum(run, out):
     record = read_wrdata(run / "spec" / "typical" / "tt" / "typical.dat", names)
     # the window that the typical bench's lines are measured over: one baseband period after DONE
     start, stop, samples = TYPICAL["start"], TYPICAL["end"], 2 ** 15
-    if record["time"][0] > start or record["time"][-1] < stop * (1 - 1e-9):
-        raise RecordError(f"typical.dat covers {record['time'][0]:.4g} to {record['time'][-1]:.4g} s, "
-                          f"not the window {start:.4g} to {stop:.4g} s")
-    grid = start + (stop - start) * np.arange(samples) / samples
-    voltage = np.interp(grid, record["time"], record["rfout"])
+    _, voltage = uniform_window(record["time"], record["rfout"], start, stop, samples)
     amplitude = np.abs(np.fft.rfft(voltage)) * 2 / samples
     frequency = np.fft.rfftfreq(samples, (stop - start) / samples)
     power = 10 * np.log10(np.maximum(amplitude, 1e-9) ** 2 / 100 / 1e-3)

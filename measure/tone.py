@@ -7,7 +7,12 @@ from measure.records import RecordError
 SAMPLES_PER_PERIOD = 64
 
 
-def _uniform(time, voltage, start, stop, samples):
+def uniform_window(time, voltage, start, stop, samples):
+    """The voltage at samples evenly spaced mid-points of [start, stop], which the record must cover."""
+    if stop <= start:
+        raise RecordError("empty window")
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise RecordError(f"record {time[0]:.4g} to {time[-1]:.4g} s does not cover {start:.4g} to {stop:.4g} s")
     grid = start + (stop - start) * (np.arange(samples) + 0.5) / samples
     return grid, np.interp(grid, time, voltage)
 
@@ -17,13 +22,9 @@ def line_amplitude(time, voltage, frequency, start, stop):
 
     The window must hold whole periods of every frequency taken from it, so no leakage enters.
     """
-    if stop <= start:
-        raise RecordError("empty window")
-    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
-        raise RecordError(f"record {time[0]:.4g} to {time[-1]:.4g} s does not cover {start:.4g} to {stop:.4g} s")
     samples = int(round((stop - start) * frequency)) * SAMPLES_PER_PERIOD
     samples = max(samples, 16 * SAMPLES_PER_PERIOD)
-    grid, values = _uniform(time, voltage, start, stop, samples)
+    grid, values = uniform_window(time, voltage, start, stop, samples)
     phasor = np.exp(-2j * np.pi * frequency * grid)
     return 2 * abs(np.mean(values * phasor))
 

@@ -29,5 +29,5 @@ def test_spectrum_of_a_whole_record(tmp_path):
 
 def test_record_shorter_than_the_window_fails(tmp_path):
     write_record(tmp_path, TYPICAL["end"] - 50e-9)
-    with pytest.raises(RecordError, match="not the window"):
+    with pytest.raises(RecordError, match="does not cover"):
         spectrum(tmp_path, tmp_path)
