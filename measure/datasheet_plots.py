@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from measure.post import TYPICAL  # noqa: E402
+from measure.post import TYPICAL, VECTORS  # noqa: E402
 from measure.records import RecordError, read_wrdata  # noqa: E402
 from measure.sparam import read_sparam  # noqa: E402
 from measure.tone import uniform_window  # noqa: E402
@@ -80,8 +80,7 @@ def calibrated_power(run, out):
 
 
 def spectrum(run, out):
-    names = ["rfout", "done", "d0", "d1", "d2", "d3", "d4", "vdd", "ivdd"]
-    record = read_wrdata(run / "spec" / "typical" / "tt" / "typical.dat", names)
+    record = read_wrdata(run / "spec" / "typical" / "tt" / "typical.dat", VECTORS)
     # the window that the typical bench's lines are measured over: one baseband period after DONE
     start, stop, samples = TYPICAL["start"], TYPICAL["end"], 2 ** 15
     _, voltage = uniform_window(record["time"], record["rfout"], start, stop, samples)

@@ -21,6 +21,8 @@ F_TONE = 5e6
 F_MISMATCH_LO = 2.425e9
 F_MISMATCH_TONE = 25e6
 BITS = ["d0", "d1", "d2", "d3", "d4"]
+# the vectors that the corners and typical decks write with wrdata, in order
+VECTORS = ["rfout", "done", *BITS, "vdd", "ivdd"]
 
 # bench timing, as in the decks
 CORNERS = {"mid_end": 95e-9, "enable": 100.05e-9, "end": 290e-9,
@@ -44,7 +46,7 @@ def supply_and_bits(record):
 
 
 def corners():
-    record = read_wrdata(folder() / "corners.dat", ["rfout", "done", *BITS, "vdd", "ivdd"])
+    record = read_wrdata(folder() / "corners.dat", VECTORS)
     time, rfout = record["time"], record["rfout"]
     vdd, bits = supply_and_bits(record)
 
@@ -78,7 +80,7 @@ def corners():
 
 
 def typical():
-    record = read_wrdata(folder() / "typical.dat", ["rfout", "done", *BITS, "vdd", "ivdd"])
+    record = read_wrdata(folder() / "typical.dat", VECTORS)
     time = record["time"]
     vdd, bits = supply_and_bits(record)
     first_rising_edge(time, record["done"], vdd / 2, TYPICAL["enable"], "done")

@@ -4,10 +4,8 @@ import numpy as np
 import pytest
 
 from measure.datasheet_plots import spectrum
-from measure.post import TYPICAL
+from measure.post import TYPICAL, VECTORS
 from measure.records import RecordError
-
-NAMES = 9  # rfout, done, d0 to d4, vdd, ivdd
 
 
 def write_record(folder, end):
@@ -16,7 +14,7 @@ def write_record(folder, end):
     target.mkdir(parents=True)
     time = np.linspace(0.0, end, 40001)
     columns = []
-    for index in range(NAMES):
+    for index in range(len(VECTORS)):
         columns += [time, 0.1 * np.sin(2 * np.pi * 2.41e9 * time) if index == 0 else np.zeros_like(time)]
     np.savetxt(target / "typical.dat", np.column_stack(columns))
 
