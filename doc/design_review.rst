@@ -146,7 +146,7 @@ Figures below come from the ``signoff run`` of both configurations in CI, and fr
      - CPU after extraction reaches 290 to 430 CPU minutes.
      - blocking
      - Trip and envdet benches on the schematic detector and comparator, faults aimed at the sparam bench and LVS.
-     - Run times per bench in the README. Two clean-clone CI runs of the same benches took 24.3 and 30.9 minutes on 8 cores (159 and 202 CPU minutes), with the KLU solver.
+     - Run times per bench in the README. Three clean-clone CI runs of the same benches took 24.3, 30.9 and 41.1 minutes on 8 cores (159, 202 and 270 CPU minutes, the machine's speed varying), with the KLU solver.
    * - E2
      - The model bench could not read the trip bench's samples.
      - serious

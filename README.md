@@ -72,7 +72,7 @@ The compression figures lie 0.5 and 0.6 dB above the model's, so the model's com
 
 ### Run time
 
-Two clean-clone `.ci/run`s of these benches, with every bocage_tx simulation on the KLU solver, took 24.3 minutes on 8 cores and 159 CPU minutes, and 30.9 minutes and 202 CPU minutes an hour later, with the same figures (the model's .noise run, which KLU cannot do, on the sparse solver). The bocage_tx benches took 19.2 minutes and its three planted faults 4.1 minutes, because the compression fault reruns the model bench at ss_cold. Inside the first, with every core busy, the typical run took 16 minutes, a corners run 11.6 to 14.5 minutes, a mismatch sample 1.4 to 1.9 minutes, the model bench 6.6 to 7.6 minutes a corner (two ngspice processes, the shortened transistor calibration being the longest), a trip run 23 to 37 seconds, an envdet run about 1 minute, the flow 1.8 minutes, the logic benches 11 seconds and a sparam run 3 to 4 seconds. The machine's speed varies: the same benches on the default solver took 28.5 minutes in one clean-clone run and 37.2 minutes in the next, so the typical run has a 60-minute limit and the corners and model benches 45 minutes, above signoff's default of 30 for one run.
+Three clean-clone `.ci/run`s of these benches, with every bocage_tx simulation on the KLU solver, took 24.3 minutes on 8 cores and 159 CPU minutes, 30.9 minutes and 202 CPU minutes an hour later, and 41.1 minutes and 270 CPU minutes an hour after that, each with the same figures (the model's .noise run, which KLU cannot do, on the sparse solver). The bocage_tx benches took 19.2 minutes and its three planted faults 4.1 minutes, because the compression fault reruns the model bench at ss_cold. Inside the first, with every core busy, the typical run took 16 minutes, a corners run 11.6 to 14.5 minutes, a mismatch sample 1.4 to 1.9 minutes, the model bench 6.6 to 7.6 minutes a corner (two ngspice processes, the shortened transistor calibration being the longest), a trip run 23 to 37 seconds, an envdet run about 1 minute, the flow 1.8 minutes, the logic benches 11 seconds and a sparam run 3 to 4 seconds. The machine's speed varies: the same benches on the default solver took 28.5 minutes in one clean-clone run and 37.2 minutes in the next, In the slowest of the KLU runs the typical run took 29 minutes and a corners run up to 24 minutes, so the typical run has a 60-minute limit and the corners and model benches 45 minutes, above signoff's default of 30 for one run. The 30-minute aim for the whole of CI is met only in this machine's faster hours.
 
 ## Set-up
 
