@@ -29,10 +29,10 @@ test: venv
 envdet: all
 	signoff sim $(CONFIG) envdet --corner tt --out build/sim/envdet
 
-typical: all
+typical: all extract
 	signoff sim $(CONFIG) typical --corner tt --out build/sim/typical
 
-sparam: all
+sparam: all extract
 	signoff sim $(CONFIG) sparam --corner tt --out build/sim/sparam
 
 # calibration logic testbench and reset test, once
@@ -40,16 +40,16 @@ logic: venv
 	signoff sim $(CONFIG) logic --out build/sim/logic
 
 # every specified corner or sample
-corners: all
+corners: all extract
 	for corner in tt ss_cold ss_hot ff_cold; do \
 	  signoff sim $(CONFIG) corners --corner $$corner --out build/sim/corners_$$corner || exit 1; \
 	done
 
-mismatch: all
+mismatch: all extract
 	signoff sim $(CONFIG) mismatch --corner tt --samples 20 --out build/sim/mismatch
 
 # model fitted at every corner and compared with one transistor calibration
-model: all layout
+model: all extract
 	for corner in tt ss_cold ss_hot ff_cold; do \
 	  signoff sim $(CONFIG) model --corner $$corner --out build/sim/model_$$corner || exit 1; \
 	done
@@ -60,7 +60,7 @@ flow: venv
 
 # shortest bench of each block at the range crossings, outside CI
 CROSSINGS := slow_cold fast_hot_low ss_low_rc ff_high_rc
-crossings: all layout
+crossings: all extract
 	for corner in $(CROSSINGS); do \
 	  for bench in envdet sparam mismatch; do \
 	    signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 \
@@ -73,7 +73,7 @@ crossings: all layout
 # transistor compression and two-tone sweeps at the calibrated code, outside CI
 # Both corners run even when the first fails, so that each leaves its record.
 SWEEP_CORNERS := tt ss_cold
-sweep-linearity: all layout
+sweep-linearity: all extract
 	@status=0; \
 	for corner in $(SWEEP_CORNERS); do \
 	  signoff sim bench/sweeps.toml sweep --corner $$corner --out build/sim/sweep_$$corner || status=1; \
@@ -93,9 +93,11 @@ layout:
 	  | tee build/layout.log | grep --line-buffered '^bocage'
 	@grep -q '^bocage_core: done' build/layout.log || { tail -20 build/layout.log; exit 1; }
 
-# extracted core, alone
+# extracted core, alone, then its parallel fingers merged for the benches
 extract: layout
-	signoff extract $(CORE_CONFIG) bocage_core
+	signoff extract layout/extract.toml bocage_core
+	@mkdir -p build/merged
+	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/bocage_core.spice build/merged/bocage_core.spice
 
 # datasheet figures from the last signoff run of bocage_tx
 datasheet-plots: venv
@@ -109,7 +111,7 @@ pending:
 	@grep -v '^[[:space:]]*$$' signoff/pending
 
 # every configuration in signoff/, each run whole
-check: all test layout
+check: all test extract
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
