@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all venv test envdet typical corners mismatch model sparam logic flow layout layout-png datasheet-plots extract crossings sweep-linearity check pending clean
+.PHONY: all venv test envdet typical corners mismatch model sparam logic flow layout layout-png datasheet-plots extract crossings sweep-linearity check pending clean compare-extraction
 
 all: venv cosim
 
@@ -120,3 +120,13 @@ check: all test extract
 
 clean:
 	rm -rf build
+
+# merged against flat extracted core, open loop at each corner's calibrated code, outside CI
+# Every corner runs even when one fails, so that each leaves its record.
+COMPARE_CORNERS := tt ss_cold ss_hot ff_cold
+compare-extraction: all extract
+	@status=0; \
+	for corner in $(COMPARE_CORNERS); do \
+	  signoff sim bench/extraction.toml compare --corner $$corner --out build/sim/compare_$$corner || status=1; \
+	done; \
+	exit $$status

@@ -1,7 +1,7 @@
 * trip bench: detector pair and comparator tracking their own trip
 
 .param fc=2.405g
-.param a0=0.57
+.param a0=0.48
 .param h3=0.023
 .param h5=0.006
 .param lophase=0
@@ -12,7 +12,7 @@ vss vss 0 0
 rbias det_bias bias_src 1k
 vbias bias_src 0 1.1
 rref det_ref ref_src 1k
-vref ref_src 0 1.304
+vref ref_src 0 1.247
 
 * chip reference current through the DAC's reference device
 iref iref 0 10u
@@ -81,12 +81,12 @@ let src_amp = 2/tw*sqrt(si^2 + sq^2)
 let rf_amp = 2/tw*sqrt(ri^2 + rq^2)
 let out_amp = 2/tw*sqrt(oi^2 + oq^2)
 
-* trip at the drain, in dB about the 0.458 V design trip, and at rfout
-let drain_gain = rf_amp/(0.57*10^(level_end/20))
+* trip at the drain, in dB about the 0.367 V design trip, and at rfout
+let drain_gain = rf_amp/(0.48*10^(level_end/20))
 let match_gain = out_amp/rf_amp
-let trip_drain = 0.57*10^(trip_level/20)*drain_gain
+let trip_drain = 0.48*10^(trip_level/20)*drain_gain
 let trip_drain_mv = trip_drain*1000
-let trip_db = 20*log10(trip_drain/0.458)
+let trip_db = 20*log10(trip_drain/0.367)
 let trip_dbm = 10*log10((trip_drain*match_gain)^2/100/1e-3)
 echo trip_level_db = $&trip_level
 echo drain_gain = $&drain_gain

@@ -8,7 +8,7 @@
 # 3 mA per um of height, so it stays as narrow as its current allows.
 
 # Set the coupling cap side, which may change during centring
-set cc_side 16.8
+set cc_side 27
 
 puts "bocage_driver: start"
 load bocage_driver
@@ -158,13 +158,14 @@ set cas_pad_bottom [strap_pads $cas_left bottom [expr {$cas_bar_x - 0.12}] [expr
 vertical_wire m1 $cas_bar_x [expr {$cas_pad_bottom - 0.115}] [expr {$cas_pad_top + 0.115}] 0.24
 via1_at $cg_drop_x $cas_pad_top
 vertical_wire m2 $cg_drop_x $cas_pad_top $cg_route_y 0.3
-via_stack $cg_drop_x $cg_route_y 2 4
+via2_at $cg_drop_x $cg_route_y
 rect m3 [expr {$cg_drop_x - 0.3}] [expr {$cg_route_y - 0.3}] [expr {$cg_drop_x + 0.3}] [expr {$cg_route_y + 0.3}]
 
 # Draw the drain bus, wider toward the drain pin
 # Each section is as tall as the current it carries at its right end needs.
 puts "bocage_driver: drain bus"
-set right_edge 89.5
+# The cap row sets the width, so the edge moves with Cc.
+set right_edge [expr {89.5 + max($cc_side, $bypass_side) - $bypass_side}]
 set drain_stripes {}
 foreach device [list $cas_left $cas_right] {
     set index 0
@@ -262,8 +263,13 @@ foreach cap $lower {
 }
 
 # Bring cg down from the first lower unit to the cascode gates
+# cg runs in metal3 below the caps to the first unit's column, so Cc can grow
+# without its bottom plate meeting the riser.
 set first_low [lindex $lower 0]
-vertical_wire m4 $cg_drop_x $cg_route_y [expr {[dict get $first_low top_y1] + 0.5}] 0.6
+set cg_up_x [expr {[dict get $first_low top_x1] + 0.4}]
+horizontal_wire m3 $cg_drop_x $cg_up_x $cg_route_y 0.6
+via3_at $cg_up_x $cg_route_y
+vertical_wire m4 $cg_up_x $cg_route_y [expr {[dict get $first_low top_y1] + 0.5}] 0.6
 
 # Bring the gate down from Cc's top plate to the damping strips
 set cc_drop_x 3.5
@@ -307,7 +313,9 @@ horizontal_wire m2 $cg_drop_x $cg_x $cg_route_y 0.3
 # Tie the divider's top to the vdd plates and its bottom to vss
 lassign [lindex $strips 0] x bottom top
 via_stack $x $top 1 3
-horizontal_wire m3 [expr {[dict get [lindex $upper 3] x2] - 0.5}] $x $top 0.6
+set vdd_tie_x [expr {[dict get [lindex $upper 3] x2] - 0.5}]
+horizontal_wire m3 $vdd_tie_x $x $top 0.6
+vertical_wire m3 $vdd_tie_x $top [expr {max($top, $upper_y + 1.0)}] 0.6
 lassign [lindex $strips 6] vss_x
 via_stack_m4 $vss_x $head_y
 set vss_cap [lindex $lower 2]

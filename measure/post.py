@@ -17,6 +17,7 @@ from measure.startup import powerup_current, read_device_peaks, worst_by_block
 from measure.tone import spectrum_lines, tone_power_dbm
 
 F_LO = 2.405e9
+F_LO_CHANNEL_26 = 2.48e9
 F_TONE = 5e6
 F_MISMATCH_LO = 2.425e9
 F_MISMATCH_TONE = 25e6
@@ -26,7 +27,7 @@ VECTORS = ["rfout", "done", *BITS, "vdd", "ivdd"]
 
 # bench timing, as in the decks
 CORNERS = {"mid_end": 95e-9, "enable": 100.05e-9, "end": 290e-9,
-           "powerup_end": 40e-9, "settle_start": 80e-9}
+           "powerup_end": 40e-9, "settle_start": 80e-9, "window": 20e-9}
 TYPICAL = {"enable": 1.05e-9, "start": 155e-9, "end": 355e-9}
 MISMATCH = {"start": 20e-9, "end": 60e-9}
 
@@ -45,18 +46,20 @@ def supply_and_bits(record):
     return vdd, [record[bit] for bit in BITS]
 
 
-def corners():
+def corners(lo_frequency=F_LO):
     record = read_wrdata(folder() / "corners.dat", VECTORS)
     time, rfout = record["time"], record["rfout"]
     vdd, bits = supply_and_bits(record)
 
-    pout_mid = tone_power_dbm(time, rfout, F_LO, CORNERS["mid_end"], 48)
-    pout_cal = tone_power_dbm(time, rfout, F_LO, CORNERS["end"], 48)
+    # whole LO periods inside the 20 ns windows, 48 at 2.405 GHz and 49 at 2.480 GHz
+    periods = int(np.floor(CORNERS["window"] * lo_frequency))
+    pout_mid = tone_power_dbm(time, rfout, lo_frequency, CORNERS["mid_end"], periods)
+    pout_cal = tone_power_dbm(time, rfout, lo_frequency, CORNERS["end"], periods)
     code_mid = code_at(time, bits, vdd, CORNERS["mid_end"])
     done = first_rising_edge(time, record["done"], vdd / 2, CORNERS["enable"], "done")
     code_cal = code_at(time, bits, vdd, CORNERS["end"])
 
-    ends, powers = power_track(time, rfout, F_LO, CORNERS["enable"], CORNERS["end"], 12)
+    ends, powers = power_track(time, rfout, lo_frequency, CORNERS["enable"], CORNERS["end"], 12)
     settled = settle_time(ends, powers, pout_cal)
     emit("pout_mid_dbm", pout_mid)
     emit("pout_cal_dbm", pout_cal)
@@ -65,9 +68,15 @@ def corners():
     emit("done_ns", (done - CORNERS["enable"]) * 1e9)
     emit("cal_time_ns", cal_time(CORNERS["enable"], done, settled) * 1e9)
 
+    # carrier harmonics at the final code, over the same whole periods
+    # With the DC carrier the quad's third LO-harmonic product falls on 3 fLO.
+    for order in (2, 3):
+        emit(f"harmonic{order}_dbm", tone_power_dbm(time, rfout, order * lo_frequency, CORNERS["end"],
+                                                    order * periods))
+
     # supply current at power-up, mid code before enable
     peak, settled_current = powerup_current(time, -record["ivdd"], CORNERS["powerup_end"],
-                                            CORNERS["settle_start"], CORNERS["mid_end"], 5 / F_LO)
+                                            CORNERS["settle_start"], CORNERS["mid_end"], 5 / lo_frequency)
     emit("powerup_peak_ma", peak * 1e3)
     emit("supply_settled_ma", settled_current * 1e3)
 
@@ -130,7 +139,8 @@ def sparam():
         emit(f"s22_drain_{trim}_db", worst)
 
 
-BENCHES = {"corners": corners, "typical": typical, "mismatch": mismatch, "sparam": sparam}
+BENCHES = {"corners": corners, "corners_ch26": lambda: corners(F_LO_CHANNEL_26), "typical": typical,
+           "mismatch": mismatch, "sparam": sparam}
 
 
 def main(arguments):

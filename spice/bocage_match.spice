@@ -2,22 +2,28 @@
 .subckt bocage_match vdd drain rfout vss
 
 * feed the drain
-* 5 nH with its Q of 8 at 2.44 GHz as a parallel 613 ohm, so no DC drop
-lld vdd drain 5n
-rld vdd drain 613
+* 4 nH with its Q of 8 at 2.44 GHz as a parallel 491 ohm, so no DC drop
+* The tank runs at 4 nH rather than 5 nH because its larger capacitance holds
+* S22 below -12 dB with 50 fF more or less on the drain at every corner.
+lld vdd drain 4n
+rld vdd drain 491
 
-* trim the tank
-* 75 fF centres the tank on the extracted core's drain, which carries about
-* 60 fF more than the schematic's estimate, so 50 fF either way still leaves
-* S22 below -11 dB at every corner
+* shunt arm of the low-pass section
+* 1.255 pF with the drain's own 0.33 pF tunes Ld and the series arm to the
+* band centre, and shows the drain about 250 ohm.
 * The Q 40 loss is a series resistor, because a parallel one would draw DC.
-cshunt drain shunt_mid 75f
-rshunt shunt_mid vss 14.8
+cshunt drain shunt_mid 1.255p
+rshunt shunt_mid vss 1.30
 
-* match to 50 ohm
-* With Ld as its shunt arm this series capacitor is a high-pass L section that
-* shows the drain about 370 ohm, and it blocks the drain DC from rfout. A ratio
-* near 560 ohm leaves S22 near -10 dB for 40 fF of drain load either way.
-cseries drain series_mid 503f
-rseries series_mid rfout 3.24
+* series arm to 50 ohm
+* The inductor and the shunt arm form a low-pass L section, which takes the
+* second harmonic about 15 dB and the quad's 3fLO - fBB product about 21 dB
+* further down than a high-pass one.
+lseries drain series_mid 7.75n
+rseries series_mid block_mid 2.97
+
+* block the drain DC from rfout
+* 4 pF is 16 ohm at 2.44 GHz, which the series inductor absorbs.
+cblock block_mid block_out 4p
+rblock block_out rfout 0.41
 .ends bocage_match

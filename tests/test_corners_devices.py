@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "bench" / "corners.sp"
+BENCH = ROOT / "bench" / "corners_run.inc"
 
 # blocks whose transistors the corners bench must hold to the peak voltage rule,
 # with the instance name prefix that selects them

@@ -1,0 +1,4 @@
+* a device line with a parameter that is not name=value
+.subckt cell d g s b
+X0 d g s b sky130_fd_pr__nfet_01v8 ad=0.3 pd 2.6 as=0.3 ps=2.6 w=1 l=0.15
+.ends cell
