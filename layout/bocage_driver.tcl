@@ -8,7 +8,7 @@
 # 3 mA per um of height, so it stays as narrow as its current allows.
 
 # Set the coupling cap side, which may change during centring
-set cc_side 27
+set cc_side 30
 
 puts "bocage_driver: start"
 load bocage_driver

@@ -5,7 +5,7 @@
 * 0.57 pF against the 0.6 pF gate halves the swing, which puts tt near code 9
 * Cc is far below the 2 pF a narrow device would use, because the wide input
 * device has about 8 dB more gm than the level plan needs at 4.25 mA.
-xcc gate rfin sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcc gate rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 2 kohm settles the gate within 0.3 percent 21 ns after a code step
 xrg gate ibias vss sky130_fd_pr__res_high_po w=1.41 l=7.49
 
