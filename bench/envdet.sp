@@ -1,7 +1,7 @@
 * envdet bench: detector pair against drain amplitude and trial steps
 
 .param fc=2.405g
-.param a0=0.37
+.param a0=0.36
 .param h3=0.023
 .param h5=0.006
 .param tlevel=50n
@@ -13,7 +13,7 @@ vss vss 0 0
 rbias det_bias bias_src 1k
 vbias bias_src 0 1.1
 rref det_ref ref_src 1k
-vref ref_src 0 1.233
+vref ref_src 0 1.237
 
 * chip reference current through the DAC's reference device
 iref iref 0 10u

@@ -18,7 +18,7 @@ set filter_side 10
 set feed_res_width 0.69
 set feed_res_length 1
 set filter_res_width 0.69
-set filter_res_length 5
+set filter_res_length 6.2
 
 puts "bocage_envdet: start"
 load bocage_envdet

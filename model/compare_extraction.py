@@ -44,8 +44,10 @@ DETECTOR_STOP = 40e-9
 DETECTOR_PERIODS = 24
 
 # mismatch samples at DC, in decks of several cores with one seed each
+# The cost of a deck of flat cores grows much faster than its copies (172 s for
+# 25 against 6.5 s for five at tt), so each deck holds five.
 OFFSET_SAMPLES = 200
-OFFSET_COPIES = 25
+OFFSET_COPIES = 5
 FIRST_SEED = 1
 
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
@@ -194,7 +196,7 @@ class Comparison:
         return last * 1e3
 
     def offsets(self, netlist, code):
-        """Detector differences at DC, one per mismatch sample, in mV."""
+        """Mean and sigma of the detector difference at DC over the mismatch samples, in mV."""
         values, total = [], 0.0
         decks = -(-OFFSET_SAMPLES // OFFSET_COPIES)
         for deck in range(decks):
@@ -228,7 +230,7 @@ class Comparison:
         print(f"compare: offsets {netlist}: {values.size} samples in {decks} decks, seeds {FIRST_SEED} to "
               f"{FIRST_SEED + decks - 1}, mean {np.mean(values):.4f} mV, sigma {sigma:.4f} mV, "
               f"{total:.1f} CPU s", flush=True)
-        return sigma
+        return float(np.mean(values)), sigma
 
 
 def compare(env):
@@ -243,7 +245,8 @@ def compare(env):
     chain = {netlist: comparison.chain(netlist, code) for netlist in NETLISTS}
     s22 = {netlist: comparison.s22(netlist, code) for netlist in NETLISTS}
     detector = {netlist: comparison.detector(netlist, code) for netlist in NETLISTS}
-    sigma = {netlist: comparison.offsets(netlist, code) for netlist in NETLISTS}
+    offsets = {netlist: comparison.offsets(netlist, code) for netlist in NETLISTS}
+    sigma = {netlist: offsets[netlist][1] for netlist in NETLISTS}
 
     # collect each netlist's figures and the differences
     figures = {"code": code}
@@ -253,6 +256,7 @@ def compare(env):
         figures[f"drain_{netlist}_mv"] = chain[netlist]["drain_mv"]
         figures[f"s22_{netlist}_db"] = s22[netlist]
         figures[f"detector_{netlist}_mv"] = detector[netlist]
+        figures[f"offset_mean_{netlist}_mv"] = offsets[netlist][0]
         figures[f"offset_sigma_{netlist}_mv"] = sigma[netlist]
         figures[f"cpu_chain_{netlist}_s"] = chain[netlist]["cpu_s"]
     figures["pout_difference_db"] = chain["merged"]["pout_dbm"] - chain["flat"]["pout_dbm"]

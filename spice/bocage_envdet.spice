@@ -25,9 +25,11 @@ xsm holdp nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.5
 
 * main output filter
 * The comparator's input, about 0.3 pF, is the second section's capacitor.
-xrfm holdp midm vss sky130_fd_pr__res_high_po w=0.69 l=5
+* 6.2 um sections hold the LO ripple and the trial-step residual with about
+* the same margin at the 22 mV/dB slope of the low-pass network's drain swing.
+xrfm holdp midm vss sky130_fd_pr__res_high_po w=0.69 l=6.2
 xcgm midm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xrgm midm outp vss sky130_fd_pr__res_high_po w=0.69 l=5
+xrgm midm outp vss sky130_fd_pr__res_high_po w=0.69 l=6.2
 
 * replica detector, input divider
 * the top plate sits on vss so the replica sees the main divider's load
@@ -40,8 +42,8 @@ xchr holdn vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 xsr holdn nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * replica output filter
-xrfr holdn midr vss sky130_fd_pr__res_high_po w=0.69 l=5
+xrfr holdn midr vss sky130_fd_pr__res_high_po w=0.69 l=6.2
 xcgr midr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xrgr midr outn vss sky130_fd_pr__res_high_po w=0.69 l=5
+xrgr midr outn vss sky130_fd_pr__res_high_po w=0.69 l=6.2
 
 .ends bocage_envdet

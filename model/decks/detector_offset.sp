@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbias bias_src 0 1.1
-vref ref_src 0 1.233
+vref ref_src 0 1.237
 
 * chip reference current through the DAC's reference device
 iref iref 0 10u
