@@ -5,7 +5,9 @@ The plan was reviewed before design work by readers who had no part in it. Each 
 gives the failing case, its severity, the fix and the test or run that covers it, with the state
 of that run. Cases C1 to C3 came from a second reading of the plan and the specification.
 Cases D1 to D7 came from a review of the first cut's netlists and waveforms, and E1 to E6 from a
-reading of the changes that followed; they are in the second table.
+reading of the changes that followed; they are in the second table. F1 to F5 came from a
+reading of the third build's changes (low-pass output network, channel 26, merged extraction)
+and are in the third table.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +174,43 @@ Figures below come from the ``signoff run`` of both configurations in CI, and fr
      - minor
      - Seven 16.9 um units.
      - LVS of the drawn core, matching.
+
+Review of the third build
+-------------------------
+
+The third build merges the extracted core's parallel fingers, replaces the high-pass match by a low-pass section with a second-harmonic trap, and calibrates channel 26 as well. Figures below come from the same ``signoff run`` of both configurations in CI as the tables above, unless a row names another run. F1, F2 and F4 concern the detector and comparator, which the next build resizes on this network, so they stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - F1
+     - The preamplifier's tail is set by a resistor from the rail minus a Vsg, so its outputs sit at 0.10 to 0.18 V against the 0.45 V planned and its gain collapses, most at ss_cold.
+     - serious
+     - Not built yet. The tail is to be fed from the chip's 10 uA reference and the loads sized for about 0.45 V at tt.
+     - Listed in ``signoff/pending`` (``review-f1``). The trip bench's spread rows stay missed (see D1).
+   * - F2
+     - Switching the detector off after calibration opens the loop and moves the output 0.15 to 0.5 dB.
+     - serious
+     - The detector stays on the drain in every bench. Its loading is to be made small with its current and hold capacitance in the next build.
+     - Listed in ``signoff/pending`` (``review-f2``). The corners and channel26 benches measure the output with the detector on, after DONE.
+   * - F3
+     - The low-pass network takes gain that ss_hot does not have, so channel 26 rails the search.
+     - serious
+     - The network was sized for S22 at -12 dB or less with 50 fF either way at every corner, which cost 1.2 dB of output per drain current, more than the 0.5 dB planned (doc/failures.rst). Cc went from 16.8 to 30 um (0.57 to 1.8 pF) to restore it.
+     - Rows ``code_reserve`` and ``code_reserve_ch26`` (ss_hot at code 28 or lower) and ``code_high_ch26``, ``s22_drain_plus50`` and ``s22_drain_minus50`` (at most -12 dB, bocage_core) and ``op1db_least_headroom`` at ss_cold. State in the README's results table.
+   * - F4
+     - At the new network's lower drain swing the detector slope falls, so the pair's and comparator's offsets read larger in dB, and det_ripple and det_residual lose their margin.
+     - serious
+     - The slope fell to about 22 mV/dB. The filter resistors went from 5 to 6.2 um so that det_ripple and det_residual both hold with about 15% margin. Sizing the pair for 0.06 dB sigma is left to the next build.
+     - Rows ``det_ripple`` and ``det_residual`` (envdet, four corners). The pair's sizing is listed in ``signoff/pending`` (``review-f4``), and the spread rows stay missed.
+   * - F5
+     - A closed-loop comparison of the merged and flat netlists flips a code whenever a trip lies near a code edge, and the CPU budget for one CI run must hold channel 26 too.
+     - minor
+     - The two netlists are compared open loop at each corner's code, once, by ``make compare-extraction`` outside CI (doc/extraction.rst). CI is budgeted at 100 CPU minutes.
+     - doc/extraction.rst holds the recorded comparison. The README gives each bench's CPU time before and after the merge and the CI run's time and CPU minutes.

@@ -138,3 +138,28 @@ Datasheet spectrum from a window past the run's end
 ---------------------------------------------------
 
 The datasheet's spectrum figure took its FFT from 250 to 450 ns, the window of the typical run before it was shortened to 355 ns. Interpolation held the last sample from 355 to 450 ns, so the figure showed a -6 dBm line at DC, the wanted line 6 dB low at about -12 dBm and wide leakage skirts, while the bench's own lines were right. measure/datasheet_plots.py now takes the bench's window (155 to 355 ns, from measure/post.py) and fails when the record does not cover it (tests/test_datasheet_plots.py). The figure redrawn from the last clean-clone run reads -5.66 dBm at 2.41 GHz, as the bench does.
+
+Gain taken by the low-pass section
+----------------------------------
+
+The low-pass section was sized from the drain admittance of the extracted core at every corner and at codes 0 and 31 (an .ac run of the core alone), with the lumped network solved around it. Holding S22 at -12 dB or less with 50 fF more or less on the drain at every corner needs a tank of about twice the capacitance, so that 50 fF moves it less, and Ld fell from 5 to 4 nH. The section then costs 1.2 dB of output per drain current at tt against the high-pass match, where 0.5 dB was planned. Cc went first from 16.8 to 19.6 um, which gained 0.9 dB, and channel 26 at ss_hot still ended at code 31 with -6.13 dBm (``signoff sim signoff/bocage_tx.toml channel26 --corner ss_hot``, extracted core). An .ac run of the core with a 65 ohm source showed Cc's gain flattening as Cc passes the input's own capacitance, and Cc is now 30 um (1.8 pF), the largest MIM the generator draws. ss_hot ends at code 25 on both channels.
+
+Second harmonic at the lowest code
+----------------------------------
+
+With the low-pass section alone the second harmonic read -39.7 dBm at ff_cold against the -45 dBm row, while tt read -45.4 dBm (``signoff sim signoff/bocage_tx.toml corners --corner ff_cold``). ff_cold calibrates to the lowest code, where the driver's 2.75 mA of bias sits closest to the drain current's peak, so its second-order distortion is largest. A series L-C trap at the drain took the harmonic about 21 dB lower, but its reactance slope in the band left S22 at -11.9 dB at best with 50 fF either way. The trap now sits at rfout, where the 50 ohm level makes its in-band capacitance a small part of the match: 3 nH with 354 fF resonates at 4.885 GHz, between the two channels' second harmonics, and the harmonic reads -64 dBm at ff_cold.
+
+Trip moved by the trap
+----------------------
+
+The trap's in-band capacitance at rfout raises the output for a given drain swing by about 0.24 dB, and the detector measures the drain. After it went in, channel 26 at ss_hot railed at code 31 again, with -5.58 dBm, because the trip in output power had risen above what code 31 gives. The detector reference went from 1.247 V to 1.233 V and, after Cc grew to 30 um, back up to 1.237 V, which puts every corner's calibrated power between -6.4 and -5.4 dBm on both channels.
+
+LO ripple at the lower slope
+----------------------------
+
+The low-pass network's drain swing at the trip is about 0.36 V, down from 0.46 V, and the detector slope at the comparator input fell from about 31 to 22 mV/dB. The same 2.5 mV of LO ripple then read 0.114 dB at ff_cold against the 0.1 dB row (``signoff sim signoff/bocage_tx.toml envdet --corner ff_cold``, schematic). A 5.5 um comparator input cap in place of 4 um gave 0.099 dB with 0.85 mV of residual at ss_hot, too little margin either way. A 2.6 kohm resistor ahead of each preamplifier gate filtered the gate but left the comparator's input node with only its MIM, and the ripple there rose to 7.5 mV, so it was not kept. Lengthening all four detector filter resistors from 5 to 6.2 um gives 0.082 dB at ff_cold and 0.87 mV at ss_hot, about 15% margin on both rows. The pair is resized for the new slope in the next build.
+
+Layout of the larger Cc
+-----------------------
+
+Growing Cc from 16.8 um broke the driver's layout three times, each found by signoff's DRC and LVS of the core. The cascode gate's metal4 riser ran over Cc's bottom-plate contact and shorted cg to rfin. With the cap row taller, the divider's vdd tie ended below the upper row of bypass units and left the divider's top open. With a 27 um Cc the divider ran past the driver's right edge over the detector (capm.11 and metal3 spacing, and vdd shorted to vss through the substrate). cg now runs in metal3 under the caps to the first bypass unit's column, the vdd tie rises into the upper row, and the driver's right edge moves with the cap row.
