@@ -15,7 +15,7 @@ The drawn core (bocage_core) contains the driver, the DAC and both detectors. Th
     BBIP/BBIN --> I quad --+             VDD
     BBQP/BBQN --> Q quad --+ sum          | Ld (Q 8)
     LO0..LO270 -> LO bias -+  |           |
-                              +-- Cc --> driver --+-- drain -- L-C match (Q 40) --> RFOUT 50 ohm
+                              +-- Cc --> driver --+-- drain -- low-pass L-C (Q 40) --> RFOUT 50 ohm
                                          ^        |
                                 DAC (5 b)+        +--> envelope detector --+
                                    ^              |    replica detector ---+ (DET_BIAS, DET_REF)
@@ -59,7 +59,7 @@ Pins
      - 10 uA sunk by the chip's reference
    * - det_bias det_ref
      - in
-     - detector reference pair, DC through 1 kohm each. 1.1 V and 1.304 V set the trip.
+     - detector reference pair, DC through 1 kohm each. 1.1 V and 1.237 V set the trip.
    * - vdd vss
      - supply
      - 1.62 to 1.98 V

@@ -47,7 +47,7 @@ model/bench.py makes these runs, each its own ngspice deck in model/decks, throu
    * - comparator offset
      - eight mismatch copies of the comparator at the detectors' common mode, each stepping its own input difference against its own decisions (2, 0.5, then 0.2 mV a step). Their mean is the comparator's offset and their spread its sigma.
    * - compression
-     - a rising staircase of the DC carrier (-10 to +9 dB about nominal) at the model's first code
+     - a rising staircase of the DC carrier (-10 to +12 dB about nominal) at the model's first code
    * - two-tone
      - I driven with cos(2 pi fLO/48 t) at the nominal line EMF, so two tones 100 MHz apart, at the model's code
    * - detector offset

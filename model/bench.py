@@ -40,8 +40,10 @@ DETECTOR_PERIODS = 4
 NOMINAL_WEIGHT = 3.0
 
 # compression staircase, dB about the nominal carrier
+# The top step reaches compression at ff_cold, whose gain still rises slightly
+# at +9 dB, so a Rapp knee fitted without it lies far beyond the supply.
 COMPRESSION_START = (-10.0, 6e-9)
-COMPRESSION_STEPS = (-4.0, 0.0, 3.0, 6.0, 9.0)
+COMPRESSION_STEPS = (-4.0, 0.0, 3.0, 6.0, 9.0, 12.0)
 COMPRESSION_STEP = 4e-9
 COMPRESSION_PERIODS = 4
 

@@ -1,5 +1,6 @@
 """Merged against flat extracted core."""
 
+import importlib.util
 import re
 import resource
 from pathlib import Path
@@ -21,7 +22,9 @@ CODES = {
 
 CORE = "bocage_core"
 FLAT = Path("build/extracted/bocage_core.spice")
+MERGE_SCRIPT = Path("layout/merge_fingers.py")
 NETLISTS = ("merged", "flat")
+DECKS = ("compare_chain", "compare_sparam", "compare_detector", "compare_offset")
 
 # largest magnitude of merged minus flat, with the unit of each figure
 LIMITS = {
@@ -96,6 +99,19 @@ def mos_count(lines):
     return instances, fingers
 
 
+def significant(lines):
+    return [line.strip() for line in lines if line.strip() and not line.strip().startswith("*")]
+
+
+def merged_lines(lines):
+    """Lines of a flat subcircuit as layout/merge_fingers.py merges it."""
+    spec = importlib.util.spec_from_file_location("merge_fingers", MERGE_SCRIPT)
+    merge_fingers = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(merge_fingers)
+    header, devices, others, ends = merge_fingers.read(lines)
+    return significant(merge_fingers.write(header, merge_fingers.merge(devices), others, ends).splitlines())
+
+
 def flat_netlist(netlist, flat, target):
     """Copy of the bench netlist with the flat core in place of the merged one."""
     netlist_lines = Path(netlist).read_text().splitlines()
@@ -116,6 +132,11 @@ def flat_netlist(netlist, flat, target):
         raise NetlistError(f"{netlist}: its {CORE} has no fewer MOS instances than {flat}, so it is not merged")
     if merged_count[1] != flat_count[1]:
         raise NetlistError(f"{merged_count[1]} merged fingers against {flat_count[1]} flat devices")
+
+    # check that the bench's core is this flat netlist merged
+    # Another make extract between signoff's copy and this one would pair two layouts.
+    if merged_lines(flat_lines[flat_start:flat_end + 1]) != significant(netlist_lines[start:end + 1]):
+        raise NetlistError(f"the {CORE} of {netlist} is not {flat} merged, run make extract again")
 
     lines = netlist_lines[:start] + flat_lines[flat_start:flat_end + 1] + netlist_lines[end + 1:]
     Path(target).write_text("\n".join(lines) + "\n")
@@ -145,11 +166,15 @@ class Comparison:
         self.folder = Path(env["SIGNOFF_DIR"]) / "compare_runs"
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = float(env["SIGNOFF_VDD"])
+        self.decks = {deck: (ngspice.DECKS / f"{deck}.sp").read_text() for deck in DECKS}
         self.netlists = {"merged": Path(env["SIGNOFF_NETLIST"]),
                          "flat": flat_netlist(env["SIGNOFF_NETLIST"], FLAT, self.folder / "netlist_flat.spice")}
 
     def run(self, deck, netlist, name, **values):
         """Figures of one run and the CPU seconds of its ngspice."""
+        # refuse a deck edited since the comparison began, so both netlists see the same one
+        if (ngspice.DECKS / f"{deck}.sp").read_text() != self.decks[deck]:
+            raise RuntimeError(f"model/decks/{deck}.sp changed during the comparison")
         values = {"HEADER": self.env["SIGNOFF_HEADER"], "NETLIST": self.netlists[netlist],
                   "ROOT": str(Path.cwd()), **values}
         before = resource.getrusage(resource.RUSAGE_CHILDREN)

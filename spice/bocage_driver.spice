@@ -2,11 +2,12 @@
 .subckt bocage_driver rfin drain ibias vdd vss
 
 * couple the sum node to the gate
-* 0.57 pF against the 0.6 pF gate halves the swing, which puts tt near code 9
-* Cc is far below the 2 pF a narrow device would use, because the wide input
-* device has about 8 dB more gm than the level plan needs at 4.25 mA.
+* 1.8 pF, the largest MIM drawn, gives back the gain that the low-pass output
+* section takes, so ss_hot still calibrates several codes below the rail on
+* channel 26. Past the gate's own capacitance each step of Cc gains less.
 xcc gate rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* 2 kohm settles the gate within 0.3 percent 21 ns after a code step
+* 2 kohm against Cc and the gate, about 2.4 pF, leaves about 1 percent of a
+* code step on the gate 21 ns later, at the next strobe
 xrg gate ibias vss sky130_fd_pr__res_high_po w=1.41 l=7.49
 
 * damp the gate

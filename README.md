@@ -6,7 +6,7 @@ bocage-tx is a 2.4 GHz IEEE 802.15.4 transmit front end for SKY130. Two passive 
  BBIP/BBIN ──► I quad ──┐            VDD
  BBQP/BBQN ──► Q quad ──┤ sum          │ Ld (Q 8, lumped)
  LO0..LO270 ► LO bias ──┘   │          │
-                            ├─ Cc ──► driver ──● drain ── L-C match (Q 40) ──► RFOUT 50 ohm
+                            ├─ Cc ──► driver ──● drain ── low-pass L-C (Q 40) ► RFOUT 50 ohm
                             │          ▲       │
                           Cac (out- to AC gnd) │ mirror     ├─► envelope detector ─┐
                                    DAC (5 b) ──┘            │   replica detector ──┤ (DET_BIAS, DET_REF)
@@ -99,7 +99,7 @@ You also need Magic, Netgen and KLayout for the layout and its checks, Icarus Ve
 | cmp | out | comparator decision, high when the drain swing is above the reference |
 | clk_logic | out | clk delayed 1.5 to 4 ns by the clock buffer, clocks bocage_cal |
 | iref | in | 10 uA sunk by the chip's reference |
-| det_bias det_ref | in | detector reference pair, DC through 1 kohm each (1.1 V and 1.304 V in every bench) |
+| det_bias det_ref | in | detector reference pair, DC through 1 kohm each (1.1 V and 1.237 V in every bench) |
 | vdd vss | supply | 1.62 to 1.98 V |
 
 ## Calibration
