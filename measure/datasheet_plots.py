@@ -57,10 +57,11 @@ def save(fig, path):
 
 def calibrated_power(run, out):
     table = values(run)
-    fig, axes = figure("Calibrated output power at 2.405 GHz")
+    fig, axes = figure("Calibrated output power at 2.405 and 2.480 GHz")
     for index, corner in enumerate(CORNERS):
         try:
             power = table["pout_cal"][corner]
+            channel26 = table["pout_cal_ch26"][corner]
             low = table["pout_3sigma_low"][corner]
             high = table["pout_3sigma_high"][corner]
             model = table["model_pout"][corner]
@@ -69,7 +70,8 @@ def calibrated_power(run, out):
         axes.plot([index, index], [low, high], color=COLOURS[corner], linewidth=6, alpha=0.35,
                   label="model, 3-sigma offset" if index == 0 else None)
         axes.plot(index, model, "o", mfc="none", color=COLOURS[corner], label="model" if index == 0 else None)
-        axes.plot(index, power, "x", color="black", label="transistors" if index == 0 else None)
+        axes.plot(index, power, "x", color="black", label="transistors, 2.405 GHz" if index == 0 else None)
+        axes.plot(index + 0.15, channel26, "+", color="black", label="transistors, 2.480 GHz" if index == 0 else None)
     for level, style in ((-7.5, "-"), (-4.5, "-"), (-6.9, ":"), (-5.1, ":")):
         axes.axhline(level, color="gray", linestyle=style, linewidth=1)
     axes.set_xticks(range(len(CORNERS)), CORNERS)
