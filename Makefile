@@ -42,7 +42,7 @@ logic: venv
 # every specified corner or sample
 corners: all extract
 	for corner in tt ss_cold ss_hot ff_cold; do \
-	  signoff sim $(CONFIG) corners --corner $$corner --out build/sim/corners_$$corner || exit 1; \
+	  signoff sim $(CONFIG) corners channel26 --corner $$corner --out build/sim/corners_$$corner || exit 1; \
 	done
 
 mismatch: all extract

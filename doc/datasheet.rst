@@ -8,7 +8,7 @@ Description
 
 bocage-tx upconverts a quadrature baseband to the 2.4 GHz band and drives 50 ohm at -6 dBm. Two passive NMOS switch quads, driven by a four-phase 25% LO, sum the I and Q baseband at the gate of a cascode driver. A 5-bit binary-weighted current DAC sets the driver's bias. At start-up the calibration logic (bocage_cal) runs a successive-approximation search on the DAC code. Each trial compares the drain swing, seen by a diode envelope detector, against a reference translated by a matched replica detector. A StrongARM comparator decides once per clock. The loop measures the quantity it controls, so the output holds its level over supply, temperature and process without trimming.
 
-The drawn core (bocage_core) contains the driver, the DAC and both detectors. The drain inductor and the L-C output match are lumped parts outside it, and the mixers, LO gate bias and comparator are schematic blocks.
+The drawn core (bocage_core) contains the driver, the DAC and both detectors. The drain inductor, the low-pass output section and its second-harmonic trap at rfout are lumped parts outside it, and the mixers, LO gate bias and comparator are schematic blocks. The output section puts capacitance on the drain and a series inductor to rfout, so the carrier's harmonics and the mixers' LO-harmonic products are filtered rather than passed.
 
 .. code-block:: text
 

@@ -83,7 +83,7 @@ make all      # Python environment and the co-simulation library
 make check    # measurement tests, layout, signoff run on every configuration in signoff/, and the pending list
 ```
 
-`make typical`, `make corners`, `make mismatch`, `make envdet` and `make sparam` run single benches and print their figures. `make model` fits the model at every corner and prints it beside the transistors. `make logic` runs the calibration logic's bench and reset test, and `make flow` places and routes bocage_cal with the stock OpenROAD flow. `make layout` draws the core into build/layout, `make extract` extracts it alone, `make layout-png` renders doc/layout.png and `make crossings` runs the range crossings. `make sweep-linearity` runs the transistor linearity sweeps (about 30 CPU minutes a corner) and `make datasheet-plots` draws the datasheet's curves from the last signoff run.
+`make typical`, `make corners` (both channels), `make mismatch`, `make envdet` and `make sparam` run single benches and print their figures. `make model` fits the model at every corner and prints it beside the transistors. `make logic` runs the calibration logic's bench and reset test, and `make flow` places and routes bocage_cal with the stock OpenROAD flow. `make layout` draws the core into build/layout, `make extract` extracts it and merges its parallel fingers (`layout/merge_fingers.py`, into build/merged, the netlist every bench simulates), `make compare-extraction` runs the merged netlist against Magic's flat one outside CI (`doc/extraction.rst`), `make layout-png` renders doc/layout.png and `make crossings` runs the range crossings. `make sweep-linearity` runs the transistor linearity sweeps (about 30 CPU minutes a corner) and `make datasheet-plots` draws the datasheet's curves from the last signoff run.
 
 You also need Magic, Netgen and KLayout for the layout and its checks, Icarus Verilog for the reset test, and the OpenROAD flow scripts under `$FLOW_HOME` with Yosys (slang front end) for the flow.
 
