@@ -36,8 +36,8 @@ rlo180 lo180_src lo180 50
 rlo270 lo270_src lo270 50
 
 * typical code from CMOS levels through the bit drivers
-* code 13, where the corners bench calibrates at tt
-vd0 d0 0 {vdd}
+* code 12, where the corners bench calibrates at tt
+vd0 d0 0 0
 vd1 d1 0 0
 vd2 d2 0 {vdd}
 vd3 d3 0 {vdd}

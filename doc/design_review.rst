@@ -22,42 +22,42 @@ and are in the third table.
      - Cascode gate at 0.65 VDD puts the input device in triode at 1.62 V, so the search rails at code 31 at both slow corners.
      - blocking
      - Cascode gate divider at 6/7 VDD with MIM bypass, input device (384 um) wide enough for its saturation voltage at ss_hot and code 31.
-     - corners bench prints ``mid_node_v`` and the code at ss_cold and ss_hot (codes 11 and 25 on the extracted core, passing). The model's op1db at ss_cold is -0.91 dBm (row ``op1db_least_headroom``, at least -4 dBm, met), and the fault ``drain_loss_decade`` takes it below the row. The headroom run at the slow_cold crossing and code 31, outside CI, reads 0.13 dB of compression at -4 dBm output (doc/crossings.rst).
+     - corners bench prints ``mid_node_v`` and the code at ss_cold and ss_hot (codes 10 and 25 on the extracted core, passing). The model's op1db at ss_cold is -2.21 dBm (row ``op1db_least_headroom``, at least -4 dBm, met), and the fault ``drain_loss_decade`` takes it to -8.84 dBm. The headroom run at the slow_cold crossing and code 31, outside CI, read 0.13 dB of compression at -4 dBm output on the build before (doc/crossings.rst) and has not been run again.
    * - R2
      - DAC span too small for ss_hot, so the search pins at code 31 and the output is open loop.
      - serious
      - I_LSB 0.25 mA, tt near the lower codes, search at least one code from each rail.
-     - corners bench rows ``code_low`` and ``code_high`` (1 to 30) at four corners, passing (codes 8 to 25 on the extracted core). The model prints ``gain_alpha`` (0.47 to 0.59) and ``gain_span_db`` from code 0 to 31 (6.5 dB at ss_hot to 8.1 dB at tt).
+     - corners and channel26 rows ``code_low`` and ``code_high`` (1 to 30) at four corners, passing (codes 3 to 25 on both channels on the extracted core), and ``code_reserve`` at ss_hot (25 at most 28). The model prints ``gain_alpha`` (0.49 to 0.61) and ``gain_span_db`` from code 0 to 31 (6.8 dB at ss_hot to 8.4 dB at tt).
    * - R3
      - Detector tail at the strobe gives a false "above" after a large downward trial step.
      - serious
      - Strobe on the rising CLK edge, logic on clk_logic, about 21 ns a trial, detector settling checked at trial timing.
-     - envdet bench row ``det_residual`` (at most 1 mV) at four corners with the comparator as load, passing (0.91 mV worst, ss_hot).
+     - envdet bench row ``det_residual`` (at most 1 mV) at four corners with the comparator as load, passing (0.87 mV worst, ss_hot).
    * - R4
      - Match loss left out of the level plan, so the mid code lands 0.8 dB low.
      - serious
      - Level plan carries 280 ohm at the drain and 0.58 V peak for -6 dBm.
-     - corners bench ``pout_mid`` (-5.30 dBm) and the code (14) at tt on the extracted core. The model's fit at tt misses its nominal-level runs by at most 0.02 dB.
+     - corners bench ``pout_mid`` (-4.47 dBm) and the code (12) at tt on the extracted core. The model's fit at tt misses its nominal-level runs by at most 0.02 dB.
    * - R5
      - Device voltages above 1.98 V at ff_cold with the old cascode ratio, and switch gates up to 2.02 V.
      - serious
      - Cascode gate at 6/7 VDD, LO gate bias at 0.39 VDD, rule restated as peak Vgs, Vgd and Vds within 1.98 V at the calibrated level with junctions excluded.
-     - corners bench row ``peak_device`` (at most 1.98 V) at four corners, covering the driver, DAC, switch and comparator devices, passing (1.96 V worst, ff_cold, a DAC bit driver).
+     - corners and channel26 rows ``peak_device`` and ``peak_device_ch26`` (at most 1.98 V) at four corners, covering the driver, DAC, switch and comparator devices, passing (1.96 V worst, ff_cold, a DAC bit driver).
    * - R6
      - Power error budget exceeded on the low side.
      - serious
      - About 0.4 V peak on the diode, tt trip near -5.7 dBm, summed budget in the plan.
-     - ``pout_cal`` at four corners, passing (-6.28 to -5.50 dBm, extracted). The model prints the calibrated power at a 3-sigma offset both ways, -6.82 to -5.03 dBm over the corners (rows ``pout_3sigma_low`` and ``pout_3sigma_high``, met).
+     - ``pout_cal`` and ``pout_cal_ch26`` at four corners, passing (-6.75 to -5.37 dBm, extracted). The model prints the calibrated power at a 3-sigma offset both ways, -7.04 to -4.93 dBm over the corners (rows ``pout_3sigma_low`` and ``pout_3sigma_high``, met).
    * - R7
      - cal_time as the start of the final band alone passes a search that is slow or never moves.
      - serious
      - cal_time is the later of DONE rising and the start of the final 0.25 dB band, and a record with no DONE edge gives no figure.
-     - corners bench ``cal_time`` at four corners, and the tests ``test_settles_before_done_takes_done``, ``test_done_before_settling_takes_settling`` and ``test_record_without_done_edge_fails``, passing.
+     - corners and channel26 ``cal_time`` at four corners, and the tests ``test_settles_before_done_takes_done``, ``test_done_before_settling_takes_settling`` and ``test_record_without_done_edge_fails``, passing.
    * - R8
      - S22 bench without the detector divider on the drain reads 3 dB better than the product.
      - serious
      - sparam bench on bocage_core with biased detectors plus bocage_match.
-     - sparam bench at four corners on the extracted core, passing (-14.9 dB worst, ff_cold).
+     - sparam bench at four corners on the extracted core, passing (-15.9 dB worst, ff_cold).
    * - R9
      - A bin-based tone power over 48.1 LO periods reads 0.14 dB low.
      - minor
@@ -67,7 +67,7 @@ and are in the third table.
      - LO harmonics of the quad's staircase move the detected peak with the baseband phase, so the tone run can calibrate one code away from the DC carrier.
      - minor
      - Typical bench prints its code beside the corners bench's tt code, and the detector tap is low-passed if they differ by more than one code.
-     - typical ``code_cal`` against corners ``code_cal`` at tt (both 14 on the extracted core, so no extra low-pass was needed), and the envdet bench with 2.3 percent third and 0.6 percent fifth harmonic.
+     - typical ``code_cal`` against corners ``code_cal`` at tt (11 and 12 on the extracted core, one code apart, so no extra low-pass was needed), and the envdet bench with 2.3 percent third and 0.6 percent fifth harmonic.
    * - C1
      - The binding rows can all pass on the schematic core while the drawn core, with more drain capacitance, misses S22 and output power.
      - serious
@@ -94,6 +94,7 @@ The block benches moved four numbers of the level plan. The review above still a
 - The match presents about 370 ohm to the drain, not 560 ohm, because 560 ohm left S22 near -10 dB with 40 fF more drain capacitance. The drain swing at the trip point is then about 0.46 V peak and the detector diode sees about 0.32 V peak, so the detector slope is about 31 mV/dB.
 - The LO gate bias divider draws about 36 uA so that the gate bias settles within about 16 ns after the LO starts.
 - The envelope detector runs 40 uA per side into 128 fF with a wide nfet_01v8_lvt diode, and two 2.6 kohm filter sections (the second one loaded by the comparator input) take out the hold ripple.
+- Since the third build the match is a low-pass L section with a second-harmonic trap at rfout, Ld is 4 nH and Cc is 1.8 pF. The drain swing at the trip is 0.32 to 0.36 V, the detector slope about 22 mV/dB, and the filter resistors are 6.2 um long in place of 5 um.
 
 Review of the first cut and its changes
 ---------------------------------------
@@ -113,22 +114,22 @@ Figures below come from the ``signoff run`` of both configurations in CI, and fr
      - Detector trips in the top 1.3 dB of the window, and 16 mV of untrimmed offset calibrates ss_hot to -4.39 dBm and ss_cold to -8.38 dBm.
      - blocking
      - Trip set with the reference pair (1.1 V and 1.304 V) at about 0.458 V of drain amplitude, lvt pfet comparator with a preamplifier at the detector's common mode, larger diodes and one mirror for both sinks.
-     - Trip bench (trip_dbm -5.84, -6.48, -5.85, -5.76 dBm, schematic) and the spread rows at tt and ss_cold, missed (0.30 and 0.34 dB 3-sigma, sigma 0.102 and 0.112 dB against 0.1 dB, pending after three attempts). Row ``pout_cal_margin`` (-6.9 to -5.1 dBm) met on the extracted core (-5.70, -6.28, -5.73, -5.50 dBm). The model's calibrated power at a 3-sigma offset, low and high, is -5.96 and -5.28, -6.82 and -5.79, -6.14 and -5.26, -5.83 and -5.03 dBm (model, met).
+     - Trip bench (trip_dbm -5.95, -6.64, -5.98, -5.85 dBm, schematic) and the spread rows at tt and ss_cold, missed (0.40 and 0.45 dB 3-sigma, sigma 0.133 and 0.150 dB against 0.1 dB, pending, see F4). Rows ``pout_cal_margin`` and ``pout_cal_margin_ch26`` (-6.9 to -5.1 dBm) met on the extracted core (-5.37, -6.38, -5.67, -5.67 dBm at 2.405 GHz and -5.93, -6.75, -6.06, -5.85 dBm at 2.480 GHz). The model's calibrated power at a 3-sigma offset, low and high, is -6.28 and -5.15, -7.04 and -5.61, -6.26 and -5.06, -6.21 and -4.93 dBm (model, met).
    * - D2
      - The cascode gate comes up about 30 ns after the supply ramp, so the DAC lifts the bias node to VDD and the cascode sees 2.39 V at ff_cold.
      - serious
      - Cascode gate bypass split six to one between vdd and vss, the divider's own ratio, so the gate follows the ramp.
-     - Corners bench ``peak_device`` from the start of the ramp, met at four corners. ``powerup_peak_ma`` printed (11.1, 8.1, 9.7, 12.8 mA against 6.3 to 7.0 mA settled).
+     - Corners bench ``peak_device`` from the start of the ramp, met at four corners. ``powerup_peak_ma`` printed (11.1, 7.9, 9.6, 12.8 mA against 6.4 to 7.2 mA settled).
    * - D3
      - About 95 fF more on the drain breaks S22.
      - serious
      - Tank trim re-centred on the extracted drain (75 fF).
-     - Row s22 on the extracted core in ``signoff/bocage_core.toml``, met (-18.8, -17.2, -17.7, -14.9 dB). S22 with 50 fF more and less on the drain is printed by the sparam bench (at worst -11.4 dB).
+     - Row s22 on the extracted core in ``signoff/bocage_core.toml``, met (-16.1, -16.6, -16.2, -15.9 dB). Rows ``s22_drain_plus50`` and ``s22_drain_minus50`` hold S22 at -12 dB or less with 50 fF more and less on the drain (at worst -12.5 dB).
    * - D4
      - Comparator, clock buffer and DAC bit-driver devices above 1.98 V at ff_cold.
      - minor
      - Comparator latch and inverters and the DAC bit drivers on local rails inside the supplies, an nfet equaliser in place of the clamps.
-     - Corners bench ``peak_device`` covers every comparator and bit-driver device, met at four corners on the extracted core (1.81, 1.69, 1.61, 1.96 V).
+     - Corners bench ``peak_device`` covers every comparator and bit-driver device, met at four corners on the extracted core (1.81, 1.70, 1.61, 1.96 V).
    * - D5
      - The envdet trip left the comparator's offset, kickback and common mode out of every figure.
      - serious
@@ -143,27 +144,27 @@ Figures below come from the ``signoff run`` of both configurations in CI, and fr
      - The third LO-harmonic product at 3fLO - fBB (-28.5 dBm) was not printed.
      - serious
      - The typical bench prints ``lo3_product`` and ``lo5_product`` beside the harmonics.
-     - Typical bench at tt, and the test ``test_lo_harmonic_products_take_the_right_sideband``.
+     - Typical bench at tt, and the test ``test_lo_harmonic_products_take_the_right_sideband``. Since the third build the products are rows (``tone_lo3_product`` and ``tone_lo5_product``, at most -45 dBm): -53.9 and -99.9 dBm.
    * - E1
      - CPU after extraction reaches 290 to 430 CPU minutes.
      - blocking
      - Trip and envdet benches on the schematic detector and comparator, faults aimed at the sparam bench and LVS.
-     - Run times per bench in the README. Three clean-clone CI runs of the same benches took 24.3, 30.9 and 41.1 minutes on 8 cores (159, 202 and 270 CPU minutes, the machine's speed varying), with the KLU solver.
+     - Run times per bench in the README. Three clean-clone CI runs of the second build took 24.3, 30.9 and 41.1 minutes on 8 cores (159, 202 and 270 CPU minutes, the machine's speed varying), with the KLU solver. With the merged netlist and channel 26 added, one clean-clone run took 17.5 minutes and 93.1 CPU minutes (F5).
    * - E2
      - The model bench could not read the trip bench's samples.
      - serious
      - Offset computed inside the model bench at its own corner.
-     - The model bench runs 20 seeded detector pairs and 8 comparator copies at its own corner. Its offset sigma at the output is 0.136, 0.147, 0.142 and 0.121 dB, against 0.102 (tt) and 0.112 dB (ss_cold) from the trip bench's samples, which hold both sources in one run. The model's figure is the larger, so its 3-sigma calibrated power is the more pessimistic of the two.
+     - The model bench runs 20 seeded detector pairs and 8 comparator copies at its own corner. Its offset sigma at the output is 0.190, 0.210, 0.211 and 0.167 dB, against 0.133 (tt) and 0.150 dB (ss_cold) from the trip bench's samples, which hold both sources in one run. The model's figure is the larger, so its 3-sigma calibrated power is the more pessimistic of the two.
    * - E3
      - LO ripple at the comparator input of 0.19 to 0.24 dB.
      - serious
      - Larger hold and filter capacitors and a quiet comparator input.
-     - Row ``det_ripple`` (at most 0.1 dB), met (0.051, 0.030, 0.029, 0.091 dB).
+     - Row ``det_ripple`` (at most 0.1 dB), met (0.045, 0.027, 0.025, 0.082 dB), with the filter resistors lengthened for the low-pass network's slope (F4).
    * - E4
      - One code can eat the model agreement row.
      - serious
      - Calibrated codes where a code is at most about 0.3 dB, the model's trip from a transistor trip run.
-     - Row ``model_agreement`` met (-0.039, -0.003, +0.101, -0.057 dB), with model and transistor codes 14 and 14, 11 and 11, 26 and 25, 8 and 8. The budget of one code, trip and fit is 0.38 dB (see doc/model.rst).
+     - Row ``model_agreement`` met (-0.037, +0.270, +0.095, -0.082 dB), with model and transistor codes 11 and 11, 10 and 9, 25 and 24, 3 and 3. Since the third build ff_cold calibrates to code 3, where one code is about 0.42 dB, so the budget of one code, trip and fit reaches about 0.52 dB there (doc/model.rst). The row holds because the model lands on the transistors' code at ff_cold. This is open and listed in ``signoff/pending`` (``review-e4``).
    * - E5
      - Offset checked at tt only, while ss_cold is three times more sensitive.
      - serious

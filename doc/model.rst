@@ -64,7 +64,7 @@ The 3-sigma calibrated power moves the trip by three times the combined sigma of
 Agreement budget
 ----------------
 
-The model must agree with the transistors within 0.5 dB on calibrated power (row model_agreement). The budget is one code at the calibrated code, 0.31 dB at the lowest calibrated code (ff_cold, code 8) and 0.10 to 0.30 dB elsewhere, plus the trip error and the fit error at the nominal level. The trip is interpolated between two runs that bracket it, which leaves its error at the comparator mean's own uncertainty (about 0.8 mV over eight copies, 0.03 dB). The fit error at the nominal runs is 0.02 to 0.05 dB. The sum, 0.38 dB at ff_cold, leaves 0.12 dB. When the model lands on the transistors' code, only the fit error remains.
+The model must agree with the transistors within 0.5 dB on calibrated power (row model_agreement). The budget is one code at the calibrated code, plus the trip error and the fit error at the nominal level. The trip is interpolated between two runs that bracket it, which leaves its error at the comparator mean's own uncertainty (about 0.8 mV over eight copies, 0.04 dB at the low-pass network's 22 mV/dB). The fit error at the nominal runs is 0.02 to 0.07 dB. One code is 0.15 to 0.3 dB at tt, ss_cold and ss_hot, but ff_cold now calibrates to code 3, where one code is about 0.42 dB (2.98 to 3.23 mA with a gain exponent of 0.60). There the sum reaches about 0.52 dB, over the row, and the row holds only because the model lands on the transistors' code. At ss_cold it lands one code above them and reads 0.27 dB high. When the model lands on the transistors' code, only the fit error remains.
 
 Shortening
 ----------
@@ -92,86 +92,86 @@ Figures from the model bench in one clean-clone ``.ci/run``, fitted on the extra
      - 1.96, 9.64
      - 2.23, 10.05
    * - gain exponent alpha
-     - 0.587
-     - 0.538
-     - 0.470
-     - 0.531
+     - 0.609
+     - 0.571
+     - 0.490
+     - 0.598
    * - gain span, code 0 to 31 (dB)
-     - 8.06
-     - 7.43
-     - 6.51
-     - 6.94
+     - 8.35
+     - 7.90
+     - 6.78
+     - 7.82
    * - Rapp smoothness p
-     - 1.87
-     - 1.56
-     - 1.54
-     - 2.43
+     - 1.45
+     - 1.33
+     - 1.30
+     - 10.00
    * - fit error, worst point / nominal runs (dB)
-     - 0.121 / 0.020
-     - 0.110 / 0.027
-     - 0.069 / 0.024
-     - 0.108 / 0.031
+     - 0.104 / 0.016
+     - 0.132 / 0.032
+     - 0.059 / 0.023
+     - 0.148 / 0.065
    * - detector slope (mV/dB)
-     - 30.97
-     - 31.25
-     - 30.70
-     - 32.11
+     - 22.12
+     - 21.82
+     - 20.63
+     - 23.54
    * - comparator offset, mean of 8 (mV)
-     - 0.43
-     - 0.55
-     - 0.52
-     - 0.37
+     - 0.39
+     - 0.57
+     - 0.54
+     - 0.36
    * - trip (dBm)
-     - -5.51
-     - -6.18
-     - -5.62
-     - -5.36
+     - -5.53
+     - -6.23
+     - -5.61
+     - -5.41
    * - calibrated code, model / transistors
-     - 14 / 14
      - 11 / 11
-     - 26 / 25
-     - 8 / 8
+     - 10 / 9
+     - 25 / 24
+     - 3 / 3
    * - calibrated power, model / transistors (dBm)
-     - -5.72 / -5.68
-     - -6.28 / -6.27
-     - -5.62 / -5.72
-     - -5.54 / -5.49
+     - -5.68 / -5.65
+     - -6.42 / -6.69
+     - -5.68 / -5.78
+     - -5.75 / -5.66
    * - model minus transistors (dB)
-     - -0.039
-     - -0.003
-     - +0.101
-     - -0.057
+     - -0.037
+     - +0.270
+     - +0.095
+     - -0.082
    * - output 1 dB compression (dBm)
-     - +2.53
-     - -0.91
-     - +1.31
-     - +3.75
+     - +2.74
+     - -2.21
+     - +0.61
+     - +5.90
    * - OIP3, worse product (dBm)
-     - +9.83
-     - +6.70
-     - +8.80
-     - +10.84
+     - +10.55
+     - +6.39
+     - +9.06
+     - +12.24
    * - detector pair and comparator sigma (mV)
-     - 3.46, 2.38
-     - 3.72, 2.71
-     - 3.63, 2.43
-     - 3.23, 2.18
+     - 3.43, 2.41
+     - 3.69, 2.70
+     - 3.58, 2.47
+     - 3.21, 2.28
    * - offset sigma at the output (dB)
-     - 0.136
-     - 0.147
-     - 0.142
-     - 0.121
+     - 0.190
+     - 0.210
+     - 0.211
+     - 0.167
    * - calibrated power at a 3-sigma offset, low / high (dBm)
-     - -5.96 / -5.28
-     - -6.82 / -5.79
-     - -6.14 / -5.26
-     - -5.83 / -5.03
+     - -6.28 / -5.15
+     - -7.04 / -5.61
+     - -6.26 / -5.06
+     - -6.21 / -4.93
    * - output noise floor, estimate (dBm/Hz)
-     - -156.1
-     - -156.9
+     - -156.5
+     - -157.2
      - -153.7
-     - -158.0
+     - -159.1
 
-The trip here is the model's trip at the nominal carrier, fitted from the bench's own nominal runs. It differs from the trip bench's figure (-5.84, -6.48, -5.85, -5.76 dBm), which steps the drain level about the comparator's decisions with the detector and comparator schematics alone.
+The trip here is the model's trip at the nominal carrier, fitted from the bench's own nominal runs. It differs from the trip bench's figure (-5.95, -6.64, -5.98, -5.85 dBm), which steps the drain level about the comparator's decisions with the detector and comparator schematics alone.
 
-The OIP3 is the cubic fitted to one two-tone run at the operating level, with each tone 6 dB below the nominal carrier. The two products are uneven, the one below the lower tone being 21.7, 9.6, 10.7 and 6.2 dB above the one above the upper tone at tt, ss_cold, ss_hot and ff_cold, so the cubic takes the worse one. At the same level the transistor sweeps (``make sweep-linearity``) read the same products within 0.1 dB. They also find that below compression the products grow with a slope of 1.9 to 2.5, not 3, so an intercept extrapolated from lower levels lies 4 to 9 dB below the model's figure (see the datasheet).
+The OIP3 is the cubic fitted to one two-tone run at the operating level, with each tone 6 dB below the nominal carrier. In the build before, on the high-pass match, the product below the lower tone lay 6 to 22 dB above the one above the upper tone, so the cubic takes the worse one. The transistor sweeps (``make sweep-linearity``), made on that match, read the same products within 0.1 dB at that level and found that below compression the products grow with a slope of 1.9 to 2.5, not 3 (see the datasheet). They have not been made again on the low-pass network.

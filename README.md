@@ -18,61 +18,72 @@ bocage-tx is a 2.4 GHz IEEE 802.15.4 transmit front end for SKY130. Two passive 
 
 ## Results
 
-The driver, the DAC and both detectors form the drawn core, bocage_core, which `layout/bocage_core.tcl` draws from the kit's device generators (picture in `doc/layout.png`, made by `layout/render.py`). Its KLayout and Magic DRC are clean, LVS matches (159 devices, 14 ports) and it measures 325.0 by 103.1 um. The whole-circuit, mismatch, sparam and model benches simulate the extracted core, and fail without it. The envdet and trip benches use the detector and comparator schematics, because the extracted core would make them about nine times slower. The datasheet, `doc/datasheet.rst`, lists every figure with its conditions.
+The driver, the DAC and both detectors form the drawn core, bocage_core, which `layout/bocage_core.tcl` draws from the kit's device generators (picture in `doc/layout.png`, made by `layout/render.py`). Its KLayout and Magic DRC are clean, LVS matches (159 devices, 14 ports) and it measures 338.1 by 116.2 um. `make extract` merges the parallel fingers of Magic's flat netlist (472 MOS instances, 82 of them shorted dummies) into 120 instances with `layout/merge_fingers.py`, and every bench that holds the core simulates that netlist, which signoff's LVS and capacitance checks judge. The whole-circuit, mismatch, sparam and model benches simulate the extracted core, and fail without it. The envdet and trip benches use the detector and comparator schematics. The datasheet, `doc/datasheet.rst`, lists every figure with its conditions.
 
-The figures below come from the `signoff run` of both configurations in one clean-clone `.ci/run` of this tree, and the source of each row is given. signoff's own table labels the bocage_tx rows "schematic" because that configuration is of kind models, while every run of the typical, corners, mismatch, sparam and model benches holds the extracted core. Model rows come from the model fitted at that corner (`doc/model.rst`).
+The output network is lumped: Ld (4 nH, Q 8) feeds the drain, a low-pass L section (1.32 pF at the drain, 8.5 nH in series, Q 40) and a 3 pF DC block match it to 50 ohm, and a series L-C trap at rfout (3 nH and 354 fF, resonant at 4.885 GHz) takes the second harmonic down. The corners deck runs on channel 11 (2.405 GHz, bench `corners`) and on channel 26 (2.480 GHz, bench `channel26`).
+
+The figures below come from the `signoff run` of both configurations in one clean-clone `.ci/run` of this tree, and the source of each row is given. signoff's own table labels the bocage_tx rows "schematic" because that configuration is of kind models, while every run of the typical, corners, channel26, mismatch, sparam and model benches holds the extracted core. Model rows come from the model fitted at that corner (`doc/model.rst`).
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| output power after calibration (dBm) | -7.5 to -4.5 | extracted | -5.70 | -6.28 | -5.73 | -5.50 |
-| design target on calibrated power (dBm) | -6.9 to -5.1 | extracted | -5.70 | -6.28 | -5.73 | -5.50 |
-| output power at mid code before calibration (dBm) | reported | extracted | -5.30 | -5.33 | -7.27 | -3.78 |
-| calibrated code | 1 to 30 | extracted | 14 | 11 | 25 | 8 |
-| calibration time (ns) | at most 200 | extracted | 140.3 | 141.5 | 141.3 | 139.7 |
-| S22, 2.40 to 2.48 GHz, codes 0 and 31 (dB) | at most -8 | extracted | -18.8 | -17.2 | -17.7 | -14.9 |
-| S22 with 50 fF more / less on the drain (dB) | reported | extracted | -13.4 / -12.9 | -11.6 / -15.2 | -11.4 / -14.4 | -13.9 / -11.7 |
-| stability factor mu, 0.1 to 10 GHz | at least 1 | extracted | 1.00003 | 1.00003 | 1.00003 | 1.00003 |
-| peak device voltage over the whole run (V) | at most 1.98 | extracted | 1.81 | 1.69 | 1.61 | 1.96 |
-| supply current at power-up, peak / settled (mA) | reported | extracted | 11.1 / 6.6 | 8.0 / 6.4 | 9.7 / 6.4 | 12.8 / 7.0 |
-| detector residual at the strobe (mV) | at most 1 | schematic | 0.33 | 0.60 | 0.91 | 0.11 |
-| LO ripple at the comparator input (dB) | at most 0.1 | schematic | 0.051 | 0.030 | 0.029 | 0.091 |
-| trip at rfout from the comparator's decisions (dBm) | reported | schematic | -5.84 | -6.48 | -5.85 | -5.76 |
-| trip spread over 20 samples, sigma (dB) | at most 0.1 | schematic | 0.102 | 0.112 | | |
-| output 1 dB compression at the calibrated code (dBm) | at least -4 | model | +2.53 | -0.91 | +1.31 | +3.75 |
-| OIP3 at the calibrated code, worse product (dBm) | at least +4 (+7 stretch) | model | +9.83 | +6.70 | +8.80 | +10.84 |
-| model minus transistors, calibrated power (dB) | -0.5 to 0.5 | model, extracted | -0.039 | -0.003 | +0.101 | -0.057 |
-| calibrated code, model / transistors | reported | model, extracted | 14 / 14 | 11 / 11 | 26 / 25 | 8 / 8 |
-| calibrated power at a 3-sigma offset, low / high (dBm) | -7.5 to -4.5 | model | -5.96 / -5.28 | -6.82 / -5.79 | -6.14 / -5.26 | -5.83 / -5.03 |
-| offset sigma at the output (dB) | reported | model | 0.136 | 0.147 | 0.142 | 0.121 |
-| output noise floor, an estimate from .noise (dBm/Hz) | reported | model | -156.1 | -156.9 | -153.7 | -158.0 |
-| wanted tone after calibration, typical bench (dBm) | -7.5 to -4.5 | extracted | -5.66 | | | |
-| supply power at the calibrated code (mW) | at most 16 | extracted | 10.9 | | | |
-| LO leakage, worst of 20 mismatch samples, mixers and driver at code 13 (dBc) | at least 25 (30 stretch) | extracted | 56.0 | | | |
+| output power after calibration, 2.405 GHz (dBm) | -7.5 to -4.5 | extracted | -5.37 | -6.38 | -5.67 | -5.67 |
+| output power after calibration, 2.480 GHz (dBm) | -7.5 to -4.5 | extracted | -5.93 | -6.75 | -6.06 | -5.85 |
+| design target on calibrated power, both channels (dBm) | -6.9 to -5.1 | extracted | met | met | met | met |
+| output power at mid code before calibration, 2.405 GHz (dBm) | reported | extracted | -4.47 | -5.13 | -7.30 | -1.95 |
+| calibrated code, 2.405 / 2.480 GHz | 1 to 30 (ss_hot 28 at most) | extracted | 12 / 11 | 10 / 10 | 25 / 25 | 3 / 3 |
+| calibration time, 2.405 GHz (ns) | at most 200 | extracted | 140.2 | 141.6 | 141.3 | 139.5 |
+| second harmonic, 2.405 / 2.480 GHz (dBm) | at most -45 | extracted | -69.8 / -69.1 | -73.5 / -72.6 | -84.0 / -82.7 | -64.0 / -63.1 |
+| third harmonic with the 3 fLO product, 2.405 / 2.480 GHz (dBm) | at most -45 | extracted | -54.0 / -54.8 | -54.8 / -55.3 | -53.8 / -54.3 | -54.0 / -54.7 |
+| S22, 2.40 to 2.48 GHz, codes 0 and 31 (dB) | at most -8 | extracted | -16.1 | -16.6 | -16.2 | -15.9 |
+| S22 with 50 fF more / less on the drain (dB) | at most -12 | extracted | -13.8 / -12.9 | -12.7 / -14.2 | -12.5 / -13.3 | -15.3 / -12.5 |
+| stability factor mu, 0.1 to 10 GHz | at least 1 | extracted | 1.0014 | 1.0014 | 1.0014 | 1.0014 |
+| peak device voltage over the whole run (V) | at most 1.98 | extracted | 1.81 | 1.70 | 1.61 | 1.96 |
+| supply current at power-up, peak / settled (mA) | reported | extracted | 11.1 / 6.7 | 7.9 / 6.4 | 9.6 / 6.5 | 12.8 / 7.2 |
+| detector residual at the strobe (mV) | at most 1 | schematic | 0.32 | 0.58 | 0.87 | 0.10 |
+| LO ripple at the comparator input (dB) | at most 0.1 | schematic | 0.045 | 0.027 | 0.025 | 0.082 |
+| trip at rfout from the comparator's decisions (dBm) | reported | schematic | -5.95 | -6.64 | -5.98 | -5.85 |
+| trip spread over 20 samples, sigma (dB) | at most 0.1 | schematic | 0.133 | 0.150 | | |
+| output 1 dB compression at the calibrated code (dBm) | at least -4 | model | +2.74 | -2.21 | +0.61 | +5.90 |
+| OIP3 at the calibrated code, worse product (dBm) | at least +4 (+7 stretch) | model | +10.55 | +6.39 | +9.06 | +12.24 |
+| model minus transistors, calibrated power (dB) | -0.5 to 0.5 | model, extracted | -0.037 | +0.270 | +0.095 | -0.082 |
+| calibrated code, model / transistors | reported | model, extracted | 11 / 11 | 10 / 9 | 25 / 24 | 3 / 3 |
+| calibrated power at a 3-sigma offset, low / high (dBm) | -7.5 to -4.5 | model | -6.28 / -5.15 | -7.04 / -5.61 | -6.26 / -5.06 | -6.21 / -4.93 |
+| offset sigma at the output (dB) | reported | model | 0.190 | 0.210 | 0.211 | 0.167 |
+| output noise floor, an estimate from .noise (dBm/Hz) | reported | model | -156.5 | -157.2 | -153.7 | -159.1 |
+| wanted tone after calibration, typical bench (dBm) | -7.5 to -4.5 | extracted | -5.63 | | | |
+| products of the tone at 2(fLO + fBB) / 3(fLO + fBB) / 3 fLO - fBB / 5 fLO + fBB (dBm) | at most -45 | extracted | -72.6 / -79.8 / -53.9 / -99.9 | | | |
+| supply power at the calibrated code (mW) | at most 16 | extracted | 9.8 | | | |
+| LO leakage, worst of 20 mismatch samples, mixers and driver at code 13 (dBc) | at least 25 (30 stretch) | extracted | 48.7 | | | |
 | calibration logic, failed checks of 8538 / unknown output bits after reset | 0 / 0 | RTL | 0 / 0 | | | |
 | bocage_cal routed, violations / setup slack / hold slack (ns) | 0 / at least 0 / at least 0 | sky130hd | 0 / 0.119 / 0.328 | | | |
 
-The typical bench calibrates on the 5 MHz tone to code 14, the same code as the corners bench on the DC carrier at tt. Its spectrum lines at tt are -5.66 dBm wanted, -95.6 dBm image, -98.5 dBm LO and -58.1 dBm at fLO - 3 fBB. The image and LO lines lie near the run's numerical floor: changing only the matrix solver, from ngspice's sparse solver to KLU, moved them from -98.1 and -99.2 dBm, while every other line moved by at most 0.03 dB. The four-phase mixer's LO-harmonic products are the largest spurs: -28.7 dBm at 3 fLO - fBB and -41.3 dBm at 5 fLO + fBB, against -36.9 dBm and -52.2 dBm at the second and third harmonics of the wanted line. Over the 20 fixed-seed mismatch samples of the mismatch bench, LO leakage spreads from 56.0 to 71.7 dBc.
+The typical bench calibrates on the 5 MHz tone to code 11, one code below the corners bench's code 12 on the DC carrier at tt. Its spectrum lines at tt are -5.63 dBm wanted, -105.4 dBm image, -108.3 dBm LO and -58.1 dBm at fLO - 3 fBB, and the image and LO lines lie at the run's numerical floor. The quad's third LO-harmonic product at 3 fLO - fBB is now the largest spur at -53.9 dBm, against -28.7 dBm through the high-pass match of the build before. Over the 20 fixed-seed mismatch samples of the mismatch bench, LO leakage spreads from 48.7 to 54.8 dBc, lower than the 56.0 to 71.7 dBc of the build before, because the larger Cc couples the sum node's mismatch more strongly into the driver.
 
-The trip spread is unmet at tt and ss_cold (0.30 and 0.34 dB 3-sigma, sigma 0.102 and 0.112 dB against 0.1 dB) after three recorded attempts (`doc/failures.rst`), and stands in `signoff/pending`. The model's own offset runs at each corner, on the extracted core, put the calibrated power at a 3-sigma offset between -6.82 and -5.03 dBm, inside the -7.5 to -4.5 dBm window. The trip at ss_cold sits about 0.6 dB below the other corners, which comes from the detector's transfer at -40 C and 1.62 V, not from the comparator. The range crossings are in `doc/crossings.rst`.
+The low-pass section holds S22 with 50 fF either way only with a tank of about twice the capacitance, and it costs 1.2 dB of output per drain current against the high-pass match. Cc was grown from 0.57 to 1.8 pF to restore it, so ss_hot calibrates to code 25 on both channels (`doc/failures.rst`). ff_cold calibrates to code 3, where a code is about 0.4 dB. Every corner's calibrated power lies between -6.75 and -5.37 dBm on both channels, inside the -6.9 to -5.1 dBm design target. The trip at ss_cold sits about 0.7 dB below the other corners, which comes from the detector's transfer at -40 C and 1.62 V.
 
-The model bench fits the model at each corner from short runs on the extracted core and runs the same search as the logic. It calibrates once on transistors to compare. One code at the calibrated code, the trip and the fit add up to at most 0.38 dB against the 0.5 dB agreement row (`doc/model.rst`). Its OIP3 is the cubic of one two-tone run at the operating level, fitted to the worse of the two third-order products, because the lower product lies 6 to 22 dB above the upper one. The OIP3 stretch row (+7 dBm) is missed at ss_cold (+6.70 dBm) and listed in `signoff/pending`. The transistor sweeps below show that the third-order products do not grow with a slope of 3 below compression, so an intercept extrapolated from low levels differs from it.
+The trip spread is unmet at tt and ss_cold (sigma 0.133 and 0.150 dB, 3-sigma 0.40 and 0.45 dB, against 0.1 dB) and stands in `signoff/pending`. The new network's drain swing at the trip is 0.32 to 0.36 V, down from about 0.46 V, so the detector slope fell from about 31 to 22 mV/dB and the same offsets read about 30% larger in dB. The detector pair and preamplifier are resized for this slope in the next build. The model's own offset runs at each corner, on the extracted core, put the calibrated power at a 3-sigma offset between -7.04 and -4.93 dBm, inside the -7.5 to -4.5 dBm window. The range crossings in `doc/crossings.rst` were run on the build before and have not been run again on this one.
+
+The model bench fits the model at each corner from short runs on the extracted core and runs the same search as the logic. It calibrates once on transistors to compare, and agrees within 0.27 dB at ss_cold, where its code is one above the transistors' (`doc/model.rst`). Its compression staircase now reaches +12 dB above the nominal carrier, because at ff_cold the gain still rises at +9 dB. Its OIP3 is the cubic of one two-tone run at the operating level, fitted to the worse of the two third-order products. The OIP3 stretch row (+7 dBm) is missed at ss_cold (+6.39 dBm) and listed in `signoff/pending`.
 
 The calibration logic's bench (Verilator 5.046) runs every target code over a range of detector offsets, CMP stuck low and high, EN dropped and RST_N asserted in mid-search, in 318 searches and 8538 checks. The reset test (Icarus Verilog 13.0) checks for unknown outputs after reset in 34 checks. The stock OpenROAD flow places and routes bocage_cal for sky130hd at 40 MHz with the clk_logic delay and the comparator's decision delay in its constraints (`flow/bocage_cal.sdc`).
 
-`make sweep-linearity` records transistor compression and two-tone sweeps at the calibrated code at tt and at ss_cold, the corner with the least headroom, on the extracted core. It runs outside CI, and its records are in `doc/linearity` (made by `model/sweep.py` and `model/plot_sweeps.py`).
-
-| sweep figure (transistors, extracted core) | tt, code 14 | ss_cold, code 11 | model, tt / ss_cold |
-|---|---|---|---|
-| output 1 dB compression (dBm) | +3.05 | -0.28 | +2.53 / -0.91 |
-| third-order slope between neighbouring levels, -26 to +2 dB | 1.9 to 2.5 | 2.2 to 2.4 | 3 by its cubic |
-| intercept at the model's two-tone level, each tone -6 dB (dBm) | +9.57 | +6.11 | +9.83 / +6.70 |
-| intercept at the lowest level, each tone -26 dB (dBm) | +1.04 | -1.57 | |
-
-The compression figures lie 0.5 and 0.6 dB above the model's, so the model's compression row is the more cautious. The sweeps find no three levels with a slope of 3, so they record a failure and give no extrapolated intercept (`doc/linearity/failed_tt.txt` and `failed_ss_cold.txt`, listed in `signoff/pending`). At the model's two-tone level the sweeps read the same products as the model's run within 0.1 dB.
+`make sweep-linearity` records transistor compression and two-tone sweeps at the calibrated code at tt and at ss_cold on the extracted core, outside CI, in `doc/linearity`. The records there were made on the high-pass match of the build before (tt at code 14, ss_cold at code 11) and have not been made again on this network. They found OP1dB +3.05 and -0.28 dBm, and third-order products that grow with a slope of 1.9 to 2.5 below compression, so they give no extrapolated intercept and record a failure (`doc/linearity/failed_tt.txt` and `failed_ss_cold.txt`, listed in `signoff/pending`).
 
 ### Run time
 
-Three clean-clone `.ci/run`s of these benches, with every bocage_tx simulation on the KLU solver, took 24.3 minutes on 8 cores and 159 CPU minutes, 30.9 minutes and 202 CPU minutes an hour later, and 41.1 minutes and 270 CPU minutes an hour after that, each with the same figures (the model's .noise run, which KLU cannot do, on the sparse solver). The bocage_tx benches took 19.2 minutes and its three planted faults 4.1 minutes, because the compression fault reruns the model bench at ss_cold. Inside the first, with every core busy, the typical run took 16 minutes, a corners run 11.6 to 14.5 minutes, a mismatch sample 1.4 to 1.9 minutes, the model bench 6.6 to 7.6 minutes a corner (two ngspice processes, the shortened transistor calibration being the longest), a trip run 23 to 37 seconds, an envdet run about 1 minute, the flow 1.8 minutes, the logic benches 11 seconds and a sparam run 3 to 4 seconds. The machine's speed varies: the same benches on the default solver took 28.5 minutes in one clean-clone run and 37.2 minutes in the next, In the slowest of the KLU runs the typical run took 29 minutes and a corners run up to 24 minutes, so the typical run has a 60-minute limit and the corners and model benches 45 minutes, above signoff's default of 30 for one run. The 30-minute aim for the whole of CI is met only in this machine's faster hours.
+The clean-clone `.ci/run` that gave the figures above took 17.5 minutes on 8 cores and 93.1 CPU minutes (user and system time of the whole run, package installation, pytest, layout, flow and both configurations with their planted faults included), against 24.3 to 41.1 minutes and 159 to 270 CPU minutes for the build before, which simulated Magic's flat netlist and had no channel 26. bocage_tx's benches took 14.4 minutes and its three planted faults 1.8 minutes. The machine's speed varies by up to 70% from hour to hour, so the same run can take more.
+
+Each bench was also run once at tt with `signoff sim` (CPU time of the command and its ngspice runs), on the merged netlist and, with `-D netlist=extracted`, on Magic's flat one, with the same figures. `doc/extraction.rst` holds the open-loop comparison of the two netlists at every corner.
+
+| bench at tt | flat netlist (CPU s) | merged netlist (CPU s) | ratio |
+|---|---|---|---|
+| typical | 857 | 224 | 3.8 |
+| corners, one channel | 720 | 196 | 3.7 |
+| model | 658 | 212 | 3.1 |
+| mismatch, 2 samples | 196 | 54 | 3.6 |
+| sparam | 8.7 | 4.8 | 1.8 |
+
+The trip and envdet benches hold the detector and comparator schematics, so the merge leaves them as they were: a trip run takes about 32 CPU seconds and the bench runs 44 of them, and an envdet run about a minute.
 
 ## Set-up
 
