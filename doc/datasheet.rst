@@ -105,7 +105,7 @@ Operation
 
 In normal operation the LO and the baseband run, EN is high and DONE is high. The DAC code found at start-up stays on d0 to d4, so the output power does not move while data is sent. The driver runs class A at the calibrated current. The comparator keeps strobing, but bocage_cal ignores CMP once DONE is high.
 
-Supply current at tt is 6.6 mA at the calibrated code (10.9 mW with the 5 MHz tone), and the driver draws most of it. The LO drive is supplied from outside and is not counted.
+Supply power at tt is 9.8 mW at the calibrated code with the 5 MHz tone, and the driver draws most of it. The LO drive is supplied from outside and is not counted.
 
 Calibration
 -----------
@@ -123,7 +123,7 @@ A search without a carrier sees no drain swing, keeps every bit and ends at code
 Electrical characteristics
 --------------------------
 
-Each figure names its source. Extracted means the whole circuit on transistors with the drawn core's layout parasitics (the mixers, LO bias, comparator and match are schematics, because they are not drawn), schematic means the envelope detector and comparator schematics driven at the drain node, and model means the model fitted at that corner from runs on the extracted core. Every figure comes from one ``signoff run signoff/bocage_tx.toml`` in a clean-clone ``.ci/run``, and the last column names the bench. Min and max are taken over the four corners, with the corner that gave them in parentheses, and typ is the tt figure. The limit column gives the specification's bound where it has one.
+Each figure names its source. Extracted means the whole circuit on transistors with the drawn core's layout parasitics (the mixers, LO bias, comparator and match are schematics, because they are not drawn), schematic means the envelope detector and comparator schematics driven at the drain node, and model means the model fitted at that corner from runs on the extracted core. Every figure comes from one ``signoff run`` of signoff/bocage_tx.toml and signoff/bocage_core.toml in a clean-clone ``.ci/run``, except the LO leakage, whose run is named in its row, and the last column names the bench. Min and max are taken over the four corners, with the corner that gave them in parentheses, and typ is the tt figure. The limit column gives the specification's bound where it has one.
 
 .. list-table::
    :header-rows: 1
@@ -139,172 +139,220 @@ Each figure names its source. Extracted means the whole circuit on transistors w
      - source, bench
    * - output power after calibration
      - DC carrier, 2.405 GHz, 20 ns at the final code
-     - -6.28 (ss_cold)
-     - -5.70
-     - -5.50 (ff_cold)
+     - -6.38 (ss_cold)
+     - -5.37
+     - -5.37 (tt)
      - dBm
      - -7.5 to -4.5
      - extracted, corners
+   * - output power after calibration, channel 26
+     - DC carrier, 2.480 GHz, 20 ns at the final code
+     - -6.75 (ss_cold)
+     - -5.93
+     - -5.85 (ff_cold)
+     - dBm
+     - -7.5 to -4.5
+     - extracted, channel26
    * - wanted tone after calibration
      - 5 MHz quadrature tone, -12 dBm baseband
      -
-     - -5.66
+     - -5.63
      -
      - dBm
      - -7.5 to -4.5
      - extracted, typical
    * - output power at mid code
-     - code 16, before calibration
-     - -7.27 (ss_hot)
-     - -5.30
-     - -3.78 (ff_cold)
+     - code 16, before calibration, 2.405 GHz
+     - -7.30 (ss_hot)
+     - -4.47
+     - -1.95 (ff_cold)
      - dBm
      -
      - extracted, corners
    * - calibrated code
-     - DC carrier
-     - 8 (ff_cold)
-     - 14
+     - DC carrier, 2.405 GHz
+     - 3 (ff_cold)
+     - 12
      - 25 (ss_hot)
      -
-     - 1 to 30
+     - 1 to 30, ss_hot 28 at most
      - extracted, corners
+   * - calibrated code, channel 26
+     - DC carrier, 2.480 GHz
+     - 3 (ff_cold)
+     - 11
+     - 25 (ss_hot)
+     -
+     - 1 to 30, ss_hot 28 at most
+     - extracted, channel26
    * - calibration time
-     - EN to the final code and DONE
-     - 139.7 (ff_cold)
-     - 140.3
-     - 141.5 (ss_cold)
+     - EN to the final code and DONE, 2.405 GHz
+     - 139.5 (ff_cold)
+     - 140.2
+     - 141.6 (ss_cold)
      - ns
      - at most 200
      - extracted, corners
+   * - calibration time, channel 26
+     - EN to the final code and DONE, 2.480 GHz
+     - 139.5 (ff_cold)
+     - 140.2
+     - 141.6 (ss_cold)
+     - ns
+     - at most 200
+     - extracted, channel26
    * - calibrated power, model
      - the model's own search
-     - -6.28 (ss_cold)
-     - -5.72
-     - -5.54 (ff_cold)
+     - -6.42 (ss_cold)
+     - -5.68
+     - -5.68 (ss_hot)
      - dBm
      -
      - model, model
    * - model minus transistors
      - calibrated power
-     - -0.057 (ff_cold)
-     - -0.039
-     - +0.101 (ss_hot)
+     - -0.082 (ff_cold)
+     - -0.037
+     - +0.270 (ss_cold)
      - dB
      - -0.5 to 0.5
      - model and extracted, model
    * - calibrated power, 3-sigma offset low
      - detector pair and comparator offset
-     - -6.82 (ss_cold)
-     - -5.96
-     - -5.83 (ff_cold)
+     - -7.04 (ss_cold)
+     - -6.28
+     - -6.21 (ff_cold)
      - dBm
      - at least -7.5
      - model, model
    * - calibrated power, 3-sigma offset high
      - detector pair and comparator offset
-     - -5.79 (ss_cold)
-     - -5.28
-     - -5.03 (ff_cold)
+     - -5.61 (ss_cold)
+     - -5.15
+     - -4.93 (ff_cold)
      - dBm
      - at most -4.5
      - model, model
    * - offset sigma at the output
      - 20 detector pairs and 8 comparators, seeded
-     - 0.121 (ff_cold)
-     - 0.136
-     - 0.147 (ss_cold)
+     - 0.167 (ff_cold)
+     - 0.190
+     - 0.211 (ss_hot)
      - dB
      -
      - model, model
    * - trip at rfout
      - from the comparator's own decisions
-     - -6.48 (ss_cold)
-     - -5.84
-     - -5.76 (ff_cold)
+     - -6.64 (ss_cold)
+     - -5.95
+     - -5.85 (ff_cold)
      - dBm
      -
      - schematic, trip
    * - trip spread, sigma of 20 samples
      - tt and ss_cold
      -
-     - 0.102
-     - 0.112 (ss_cold)
+     - 0.133
+     - 0.150 (ss_cold)
      - dB
      - at most 0.1 (unmet)
      - schematic, trip
    * - detector slope
      - at the trip
-     - 30.7 (ss_hot)
-     - 31.0
-     - 32.1 (ff_cold)
+     - 20.6 (ss_hot)
+     - 22.1
+     - 23.5 (ff_cold)
      - mV/dB
      -
      - model, model
    * - detector residual at the strobe
      - after the 16 to 8 code step
-     - 0.11 (ff_cold)
-     - 0.33
-     - 0.91 (ss_hot)
+     - 0.10 (ff_cold)
+     - 0.32
+     - 0.87 (ss_hot)
      - mV
      - at most 1
      - schematic, envdet
    * - LO ripple at the comparator input
      - peak to peak through the slope
-     - 0.029 (ss_hot)
-     - 0.051
-     - 0.091 (ff_cold)
+     - 0.025 (ss_hot)
+     - 0.045
+     - 0.082 (ff_cold)
      - dB
      - at most 0.1
      - schematic, envdet
    * - output 1 dB compression
      - at the calibrated code
-     - -0.91 (ss_cold)
-     - +2.53
-     - +3.75 (ff_cold)
+     - -2.21 (ss_cold)
+     - +2.74
+     - +5.90 (ff_cold)
      - dBm
      - at least -4
      - model, model
    * - OIP3
      - at the calibrated code, tones at fLO +- fLO/48 each 6 dB below the carrier, worse product
-     - +6.70 (ss_cold)
-     - +9.83
-     - +10.84 (ff_cold)
+     - +6.39 (ss_cold)
+     - +10.55
+     - +12.24 (ff_cold)
      - dBm
      - at least +4 (+7 stretch, missed at ss_cold)
      - model, model
    * - output noise floor
      - estimate from .noise at a fixed operating point
-     - -158.0 (ff_cold)
-     - -156.1
+     - -159.1 (ff_cold)
+     - -156.5
      - -153.7 (ss_hot)
      - dBm/Hz
      -
      - model, model
+   * - second harmonic
+     - DC carrier at the final code, 2.405 GHz
+     - -84.0 (ss_hot)
+     - -69.8
+     - -64.0 (ff_cold)
+     - dBm
+     - at most -45
+     - extracted, corners
+   * - third harmonic and the quad's 3 fLO product
+     - DC carrier at the final code, 2.405 GHz
+     - -54.8 (ss_cold)
+     - -54.0
+     - -53.8 (ss_hot)
+     - dBm
+     - at most -45
+     - extracted, corners
+   * - second harmonic, channel 26
+     - DC carrier at the final code, 2.480 GHz
+     - -82.7 (ss_hot)
+     - -69.1
+     - -63.1 (ff_cold)
+     - dBm
+     - at most -45
+     - extracted, channel26
+   * - third harmonic and the quad's 3 fLO product, channel 26
+     - DC carrier at the final code, 2.480 GHz
+     - -55.3 (ss_cold)
+     - -54.8
+     - -54.3 (ss_hot)
+     - dBm
+     - at most -45
+     - extracted, channel26
    * - image
-     - 5 MHz tone; near the run's numerical floor (the solver alone moves it by up to 2.5 dB)
+     - 5 MHz tone; at the run's numerical floor
      -
-     - -95.6
+     - -105.4
      -
      - dBm
      -
      - extracted, typical
    * - LO line
-     - 5 MHz tone; near the run's numerical floor (the solver alone moves it by up to 2.5 dB)
+     - 5 MHz tone; at the run's numerical floor
      -
-     - -98.5
+     - -108.3
      -
      - dBm
      -
      - extracted, typical
-   * - LO leakage below the wanted tone
-     - worst of 20 mismatch samples, 25 MHz tone, code 13
-     - 56.0
-     -
-     - 71.7
-     - dBc
-     - at least 25 (30 stretch)
-     - extracted, mismatch
    * - counter-IM3 at fLO - 3 fBB
      - 5 MHz tone
      -
@@ -313,78 +361,86 @@ Each figure names its source. Extracted means the whole circuit on transistors w
      - dBm
      -
      - extracted, typical
-   * - second and third harmonic
+   * - harmonics at 2(fLO + fBB) and 3(fLO + fBB)
      - 5 MHz tone
      -
-     - -36.9, -52.2
+     - -72.6, -79.8
      -
      - dBm
-     -
+     - at most -45
      - extracted, typical
    * - LO-harmonic products at 3 fLO - fBB and 5 fLO + fBB
      - 5 MHz tone
      -
-     - -28.7, -41.3
+     - -53.9, -99.9
      -
      - dBm
-     -
+     - at most -45
      - extracted, typical
    * - S22
      - 2.40 to 2.48 GHz, codes 0 and 31, worst
-     - -18.8 (tt)
-     - -18.8
-     - -14.9 (ff_cold)
+     - -16.6 (ss_cold)
+     - -16.1
+     - -15.9 (ff_cold)
      - dB
      - at most -8
      - extracted, sparam
-   * - S22 with 50 fF more or less on the drain
-     - 2.40 to 2.48 GHz, worst
-     - -12.9 (tt)
-     - -12.9
-     - -11.4 (ss_hot)
+   * - S22 with 50 fF more on the drain
+     - 2.40 to 2.48 GHz, codes 0 and 31, worst
+     - -15.3 (ff_cold)
+     - -13.8
+     - -12.5 (ss_hot)
      - dB
-     -
-     - extracted, sparam
+     - at most -12
+     - extracted, sparam (bocage_core)
+   * - S22 with 50 fF less on the drain
+     - 2.40 to 2.48 GHz, codes 0 and 31, worst
+     - -14.2 (ss_cold)
+     - -12.9
+     - -12.5 (ff_cold)
+     - dB
+     - at most -12
+     - extracted, sparam (bocage_core)
    * - stability factor mu
      - 0.1 to 10 GHz, least value
-     - 1.00003
-     - 1.00003
-     - 1.00003
+     - 1.0014
+     - 1.0014
+     - 1.0014
      -
      - at least 1
      - extracted, sparam
    * - supply power
      - at the calibrated code, 5 MHz tone
      -
-     - 10.9
+     - 9.8
      -
      - mW
      - at most 16
      - extracted, typical
    * - supply current, settled
-     - after calibration
-     - 6.35 (ss_cold)
-     - 6.60
-     - 6.97 (ff_cold)
+     - mid code before enable
+     - 6.44 (ss_cold)
+     - 6.71
+     - 7.19 (ff_cold)
      - mA
      -
      - extracted, corners
    * - supply current at power-up, peak
      - 5 ns supply ramp
-     - 8.0 (ss_cold)
+     - 7.9 (ss_cold)
      - 11.1
      - 12.8 (ff_cold)
      - mA
      -
      - extracted, corners
    * - peak device voltage
-     - whole run from the supply ramp, every driver, DAC, switch and comparator device
+     - whole run from the supply ramp, every driver, DAC, switch and comparator device, both channels
      - 1.61 (ss_hot)
      - 1.81
      - 1.96 (ff_cold)
      - V
      - at most 1.98
-     - extracted, corners
+     - extracted, corners and channel26
    * - drain current at code 0 and code 31
      - DC, no drive
      - 1.92, 9.43 (ss_cold)
@@ -395,12 +451,20 @@ Each figure names its source. Extracted means the whole circuit on transistors w
      - extracted, model
    * - gain span, code 0 to code 31
      - fitted power law
-     - 6.51 (ss_hot)
-     - 8.06
-     - 8.06 (tt)
+     - 6.78 (ss_hot)
+     - 8.35
+     - 8.35 (tt)
      - dB
      -
      - model, model
+   * - LO leakage below the wanted tone
+     - worst of 20 mismatch samples, 25 MHz tone, code 12 (from ``signoff sim signoff/bocage_tx.toml mismatch --corner tt --samples 20``)
+     - 48.2
+     -
+     - 53.9
+     - dBc
+     - at least 25 (30 stretch)
+     - extracted, mismatch
    * - calibration logic failures
      - 318 searches, 8538 checks
      -
@@ -445,14 +509,16 @@ Each figure names its source. Extracted means the whole circuit on transistors w
 Unmet rows
 ----------
 
-The trip spread of the detector pair and comparator misses its 0.1 dB sigma row at tt and at ss_cold on the schematic (sigma 0.102 dB at tt and 0.112 dB at ss_cold, 0.30 and 0.34 dB 3-sigma). Three attempts are recorded in doc/failures.rst. The model's own offset runs give a 3-sigma calibrated power of -6.82 to -5.03 dBm over the four corners, inside the -7.5 to -4.5 dBm window.
+The trip spread of the detector pair and comparator misses its 0.1 dB sigma row at tt and at ss_cold on the schematic (sigma 0.133 dB at tt and 0.150 dB at ss_cold, 0.40 and 0.45 dB 3-sigma). The low-pass output network lowered the drain swing at the trip, and with it the detector slope, from about 31 to 22 mV/dB, so the same offsets read about 30% larger in dB. Three attempts on the build before are recorded in doc/failures.rst. The model's own offset runs give a 3-sigma calibrated power of -7.04 to -4.93 dBm over the four corners, inside the -7.5 to -4.5 dBm window.
 
-The OIP3 stretch row (+7 dBm, which gates nothing) is missed at ss_cold, where the model reads +6.70 dBm on the worse third-order product. The binding +4 dBm row holds at every corner.
+The OIP3 stretch row (+7 dBm, which gates nothing) is missed at ss_cold, where the model reads +6.39 dBm on the worse third-order product. The binding +4 dBm row holds at every corner.
+
+At ff_cold the search ends at code 3 on both channels, where one code is about 0.42 dB. The calibrated power there still lies inside the design target, but the model's agreement budget of one code, trip and fit reaches about 0.52 dB at that code (doc/model.rst).
 
 Linearity
 ---------
 
-The linearity sweeps run on transistors with the extracted core at the calibrated code, at tt (code 14) and at ss_cold (code 11), the corner with the least headroom. The compression sweep steps a DC carrier from -16 to +12 dB about the nominal carrier in 2 dB steps of 10 ns. It gives an output 1 dB compression point of +3.05 dBm at tt and -0.28 dBm at ss_cold, 0.5 and 0.6 dB above the model's figures, so the model's compression row is the more cautious.
+The linearity sweeps run on transistors with the extracted core at the calibrated code, at tt (code 14) and at ss_cold (code 11), the corner with the least headroom. The records below were made on the high-pass match of the build before and have not been made again on the low-pass network, so they describe the driver's behaviour rather than this build's figures. The compression sweep steps a DC carrier from -16 to +12 dB about the nominal carrier in 2 dB steps of 10 ns. It gives an output 1 dB compression point of +3.05 dBm at tt and -0.28 dBm at ss_cold, 0.5 and 0.6 dB above the model's figures, so the model's compression row is the more cautious.
 
 The two-tone sweep sets each tone from -26 to +2 dB about the nominal carrier. The third-order products grow with a slope of 1.9 to 2.5 at tt and 2.2 to 2.4 at ss_cold, not 3, so no three levels follow a slope of 3 and the sweep gives no extrapolated intercept (doc/linearity/failed_tt.txt and failed_ss_cold.txt). The intercept computed at each level rises from +1.0 dBm at -26 dB to +11.1 dBm at -2 dB at tt, and from -1.6 dBm to +6.7 dBm at ss_cold. At -6 dB, the level of the model's two-tone run, the sweep reads +9.57 dBm at tt and +6.11 dBm at ss_cold, against the model's +9.83 and +6.70 dBm. You should therefore read the OIP3 row as the intercept at the operating level, and expect third-order products at low drive to lie above the line of slope 3 drawn through it.
 
@@ -463,7 +529,7 @@ The figures are in doc/figures (made by ``make datasheet-plots`` from the record
 
 .. figure:: figures/calibrated_power.png
 
-   Calibrated output power at each corner: the transistors' calibration (crosses), the model's prediction (circles) and the model's calibrated power with the trip moved by a 3-sigma offset either way (bars). Solid lines mark the -7.5 to -4.5 dBm window, dotted lines the -6.9 to -5.1 dBm design target.
+   Calibrated output power at each corner: the transistors' calibration at 2.405 GHz (crosses) and at 2.480 GHz (plus signs), the model's prediction at 2.405 GHz (circles) and the model's calibrated power with the trip moved by a 3-sigma offset either way (bars). Solid lines mark the -7.5 to -4.5 dBm window, dotted lines the -6.9 to -5.1 dBm design target.
 
 .. figure:: figures/spectrum.png
 
@@ -479,16 +545,16 @@ The figures are in doc/figures (made by ``make datasheet-plots`` from the record
 
 .. figure:: linearity/compression.png
 
-   Compression sweep at the calibrated code at tt and ss_cold, transistors on the extracted core.
+   Compression sweep at the calibrated code at tt and ss_cold, transistors on the extracted core, made on the high-pass match of the build before.
 
 .. figure:: linearity/two_tone.png
 
-   Two-tone sweep at the calibrated code at tt and ss_cold, transistors on the extracted core.
+   Two-tone sweep at the calibrated code at tt and ss_cold, transistors on the extracted core, made on the high-pass match of the build before.
 
 Layout
 ------
 
-The core measures 325.0 by 103.1 um. Its KLayout and Magic DRC are clean and LVS matches the schematic (159 devices, 14 ports), from ``signoff run signoff/bocage_core.toml``. layout/bocage_core.tcl draws it with the kit's device generators.
+The core measures 338.1 by 116.2 um. Its KLayout and Magic DRC are clean and LVS matches the schematic (159 devices, 14 ports), from ``signoff run signoff/bocage_core.toml``. layout/bocage_core.tcl draws it with the kit's device generators.
 
 .. figure:: layout.png
 
