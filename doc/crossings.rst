@@ -1,7 +1,7 @@
 Range crossings
 ===============
 
-Each block's shortest bench was run once, outside CI, at four crossings of the ranges that the specification allows. The configuration is ``bench/crossings.toml`` and ``make crossings`` repeats the runs, which call ``signoff sim bench/crossings.toml BENCH --corner CROSSING --samples 0``. The driver, DAC and detectors are simulated from the extracted core in the sparam and mismatch benches. The envdet bench uses the detector and comparator schematics. These runs were made before 36 fF were added at each comparator input, a change that lowers the ripple and raises the residual a little.
+Each block's shortest bench was run once, outside CI, at four crossings of the ranges that the specification allows. The configuration is ``bench/crossings.toml`` and ``make crossings`` repeats the runs, which call ``signoff sim bench/crossings.toml BENCH --corner CROSSING --samples 0``. The driver, DAC and detectors are simulated from the extracted core in the sparam and mismatch benches. The envdet bench uses the detector and comparator schematics. These runs were made before 36 fF were added at each comparator input, a change that lowers the ripple and raises the residual a little. They were also made on the high-pass output match, before the low-pass section, the larger Cc and the longer detector filter resistors of the third build, and have not been run again since. You should read them as the build before's.
 
 .. list-table:: Crossings
    :header-rows: 1

@@ -53,11 +53,11 @@ The figures below come from the `signoff run` of both configurations in one clea
 | wanted tone after calibration, typical bench (dBm) | -7.5 to -4.5 | extracted | -5.63 | | | |
 | products of the tone at 2(fLO + fBB) / 3(fLO + fBB) / 3 fLO - fBB / 5 fLO + fBB (dBm) | at most -45 | extracted | -72.6 / -79.8 / -53.9 / -99.9 | | | |
 | supply power at the calibrated code (mW) | at most 16 | extracted | 9.8 | | | |
-| LO leakage, worst of 20 mismatch samples, mixers and driver at code 13 (dBc) | at least 25 (30 stretch) | extracted | 48.7 | | | |
+| LO leakage, worst of 20 mismatch samples, mixers and driver at code 12 (dBc) | at least 25 (30 stretch) | extracted, `signoff sim` | 48.2 | | | |
 | calibration logic, failed checks of 8538 / unknown output bits after reset | 0 / 0 | RTL | 0 / 0 | | | |
 | bocage_cal routed, violations / setup slack / hold slack (ns) | 0 / at least 0 / at least 0 | sky130hd | 0 / 0.119 / 0.328 | | | |
 
-The typical bench calibrates on the 5 MHz tone to code 11, one code below the corners bench's code 12 on the DC carrier at tt. Its spectrum lines at tt are -5.63 dBm wanted, -105.4 dBm image, -108.3 dBm LO and -58.1 dBm at fLO - 3 fBB, and the image and LO lines lie at the run's numerical floor. The quad's third LO-harmonic product at 3 fLO - fBB is now the largest spur at -53.9 dBm, against -28.7 dBm through the high-pass match of the build before. Over the 20 fixed-seed mismatch samples of the mismatch bench, LO leakage spreads from 48.7 to 54.8 dBc, lower than the 56.0 to 71.7 dBc of the build before, because the larger Cc couples the sum node's mismatch more strongly into the driver.
+The typical bench calibrates on the 5 MHz tone to code 11, one code below the corners bench's code 12 on the DC carrier at tt. Its spectrum lines at tt are -5.63 dBm wanted, -105.4 dBm image, -108.3 dBm LO and -58.1 dBm at fLO - 3 fBB, and the image and LO lines lie at the run's numerical floor. The quad's third LO-harmonic product at 3 fLO - fBB is now the largest spur at -53.9 dBm, against -28.7 dBm through the high-pass match of the build before. Over the 20 fixed-seed mismatch samples of the mismatch bench, LO leakage spreads from 48.2 to 53.9 dBc at code 12 (`signoff sim signoff/bocage_tx.toml mismatch --corner tt --samples 20`, run after the CI run because the bench still held the build before's code 13, where CI read 48.7 to 54.8 dBc). That is lower than the 56.0 to 71.7 dBc of the build before. The cause was not isolated. Cc, which couples the sum node to the driver gate, grew threefold.
 
 The low-pass section holds S22 with 50 fF either way only with a tank of about twice the capacitance, and it costs 1.2 dB of output per drain current against the high-pass match. Cc was grown from 0.57 to 1.8 pF to restore it, so ss_hot calibrates to code 25 on both channels (`doc/failures.rst`). ff_cold calibrates to code 3, where a code is about 0.4 dB. Every corner's calibrated power lies between -6.75 and -5.37 dBm on both channels, inside the -6.9 to -5.1 dBm design target. The trip at ss_cold sits about 0.7 dB below the other corners, which comes from the detector's transfer at -40 C and 1.62 V.
 
