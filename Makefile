@@ -121,7 +121,7 @@ check: all test extract
 clean:
 	rm -rf build
 
-# merged against flat extracted core, open loop at each corner's calibrated code, outside CI
+# merged against flat extracted core, open loop at a fixed code per corner, outside CI
 # Every corner runs even when one fails, so that each leaves its record.
 COMPARE_CORNERS := tt ss_cold ss_hot ff_cold
 compare-extraction: all extract

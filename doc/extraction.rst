@@ -1,7 +1,7 @@
 Extracted core and merged fingers
 =================================
 
-Magic extracts the drawn core, bocage_core, into a flat netlist in which every generated finger is a device of its own. The driver, the DAC and the detector pair come out as 472 MOS instances, 82 of them shorted dummies, beside the wiring capacitors, the MIM capacitors and the poly resistors. ``layout/merge_fingers.py`` turns this netlist into one of 120 MOS instances that simulates about three times faster. Every bench that holds the extracted core simulates the merged netlist, through the ``extracted`` key of the bocage_core cell in ``signoff/bocage_tx.toml``.
+Magic extracts the drawn core, bocage_core, into a flat netlist in which every generated finger is a device of its own. The driver, the DAC and the detector pair come out as 472 MOS instances, 82 of them shorted dummies, beside the wiring capacitors, the MIM capacitors and the poly resistors. ``layout/merge_fingers.py`` turns this netlist into one of 120 MOS instances that simulates three to four times faster. Every bench that holds the extracted core simulates the merged netlist, through the ``extracted`` key of the bocage_core cell in ``signoff/bocage_tx.toml``.
 
 Merging
 -------
@@ -13,7 +13,7 @@ Merging
 - A device with every terminal on one net (a dummy) is dropped.
 - Resistors, MIM capacitors and every extracted wiring capacitor are kept unchanged.
 
-The 390 fingers that remain after the dummies become 120 instances. The script exits with status 1 and writes nothing for a netlist it cannot read: a continuation line, a parameter that is not name=value, a MOS parameter other than w, l, ad, pd, as and ps, a line outside the subcircuit, or a file with no complete ``.subckt``. ``tests/test_merge_fingers.py`` checks these rules on small netlists in ``tests/cases``.
+The 390 fingers that remain after the dummies become 120 instances. The script exits with status 1 and writes nothing for a netlist it cannot read: a continuation line, a parameter that is not name=value, a MOS parameter other than w, l, ad, pd, as and ps, a line outside the subcircuit, or a file with no complete ``.subckt``. ``tests/test_merge_fingers.py`` checks these rules on small netlists in ``tests/cases``. To time a bench on the flat netlist instead, run it with ``-D netlist=extracted``, which points the cell's ``extracted`` key at ``build/extracted``.
 
 Comparison with the flat netlist
 --------------------------------
@@ -42,17 +42,156 @@ The detector runs use reltol = 1e-5. At the default of 1e-3 the detector differe
 Results
 -------
 
-The figures below come from one run of ``make compare-extraction`` on the extracted layout, at codes 14 (tt), 11 (ss_cold), 25 (ss_hot) and 8 (ff_cold). The limits apply to merged against flat, and signoff judges each difference row of ``bench/extraction.toml`` against them. Every difference is inside its limit at every corner.
+The figures below come from one run of ``make compare-extraction`` on the extracted layout, at codes 14 (tt), 11 (ss_cold), 25 (ss_hot) and 8 (ff_cold). These were the calibrated codes before the output network became a low-pass section, and the present ones are listed in the README, so you should update ``CODES`` before the next run. The limits apply to merged against flat, and signoff judges each difference row of ``bench/extraction.toml`` against them. Every difference is inside its limit at every corner.
 
-RESULTS_TABLE
+.. list-table:: Merged and flat core at each corner's fixed code
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
 
-The output power, supply current, S22 and detector difference agree to within numerical noise. The offset sigma of 200 samples carries about 5% statistical error on each netlist, so the difference between two independent sets of draws spreads by about 7%. The four corners reuse the same seeds, so their differences are not independent of each other. The same tt runs with seeds 41 to 80 put the merged sigma 8.9% above the flat one (2.375 against 2.181 mV), where seeds 1 to 40 put it 8.9% below, so no systematic difference shows at this sample count.
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - code
+     -
+     - 14
+     - 11
+     - 25
+     - 8
+   * - output power, merged (dBm)
+     -
+     - -4.8764
+     - -6.0735
+     - -5.6472
+     - -3.7806
+   * - output power, flat (dBm)
+     -
+     - -4.8764
+     - -6.0735
+     - -5.6472
+     - -3.7807
+   * - output power, merged - flat (dB)
+     - within 0.02
+     - +3.9e-06
+     - +4.6e-06
+     - +2.2e-05
+     - +1.1e-04
+   * - supply current, merged (mA)
+     -
+     - 6.1714
+     - 5.1942
+     - 8.6362
+     - 5.1697
+   * - supply current, flat (mA)
+     -
+     - 6.1714
+     - 5.1928
+     - 8.6362
+     - 5.1696
+   * - supply current, merged against flat (%)
+     - within 0.5
+     - +2.6e-06
+     - +2.6e-02
+     - +1.2e-04
+     - +1.6e-03
+   * - worst S22, merged (dB)
+     -
+     - -18.1929
+     - -17.1602
+     - -17.2469
+     - -17.3629
+   * - worst S22, flat (dB)
+     -
+     - -18.1929
+     - -17.1602
+     - -17.2469
+     - -17.3629
+   * - worst S22, merged - flat (dB)
+     - within 0.1
+     - +6.0e-06
+     - +1.5e-05
+     - +1.3e-05
+     - +2.6e-06
+   * - detector difference, merged (mV)
+     -
+     - 50.4381
+     - 70.2562
+     - 50.4262
+     - 47.9148
+   * - detector difference, flat (mV)
+     -
+     - 50.4381
+     - 70.2562
+     - 50.4262
+     - 47.9148
+   * - detector difference, merged - flat (mV)
+     - within 0.1
+     - +4.7e-05
+     - +6.8e-05
+     - +6.0e-05
+     - +2.8e-05
+   * - offset mean, merged / flat (mV)
+     -
+     - -118.47 / -118.04
+     - -118.33 / -117.86
+     - -115.04 / -114.62
+     - -119.84 / -119.44
+   * - offset sigma, merged (mV)
+     -
+     - 2.332
+     - 2.517
+     - 2.446
+     - 2.162
+   * - offset sigma, flat (mV)
+     -
+     - 2.559
+     - 2.756
+     - 2.700
+     - 2.367
+   * - offset sigma, merged against flat (%)
+     - within 20
+     - -8.9
+     - -8.7
+     - -9.4
+     - -8.7
+
+The output power, supply current, S22 and detector difference agree to within numerical noise. The offset sigma of 200 samples carries about 5% statistical error on each netlist, so the difference between two independent sets of draws spreads by about 7%. The four corners reuse the same seeds, so their differences are not independent of each other. A second set of draws at tt, the same bench with seeds 41 to 80, put the merged sigma 8.9% above the flat one (2.376 against 2.182 mV) where seeds 1 to 40 put it 8.9% below, so no systematic difference shows at this sample count. The offset means differ by 0.4 mV with seeds 1 to 40 and by 0.07 mV with seeds 41 to 80, against a standard error of 0.24 mV for the difference of two means.
 
 CPU time
 --------
 
-The script takes the CPU time of each ngspice run (user and system) from the children's resource usage. The machine was shared with other simulations during the run, so the times can vary by about 30% from run to run, and their ratios are the more useful figures.
+The script takes the CPU time of each ngspice run (user and system) from the children's resource usage. The machine was shared with other simulations, so the times vary from run to run. Five runs of the tt bench, on this layout and on earlier ones, took 14 to 19 CPU s merged and 52 to 73 CPU s flat for the whole path, a ratio of 3.0 to 4.2. A whole corner takes about 9 CPU minutes, most of it in the flat offset decks.
 
-CPU_TABLE
+.. list-table:: CPU time of each run, user and system (s)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
 
-A deck of flat cores costs far more than its copies alone, because ngspice's set-up time grows faster than the netlist. At tt, 25 flat copies in one deck took 172 s, against 6.5 s for five, so the offset decks hold five copies each.
+   * - run
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - whole path, flat / merged
+     - 60.6 / 16.7
+     - 65.8 / 14.8
+     - 72.0 / 18.5
+     - 59.7 / 16.8
+   * - detector, flat / merged
+     - 44.1 / 10.1
+     - 50.7 / 10.2
+     - 79.1 / 13.6
+     - 48.4 / 10.0
+   * - offset, 40 decks, flat / merged
+     - 299.5 / 68.8
+     - 260.9 / 60.0
+     - 342.7 / 86.3
+     - 341.8 / 68.1
+   * - whole path, flat over merged
+     - 3.63
+     - 4.45
+     - 3.89
+     - 3.55
+
+The cost of a deck of flat cores grows much faster than its number of copies. At tt, 25 flat copies in one deck took 172 s against 6.5 s for five, so the offset decks hold five copies each.
