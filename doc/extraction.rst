@@ -42,7 +42,7 @@ The detector runs use reltol = 1e-5. At the default of 1e-3 the detector differe
 Results
 -------
 
-The figures below come from one run of ``make compare-extraction`` on the extracted layout, at codes 14 (tt), 11 (ss_cold), 25 (ss_hot) and 8 (ff_cold). These were the calibrated codes before the output network became a low-pass section, and the present ones are listed in the README, so you should update ``CODES`` before the next run. The limits apply to merged against flat, and signoff judges each difference row of ``bench/extraction.toml`` against them. Every difference is inside its limit at every corner.
+The figures below come from one run of the comparison bench at each corner (``signoff sim bench/extraction.toml compare --corner CORNER``, the command that ``make compare-extraction`` runs) on the extracted layout of this build, at the calibrated codes of the corners bench on channel 11: 12 (tt), 10 (ss_cold), 25 (ss_hot) and 3 (ff_cold). The limits apply to merged against flat, and signoff judges each difference row of ``bench/extraction.toml`` against them. Every difference is inside its limit at every corner.
 
 .. list-table:: Merged and flat core at each corner's fixed code
    :header-rows: 1
@@ -56,64 +56,64 @@ The figures below come from one run of ``make compare-extraction`` on the extrac
      - ff_cold
    * - code
      -
-     - 14
-     - 11
+     - 12
+     - 10
      - 25
-     - 8
+     - 3
    * - output power, merged (dBm)
      -
-     - -4.8764
-     - -6.0735
+     - -5.3746
+     - -6.3575
      - -5.6472
-     - -3.7806
+     - -5.6766
    * - output power, flat (dBm)
      -
-     - -4.8764
-     - -6.0735
+     - -5.3748
+     - -6.3575
      - -5.6472
-     - -3.7807
+     - -5.6767
    * - output power, merged - flat (dB)
      - within 0.02
-     - +3.9e-06
-     - +4.6e-06
+     - +2.2e-04
+     - -4.0e-05
      - +2.2e-05
-     - +1.1e-04
+     - +6.0e-05
    * - supply current, merged (mA)
      -
-     - 6.1714
-     - 5.1942
+     - 5.6746
+     - 4.9531
      - 8.6362
-     - 5.1697
+     - 3.8952
    * - supply current, flat (mA)
      -
-     - 6.1714
-     - 5.1928
+     - 5.6744
+     - 4.9518
      - 8.6362
-     - 5.1696
+     - 3.8951
    * - supply current, merged against flat (%)
      - within 0.5
-     - +2.6e-06
-     - +2.6e-02
+     - +3.7e-03
+     - +2.7e-02
      - +1.2e-04
-     - +1.6e-03
+     - +9.9e-04
    * - worst S22, merged (dB)
      -
-     - -18.1929
-     - -17.1602
+     - -17.9266
+     - -17.1461
      - -17.2469
-     - -17.3629
+     - -16.4852
    * - worst S22, flat (dB)
      -
-     - -18.1929
-     - -17.1602
+     - -17.9266
+     - -17.1461
      - -17.2469
-     - -17.3629
+     - -16.4852
    * - worst S22, merged - flat (dB)
      - within 0.1
-     - +6.0e-06
+     - +6.1e-06
      - +1.5e-05
      - +1.3e-05
-     - +2.6e-06
+     - +3.3e-06
    * - detector difference, merged (mV)
      -
      - 50.4381
@@ -164,7 +164,7 @@ CPU time
 
 The script takes the CPU time of each ngspice run (user and system) from the children's resource usage. The machine was shared with other simulations, so the times vary from run to run. Five runs of the tt bench, on this layout and on earlier ones, took 14 to 19 CPU s merged and 52 to 73 CPU s flat for the whole path, a ratio of 3.0 to 4.2. A whole corner takes about 9 CPU minutes, most of it in the flat offset decks.
 
-.. list-table:: CPU time of each run, user and system (s)
+.. list-table:: CPU time of the whole-path runs, user and system (s)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -174,24 +174,14 @@ The script takes the CPU time of each ngspice run (user and system) from the chi
      - ss_hot
      - ff_cold
    * - whole path, flat / merged
-     - 60.6 / 16.7
-     - 65.8 / 14.8
-     - 72.0 / 18.5
-     - 59.7 / 16.8
-   * - detector, flat / merged
-     - 44.1 / 10.1
-     - 50.7 / 10.2
-     - 79.1 / 13.6
-     - 48.4 / 10.0
-   * - offset, 40 decks, flat / merged
-     - 299.5 / 68.8
-     - 260.9 / 60.0
-     - 342.7 / 86.3
-     - 341.8 / 68.1
+     - 68.1 / 17.0
+     - 63.5 / 17.4
+     - 57.9 / 16.4
+     - 61.5 / 19.2
    * - whole path, flat over merged
-     - 3.63
-     - 4.45
-     - 3.89
-     - 3.55
+     - 4.00
+     - 3.66
+     - 3.54
+     - 3.21
 
 The cost of a deck of flat cores grows much faster than its number of copies. At tt, 25 flat copies in one deck took 172 s against 6.5 s for five, so the offset decks hold five copies each.

@@ -14,10 +14,10 @@ from model.bench import F_LO, PERIOD
 
 # calibrated code of the whole circuit at each corner, held open loop
 CODES = {
-    "tt": 14,
-    "ss_cold": 11,
+    "tt": 12,
+    "ss_cold": 10,
     "ss_hot": 25,
-    "ff_cold": 8,
+    "ff_cold": 3,
 }
 
 CORE = "bocage_core"
