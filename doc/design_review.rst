@@ -214,4 +214,4 @@ The third build merges the extracted core's parallel fingers, replaces the high-
      - A closed-loop comparison of the merged and flat netlists flips a code whenever a trip lies near a code edge, and the CPU budget for one CI run must hold channel 26 too.
      - minor
      - The two netlists are compared open loop at each corner's code, once, by ``make compare-extraction`` outside CI (doc/extraction.rst). CI is budgeted at 100 CPU minutes.
-     - doc/extraction.rst holds the recorded comparison. The README gives each bench's CPU time before and after the merge and the CI run's time and CPU minutes.
+     - doc/extraction.rst holds the recorded comparison at codes 12, 10, 25 and 3: output power within 2.2e-4 dB, supply current within 0.027%, S22 within 1.5e-5 dB and the detector difference within 7e-5 mV of the flat netlist, and the pair's offset sigma 8.7 to 9.4% below it over 200 seeded samples (a second set of seeds at tt put it 8.9% above), all inside their limits. The README gives each bench's CPU time on both netlists at tt, and the clean-clone CI run took 17.5 minutes and 93.1 CPU minutes.
