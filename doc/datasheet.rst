@@ -123,7 +123,7 @@ A search without a carrier sees no drain swing, keeps every bit and ends at code
 Electrical characteristics
 --------------------------
 
-Each figure names its source. Extracted means the whole circuit on transistors with the drawn core's layout parasitics (the mixers, LO bias, comparator and match are schematics, because they are not drawn), schematic means the envelope detector and comparator schematics driven at the drain node, and model means the model fitted at that corner from runs on the extracted core. Every figure comes from one ``signoff run`` of signoff/bocage_tx.toml and signoff/bocage_core.toml in a clean-clone ``.ci/run``, except the LO leakage, whose run is named in its row, and the last column names the bench. Min and max are taken over the four corners, with the corner that gave them in parentheses, and typ is the tt figure. The limit column gives the specification's bound where it has one.
+Each figure names its source. Extracted means the whole circuit on transistors with the drawn core's layout parasitics (the mixers, LO bias, comparator and match are schematics, because they are not drawn), schematic means the envelope detector and comparator schematics driven at the drain node, and model means the model fitted at that corner from runs on the extracted core. Every figure comes from one ``signoff run`` of signoff/bocage_tx.toml and signoff/bocage_core.toml in a clean-clone ``.ci/run``, and the last column names the bench. Min and max are taken over the four corners, with the corner that gave them in parentheses, and typ is the tt figure. The limit column gives the specification's bound where it has one.
 
 .. list-table::
    :header-rows: 1
@@ -458,7 +458,7 @@ Each figure names its source. Extracted means the whole circuit on transistors w
      -
      - model, model
    * - LO leakage below the wanted tone
-     - worst of 20 mismatch samples, 25 MHz tone, code 12 (from ``signoff sim signoff/bocage_tx.toml mismatch --corner tt --samples 20``)
+     - worst of 20 mismatch samples, 25 MHz tone, code 12
      - 48.2
      -
      - 53.9

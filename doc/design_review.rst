@@ -149,7 +149,7 @@ Figures below come from the ``signoff run`` of both configurations in CI, and fr
      - CPU after extraction reaches 290 to 430 CPU minutes.
      - blocking
      - Trip and envdet benches on the schematic detector and comparator, faults aimed at the sparam bench and LVS.
-     - Run times per bench in the README. Three clean-clone CI runs of the second build took 24.3, 30.9 and 41.1 minutes on 8 cores (159, 202 and 270 CPU minutes, the machine's speed varying), with the KLU solver. With the merged netlist and channel 26 added, one clean-clone run took 17.5 minutes and 93.1 CPU minutes (F5).
+     - Run times per bench in the README. Three clean-clone CI runs of the second build took 24.3, 30.9 and 41.1 minutes on 8 cores (159, 202 and 270 CPU minutes, the machine's speed varying), with the KLU solver. With the merged netlist and channel 26 added, two clean-clone runs took 17.5 and 16.3 minutes and 93.1 and 94.5 CPU minutes (F5).
    * - E2
      - The model bench could not read the trip bench's samples.
      - serious
@@ -214,4 +214,4 @@ The third build merges the extracted core's parallel fingers, replaces the high-
      - A closed-loop comparison of the merged and flat netlists flips a code whenever a trip lies near a code edge, and the CPU budget for one CI run must hold channel 26 too.
      - minor
      - The two netlists are compared open loop at each corner's code, once, by ``make compare-extraction`` outside CI (doc/extraction.rst). CI is budgeted at 100 CPU minutes.
-     - doc/extraction.rst holds the recorded comparison at codes 12, 10, 25 and 3: output power within 2.2e-4 dB, supply current within 0.027%, S22 within 1.5e-5 dB and the detector difference within 7e-5 mV of the flat netlist, and the pair's offset sigma 8.7 to 9.4% below it over 200 seeded samples (a second set of seeds at tt put it 8.9% above), all inside their limits. The README gives each bench's CPU time on both netlists at tt, and the clean-clone CI run took 17.5 minutes and 93.1 CPU minutes.
+     - doc/extraction.rst holds the recorded comparison at codes 12, 10, 25 and 3: output power within 2.2e-4 dB, supply current within 0.027%, S22 within 1.5e-5 dB and the detector difference within 7e-5 mV of the flat netlist, and the pair's offset sigma 8.7 to 9.4% below it over 200 seeded samples (a second set of seeds at tt put it 8.9% above), all inside their limits. The README gives each bench's CPU time on both netlists at tt, and two clean-clone CI runs took 17.5 and 16.3 minutes and 93.1 and 94.5 CPU minutes.

@@ -22,7 +22,7 @@ The driver, the DAC and both detectors form the drawn core, bocage_core, which `
 
 The output network is lumped: Ld (4 nH, Q 8) feeds the drain, a low-pass L section (1.32 pF at the drain, 8.5 nH in series, Q 40) and a 3 pF DC block match it to 50 ohm, and a series L-C trap at rfout (3 nH and 354 fF, resonant at 4.885 GHz) takes the second harmonic down. The corners deck runs on channel 11 (2.405 GHz, bench `corners`) and on channel 26 (2.480 GHz, bench `channel26`).
 
-The figures below come from the `signoff run` of both configurations in one clean-clone `.ci/run` of this tree, and the source of each row is given. signoff's own table labels the bocage_tx rows "schematic" because that configuration is of kind models, while every run of the typical, corners, channel26, mismatch, sparam and model benches holds the extracted core. Model rows come from the model fitted at that corner (`doc/model.rst`).
+The figures below come from the `signoff run` of both configurations in the last clean-clone `.ci/run` of this tree, and the source of each row is given. signoff's own table labels the bocage_tx rows "schematic" because that configuration is of kind models, while every run of the typical, corners, channel26, mismatch, sparam and model benches holds the extracted core. Model rows come from the model fitted at that corner (`doc/model.rst`).
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -53,11 +53,11 @@ The figures below come from the `signoff run` of both configurations in one clea
 | wanted tone after calibration, typical bench (dBm) | -7.5 to -4.5 | extracted | -5.63 | | | |
 | products of the tone at 2(fLO + fBB) / 3(fLO + fBB) / 3 fLO - fBB / 5 fLO + fBB (dBm) | at most -45 | extracted | -72.6 / -79.8 / -53.9 / -99.9 | | | |
 | supply power at the calibrated code (mW) | at most 16 | extracted | 9.8 | | | |
-| LO leakage, worst of 20 mismatch samples, mixers and driver at code 12 (dBc) | at least 25 (30 stretch) | extracted, `signoff sim` | 48.2 | | | |
+| LO leakage, worst of 20 mismatch samples, mixers and driver at code 12 (dBc) | at least 25 (30 stretch) | extracted | 48.2 | | | |
 | calibration logic, failed checks of 8538 / unknown output bits after reset | 0 / 0 | RTL | 0 / 0 | | | |
 | bocage_cal routed, violations / setup slack / hold slack (ns) | 0 / at least 0 / at least 0 | sky130hd | 0 / 0.119 / 0.328 | | | |
 
-The typical bench calibrates on the 5 MHz tone to code 11, one code below the corners bench's code 12 on the DC carrier at tt. Its spectrum lines at tt are -5.63 dBm wanted, -105.4 dBm image, -108.3 dBm LO and -58.1 dBm at fLO - 3 fBB, and the image and LO lines lie at the run's numerical floor. The quad's third LO-harmonic product at 3 fLO - fBB is now the largest spur at -53.9 dBm, against -28.7 dBm through the high-pass match of the build before. Over the 20 fixed-seed mismatch samples of the mismatch bench, LO leakage spreads from 48.2 to 53.9 dBc at code 12 (`signoff sim signoff/bocage_tx.toml mismatch --corner tt --samples 20`, run after the CI run because the bench still held the build before's code 13, where CI read 48.7 to 54.8 dBc). That is lower than the 56.0 to 71.7 dBc of the build before. The cause was not isolated. Cc, which couples the sum node to the driver gate, grew threefold.
+The typical bench calibrates on the 5 MHz tone to code 11, one code below the corners bench's code 12 on the DC carrier at tt. Its spectrum lines at tt are -5.63 dBm wanted, -105.4 dBm image, -108.3 dBm LO and -58.1 dBm at fLO - 3 fBB, and the image and LO lines lie at the run's numerical floor. The quad's third LO-harmonic product at 3 fLO - fBB is now the largest spur at -53.9 dBm, against -28.7 dBm through the high-pass match of the build before. Over the 20 fixed-seed mismatch samples of the mismatch bench, LO leakage spreads from 48.2 to 53.9 dBc at code 12. That is lower than the 56.0 to 71.7 dBc of the build before. The cause was not isolated. Cc, which couples the sum node to the driver gate, grew threefold.
 
 The low-pass section holds S22 with 50 fF either way only with a tank of about twice the capacitance, and it costs 1.2 dB of output per drain current against the high-pass match. Cc was grown from 0.57 to 1.8 pF to restore it, so ss_hot calibrates to code 25 on both channels (`doc/failures.rst`). ff_cold calibrates to code 3, where a code is about 0.4 dB. Every corner's calibrated power lies between -6.75 and -5.37 dBm on both channels, inside the -6.9 to -5.1 dBm design target. The trip at ss_cold sits about 0.7 dB below the other corners, which comes from the detector's transfer at -40 C and 1.62 V.
 
@@ -71,7 +71,7 @@ The calibration logic's bench (Verilator 5.046) runs every target code over a ra
 
 ### Run time
 
-The clean-clone `.ci/run` that gave the figures above took 17.5 minutes on 8 cores and 93.1 CPU minutes (user and system time of the whole run, package installation, pytest, layout, flow and both configurations with their planted faults included), against 24.3 to 41.1 minutes and 159 to 270 CPU minutes for the build before, which simulated Magic's flat netlist and had no channel 26. bocage_tx's benches took 14.4 minutes and its three planted faults 1.8 minutes. The machine's speed varies by up to 70% from hour to hour, so the same run can take more.
+The clean-clone `.ci/run` that gave the figures above took 16.3 minutes on 8 cores and 94.5 CPU minutes (user and system time of the whole run, package installation, pytest, layout, flow and both configurations with their planted faults included), and the one before it, on the same benches with the mismatch bench at code 13, 17.5 minutes and 93.1 CPU minutes. The build before, which simulated Magic's flat netlist and had no channel 26, took 24.3 to 41.1 minutes and 159 to 270 CPU minutes. bocage_tx's benches took 13.2 minutes and its three planted faults 1.8 minutes. The machine's speed varies by up to 70% from hour to hour, so the same run can take more.
 
 Each bench was also run once at tt with `signoff sim` (CPU time of the command and its ngspice runs), on the merged netlist and, with `-D netlist=extracted`, on Magic's flat one, with the same figures. `doc/extraction.rst` holds the open-loop comparison of the two netlists at every corner.
 
