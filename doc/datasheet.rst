@@ -509,7 +509,7 @@ Each figure names its source. Extracted means the whole circuit on transistors w
 Unmet rows
 ----------
 
-The trip spread of the detector pair and comparator misses its 0.1 dB sigma row at tt and at ss_cold on the schematic (sigma 0.133 dB at tt and 0.150 dB at ss_cold, 0.40 and 0.45 dB 3-sigma). The low-pass output network lowered the drain swing at the trip, and with it the detector slope, from about 31 to 22 mV/dB, so the same offsets read about 30% larger in dB. Three attempts on the build before are recorded in doc/failures.rst. The model's own offset runs give a 3-sigma calibrated power of -7.04 to -4.93 dBm over the four corners, inside the -7.5 to -4.5 dBm window.
+The trip spread of the detector pair and comparator misses its 0.1 dB sigma row at tt and at ss_cold on the schematic (sigma 0.133 dB at tt and 0.150 dB at ss_cold, 0.40 and 0.45 dB 3-sigma). The low-pass output network lowered the drain swing at the trip, and with it the detector slope, from about 31 to 22 mV/dB, so the same offsets read about 40% larger in dB. Three attempts on the build before are recorded in doc/failures.rst. The model's own offset runs give a 3-sigma calibrated power of -7.04 to -4.93 dBm over the four corners, inside the -7.5 to -4.5 dBm window.
 
 The OIP3 stretch row (+7 dBm, which gates nothing) is missed at ss_cold, where the model reads +6.39 dBm on the worse third-order product. The binding +4 dBm row holds at every corner.
 

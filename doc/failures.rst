@@ -152,7 +152,7 @@ With the low-pass section alone the second harmonic read -39.7 dBm at ff_cold ag
 Trip moved by the trap
 ----------------------
 
-The trap's in-band capacitance at rfout raises the output for a given drain swing by about 0.24 dB, and the detector measures the drain. After it went in, channel 26 at ss_hot railed at code 31 again, with -5.58 dBm, because the trip in output power had risen above what code 31 gives. The detector reference went from 1.247 V to 1.233 V and, after Cc grew to 30 um, back up to 1.237 V, which puts every corner's calibrated power between -6.4 and -5.4 dBm on both channels.
+The trap's in-band capacitance at rfout raises the output for a given drain swing by about 0.24 dB, and the detector measures the drain. After it went in, channel 26 at ss_hot railed at code 31 again, with -5.58 dBm, because the trip in output power had risen above what code 31 gives. The detector reference went from 1.247 V to 1.233 V and, after Cc grew to 30 um, back up to 1.237 V, which puts every corner's calibrated power between -6.75 and -5.37 dBm on both channels in the clean-clone CI run.
 
 LO ripple at the lower slope
 ----------------------------

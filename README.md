@@ -61,7 +61,7 @@ The typical bench calibrates on the 5 MHz tone to code 11, one code below the co
 
 The low-pass section holds S22 with 50 fF either way only with a tank of about twice the capacitance, and it costs 1.2 dB of output per drain current against the high-pass match. Cc was grown from 0.57 to 1.8 pF to restore it, so ss_hot calibrates to code 25 on both channels (`doc/failures.rst`). ff_cold calibrates to code 3, where a code is about 0.4 dB. Every corner's calibrated power lies between -6.75 and -5.37 dBm on both channels, inside the -6.9 to -5.1 dBm design target. The trip at ss_cold sits about 0.7 dB below the other corners, which comes from the detector's transfer at -40 C and 1.62 V.
 
-The trip spread is unmet at tt and ss_cold (sigma 0.133 and 0.150 dB, 3-sigma 0.40 and 0.45 dB, against 0.1 dB) and stands in `signoff/pending`. The new network's drain swing at the trip is 0.32 to 0.36 V, down from about 0.46 V, so the detector slope fell from about 31 to 22 mV/dB and the same offsets read about 30% larger in dB. The detector pair and preamplifier are resized for this slope in the next build. The model's own offset runs at each corner, on the extracted core, put the calibrated power at a 3-sigma offset between -7.04 and -4.93 dBm, inside the -7.5 to -4.5 dBm window. The range crossings in `doc/crossings.rst` were run on the build before and have not been run again on this one.
+The trip spread is unmet at tt and ss_cold (sigma 0.133 and 0.150 dB, 3-sigma 0.40 and 0.45 dB, against 0.1 dB) and stands in `signoff/pending`. The new network's drain swing at the trip is 0.32 to 0.36 V, down from about 0.46 V, so the detector slope fell from about 31 to 22 mV/dB and the same offsets read about 40% larger in dB. The detector pair and preamplifier are resized for this slope in the next build. The model's own offset runs at each corner, on the extracted core, put the calibrated power at a 3-sigma offset between -7.04 and -4.93 dBm, inside the -7.5 to -4.5 dBm window. The range crossings in `doc/crossings.rst` were run on the build before and have not been run again on this one.
 
 The model bench fits the model at each corner from short runs on the extracted core and runs the same search as the logic. It calibrates once on transistors to compare, and agrees within 0.27 dB at ss_cold, where its code is one above the transistors' (`doc/model.rst`). Its compression staircase now reaches +12 dB above the nominal carrier, because at ff_cold the gain still rises at +9 dB. Its OIP3 is the cubic of one two-tone run at the operating level, fitted to the worse of the two third-order products. The OIP3 stretch row (+7 dBm) is missed at ss_cold (+6.39 dBm) and listed in `signoff/pending`.
 
