@@ -15,9 +15,10 @@ vbias bias_src 0 1.1
 rref det_ref ref_src 1k
 vref ref_src 0 1.237
 
-* chip reference current through the DAC's reference device
+* chip reference current through the DAC's reference fingers
 iref iref 0 10u
-xpref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xpref0 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xpref1 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * drain amplitude steps at trial timing, in dB about a0
 * level k starts at k*tlevel + tdelay, one clk_logic delay after a strobe

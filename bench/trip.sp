@@ -14,9 +14,10 @@ vbias bias_src 0 1.1
 rref det_ref ref_src 1k
 vref ref_src 0 1.237
 
-* chip reference current through the DAC's reference device
+* chip reference current through the DAC's reference fingers
 iref iref 0 10u
-xpref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xpref0 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xpref1 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * 40 MHz strobe through 50 ohm, rising at 12.5 ns + k 25 ns
 vclk clk_src 0 pulse(0 {vdd} 12.5n 100p 100p 12.4n 25n)

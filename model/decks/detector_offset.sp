@@ -8,9 +8,10 @@ vss vss 0 0
 vbias bias_src 0 1.1
 vref ref_src 0 1.237
 
-* chip reference current through the DAC's reference device
+* chip reference current through the DAC's reference fingers
 iref iref 0 10u
-xpref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xpref0 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xpref1 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * detector pairs, each with its own mismatch draw and reference resistors
 @COPIES@
