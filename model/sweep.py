@@ -30,10 +30,11 @@ PERIODS = 4
 
 # two-tone runs, each tone in dB about the nominal carrier
 TONE_LEVELS = (-26.0, -22.0, -18.0, -14.0, -10.0, -6.0, -2.0, 2.0)
-# The gain still settles from time zero over the model bench's 16 ns, and at
-# ss_cold that drift leaks into the IM3 lines about 13 dB above them at the
-# lowest level, so the lines are measured over the second tone period.
-TWO_TONE_SETTLE = bench.TWO_TONE_SETTLE + 1 / TONE_OFFSET
+# The tones' gain still drifts at ss_cold after the model bench's 8 ns, and
+# the drift leaks into the IM3 lines within 3 to 6 dB of them at -26 and
+# -22 dB. After 32 ns and one more tone period it lies at least 11 dB below
+# them from -22 dB up, so the lines are measured over the period after that.
+TWO_TONE_SETTLE = 32e-9 + 1 / TONE_OFFSET
 
 # intercept from the lowest window of levels whose IM3 slope is near 3
 SLOPE_WINDOW = 3
