@@ -120,6 +120,17 @@ The first ``make sweep-linearity`` run measured its two-tone lines over the firs
 
 Even when settled, the products do not grow with a slope of 3 below compression. In the sweeps made again with the settled start, the slope between neighbouring levels is 1.9 to 2.5 at tt and 2.2 to 2.4 at ss_cold, and the intercept computed at each level from -26 to -14 dB is +1.0 to +5.1 dBm at tt and -1.6 to +2.9 dBm at ss_cold. The gain rises by about 0.1 dB from -16 to -2 dB of drive at tt, and a nonlinearity that grows with the amplitude itself, not its square, gives products with a slope of 2. Which part of the circuit gives it was not isolated. The sweeps therefore record a failure at both corners, and the model's OIP3 is the cubic of one two-tone run at the operating level (each tone 6 dB below the carrier).
 
+Third-order products shaped by the detector's conduction
+--------------------------------------------------------
+
+On this build the sweep's two-tone lines were taken again from copies of its drive deck on the extracted core, at code 12 at tt and code 10 at ss_cold (codes fixed, not calibrated), at each level from -26 to -6 dB. With the detector on the drain, the product above the carrier grows with a slope of 1.4 to 2.3 from -18 to -6 dB, the one below with 2.5 to 3.1, and the lower product lies up to 10.0 dB (tt, -6 dB) and 9.2 dB (ss_cold, -14 dB) above the upper one. Neither settling nor the driver's bias gives this. Measured over 32 to 72 ns instead of the sweep's second tone period, the products above -90 dBm move by at most 0.3 dB at tt and 0.6 dB at ss_cold, except the upper one at ss_cold at -14 and -10 dB, which lies 9 dB below the lower one and moves by 1 to 2 dB. With the DAC's bias node held by a source at its settled value (a diagnostic copy) they move by at most 0.7 dB. A least-squares fit of each line with its own linear drift puts the tones' drift 10 to 36 dB below the products in the sweep's window from -18 dB up, and 3 to 6 dB below them only at ss_cold at -26 and -22 dB.
+
+The cause is the main detector's conduction. Its diode is driven with 0.86 of the drain swing, far beyond its thermal voltage from -18 dB up, and charges the hold capacitor only while the envelope rises, so the current it draws at the tones is modulated unevenly over each beat period. The same runs with the detector taken off the drain, or replaced by its linear load at the tones (96 fF and 0.62 mS at tt, 102 fF and 0.68 mS at ss_cold, taken from its current in the unchanged runs), give products that grow with a slope of 2.84 to 3.13 from -18 to -10 dB. With the linear load the two products lie within 1.1 dB of each other at tt and 0.7 dB at ss_cold from -18 dB up. Against the detector taken off, the linear load moves the tones by up to 0.7 dB and the products by up to 1.2 dB and leaves them even, so the detuning does not make them uneven.
+
+With the detector's sink current and hold capacitance scaled together in a copy of the extracted core, the worse product grows from -18 to -10 dB with a slope of 2.45 (tt) and 2.84 (ss_cold) at full size, 3.13 and 2.97 at half size (30 uA per side and 90 fF), and 3.24 and 2.90 at a quarter size. At half size the lower product lies at most 6.4 dB above the upper one, and at a quarter size at most 2.6 dB. The level intercept of the worse product at -14 dB is +8.6 dBm at tt at full size, +10.7 dBm at half size and +11.3 dBm with the linear load, while at ss_cold it stays between +5.1 and +5.5 dBm. The driver itself therefore sets the intercept at ss_cold, and the +7 dBm stretch row is not reached there by a smaller detector alone.
+
+Below about -95 dBm the product lines follow no level law and move by up to 14 dB with reltol 1e-4 and a 1 ps step, so the sweep's -26 and -22 dB levels cannot give a slope at either corner. The intercept's window already moves up past such levels. The sweep's two-tone runs now settle for 32 ns and one tone period before the measured one, which puts the drift at least 11 dB below the products from -22 dB up. The detector redesign for a lower current and hold capacitance is the fix for the uneven products.
+
 Model intercept from uneven products
 ------------------------------------
 
