@@ -4,7 +4,7 @@
 # Sinks and the mirror diode are drawn as two one-finger halves, and each
 # detector diode as two halves of half its fingers, so the halves of both
 # detectors can share one common centroid.
-set mirror_width 24
+set mirror_width 16
 set mirror_length 1
 set mirror_fingers 2
 set sink_width 8
@@ -13,12 +13,12 @@ set diode_width 48
 set diode_length 0.5
 set diode_fingers 8
 set divider_side 14
-set hold_side 9.5
+set hold_side 10.5
 set filter_side 10
-set feed_res_width 0.69
-set feed_res_length 1
+set feed_res_width 2.85
+set feed_res_length 3
 set filter_res_width 0.69
-set filter_res_length 6.2
+set filter_res_length 5.3
 
 puts "bocage_envdet: start"
 load bocage_envdet
@@ -266,23 +266,26 @@ via_stack_m4 $nb_x $sink_gate_y
 route m4 0.4 $mirror_drain $mirror_middle $mirror_drain $nb_y $nb_x $nb_y $nb_x $sink_gate_y
 
 # Draw the resistors in a row of one orientation
-# Filter strips of both halves alternate, then the two feed strips.
+# Filter strips of both halves alternate, then the two wider feed strips
+# follow with the same gap between strips.
 puts "bocage_envdet: resistors"
 set res_x [dict get $filter_main x1]
 set res_y 3.5
 set res_pitch 2.5
+set res_gap [expr {$res_pitch - $filter_res_width}]
 set res_names {series_main series_replica output_main output_replica feed_main feed_replica}
 set resistors {}
-set index 0
+set x $res_x
 foreach name $res_names {
     if {[string match feed_* $name]} {
-        set device [place_res $name $feed_res_width $feed_res_length 1 [expr {$res_x + $index * $res_pitch}] $res_y]
+        set device [place_res $name $feed_res_width $feed_res_length 1 $x $res_y]
+        set x [expr {$x + $feed_res_width + $res_gap}]
     } else {
-        set device [place_res $name $filter_res_width $filter_res_length 1 [expr {$res_x + $index * $res_pitch}] $res_y]
+        set device [place_res $name $filter_res_width $filter_res_length 1 $x $res_y]
+        set x [expr {$x + $res_pitch}]
     }
     dict set resistors $name [lindex [dict get $device strips] 0]
     dict set resistors ${name}_top [dict get $device y2]
-    incr index
 }
 
 # join the hold tracks to the filter resistors
