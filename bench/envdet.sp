@@ -1,7 +1,7 @@
 * envdet bench: detector pair against drain amplitude and trial steps
 
 .param fc=2.405g
-.param a0=0.36
+.param a0=0.338
 .param h3=0.023
 .param h5=0.006
 .param tlevel=50n
