@@ -62,7 +62,7 @@ flow: venv
 CROSSINGS := slow_cold fast_hot_low ss_low_rc ff_high_rc
 crossings: all extract
 	for corner in $(CROSSINGS); do \
-	  for bench in envdet sparam mismatch; do \
+	  for bench in envdet trip sparam mismatch; do \
 	    signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 \
 	      --out build/sim/crossings_$${bench}_$$corner || exit 1; \
 	  done; \

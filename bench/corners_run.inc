@@ -64,7 +64,7 @@ save v(rfout) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(vdd) i(vdd) v(vss) v(clk) 
 + v(xtx.g0) v(xtx.g90) v(xtx.g180) v(xtx.g270) v(xtx.sum) v(bbip) v(bbin) v(bbqp) v(bbqn)
 + v(xtx.detn) v(xtx.detp) v(xtx.drain) v(xtx.xcmp.clkb) v(xtx.xcmp.clki) v(xtx.xcmp.clkg)
 + v(xtx.xcmp.dlya) v(xtx.xcmp.dlyb) v(xtx.xcmp.dlyrc) v(xtx.xcmp.chi) v(xtx.xcmp.clo)
-+ v(xtx.xcmp.pbias) v(xtx.xcmp.ptail) v(xtx.xcmp.pa) v(xtx.xcmp.pb) v(xtx.xcmp.outa)
++ v(iref) v(xtx.xcmp.ptail) v(xtx.xcmp.pa) v(xtx.xcmp.pb) v(xtx.xcmp.outa)
 + v(xtx.xcmp.outb) v(xtx.xcmp.q) v(xtx.xcmp.qb) v(xtx.xcmp.qidle) v(xtx.xcmp.rbp)
 + v(xtx.xcmp.sap) v(xtx.xcmp.tail) v(xtx.xcmp.xa) v(xtx.xcmp.xb) v(xtx.xcore.bias)
 + v(xtx.xcore.xdac_b0_n) v(xtx.xcore.xdac_b0_p) v(xtx.xcore.xdac_b1_n)
@@ -135,10 +135,14 @@ let peak = devpeak(v(xtx.xcore.xdac_b4_p), v(xtx.xcore.xdac_b4_n), v(xtx.xcore.x
 echo "bit_driver xtx.xcore.xdac_xd4_p2 $&peak" >> device_peaks.txt
 
 * comparator
-let peak = devpeak(v(xtx.xcmp.pbias), v(xtx.xcmp.pbias), v(xtx.xcmp.chi))
-echo "comparator xtx.xcmp.xpbias $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.ptail), v(xtx.xcmp.pbias), v(xtx.xcmp.chi))
-echo "comparator xtx.xcmp.xptail $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.ptail), v(iref), v(vdd))
+echo "comparator xtx.xcmp.xptail0 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.ptail), v(iref), v(vdd))
+echo "comparator xtx.xcmp.xptail1 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.ptail), v(iref), v(vdd))
+echo "comparator xtx.xcmp.xptail2 $&peak" >> device_peaks.txt
+let peak = devpeak(v(xtx.xcmp.ptail), v(iref), v(vdd))
+echo "comparator xtx.xcmp.xptail3 $&peak" >> device_peaks.txt
 let peak = devpeak(v(xtx.xcmp.pa), v(xtx.detp), v(xtx.xcmp.ptail))
 echo "comparator xtx.xcmp.xpinp $&peak" >> device_peaks.txt
 let peak = devpeak(v(xtx.xcmp.pb), v(xtx.detn), v(xtx.xcmp.ptail))

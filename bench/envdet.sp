@@ -35,7 +35,7 @@ xdet rf det_bias det_ref iref outp outn vdd vss bocage_envdet
 * comparator input load, strobed at 40 MHz
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 rclk clk_src clk 50
-xcmp outp outn clk cmp clk_logic vdd vss bocage_comparator
+xcmp outp outn clk cmp clk_logic iref vdd vss bocage_comparator
 
 .options method=gear maxord=2
 .control

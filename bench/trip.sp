@@ -27,7 +27,8 @@ rclk clk_src clk 50
 * The level steps by one step per clock, up while CMP is low and down while it
 * is high, so it dithers about the trip and every decision samples it at a new
 * LO phase. The step shrinks from 0.25 dB to 0.08 dB and then 0.03 dB, a span of
-* about 1.2 dB each way that ends well under the ripple.
+* about 1.2 dB each way. The last step is about as large as the LO ripple at the
+* comparator input (0.025 to 0.045 dB), so the 16-decision mean below averages both.
 vstep step 0 pwl(0 0 40n 0 40.1n 0.25 165n 0.25 165.1n 0.08 265n 0.08 265.1n 0.03)
 blevel 0 level i = 1e-9*v(step)/25e-9*(v(cmp) > v(vdd)/2 ? -1 : 1)
 clevel level 0 1n
@@ -43,12 +44,12 @@ xmatch vdd rf rfout vss bocage_match
 rload rfout 0 50
 
 xdet rf det_bias det_ref iref outp outn vdd vss bocage_envdet
-xcmp outp outn clk cmp clk_logic vdd vss bocage_comparator
+xcmp outp outn clk cmp clk_logic iref vdd vss bocage_comparator
 
 .options method=gear maxord=2
 .control
 set num_threads=1
-save v(rf) v(rfout) v(drain_src) v(level) v(vdd)
+save v(rf) v(rfout) v(drain_src) v(level) v(vdd) v(xcmp.pa) v(xcmp.pb) v(xcmp.ptail)
 tran 4p 690n 0 8p
 
 * mean level over the last 16 decisions, two turns of the strobe phase
@@ -82,18 +83,30 @@ let src_amp = 2/tw*sqrt(si^2 + sq^2)
 let rf_amp = 2/tw*sqrt(ri^2 + rq^2)
 let out_amp = 2/tw*sqrt(oi^2 + oq^2)
 
-* trip at the drain, in dB about the 0.367 V design trip, and at rfout
+* trip at the drain and at rfout
+* trip_db is taken about this bench's design trip of 0.34 V of drain amplitude,
+* which lies amid the corners' trips. Only its spread over samples is judged.
 let drain_gain = rf_amp/(0.48*10^(level_end/20))
 let match_gain = out_amp/rf_amp
 let trip_drain = 0.48*10^(trip_level/20)*drain_gain
 let trip_drain_mv = trip_drain*1000
-let trip_db = 20*log10(trip_drain/0.367)
+let trip_db = 20*log10(trip_drain/0.34)
 let trip_dbm = 10*log10((trip_drain*match_gain)^2/100/1e-3)
+* preamplifier common mode and tail headroom over the same window
+meas tran pa_mean avg v(xcmp.pa) from=$&t1 to=690n
+meas tran pb_mean avg v(xcmp.pb) from=$&t1 to=690n
+meas tran ptail_mean avg v(xcmp.ptail) from=$&t1 to=690n
+meas tran vdd_mean avg v(vdd) from=$&t1 to=690n
+let preamp_cm_v = (pa_mean + pb_mean)/2
+let preamp_tail_vsd_v = vdd_mean - ptail_mean
+
 echo trip_level_db = $&trip_level
 echo drain_gain = $&drain_gain
 echo match_gain = $&match_gain
 echo trip_drain_mv = $&trip_drain_mv
 echo trip_db = $&trip_db
 echo trip_dbm = $&trip_dbm
+echo preamp_cm_v = $&preamp_cm_v
+echo preamp_tail_vsd_v = $&preamp_tail_vsd_v
 .endc
 .end

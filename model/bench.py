@@ -62,6 +62,11 @@ COMPARATOR_COPIES = 8
 COMPARATOR_STOP = 262.5e-9
 COMPARATOR_AVERAGE = (187.5e-9, 262.5e-9)
 
+# detector netlist whose output filters feed the comparator copies
+DETECTOR = Path("spice/bocage_envdet.spice")
+DETECTOR_CELL = "bocage_envdet"
+DETECTOR_OUTPUTS = {"p": "outp", "n": "outn"}
+
 # mixer output resistance seen by the driver, one 50 ohm line and one switch
 SOURCE_OHM = 65
 
@@ -240,17 +245,20 @@ class Runs:
         return collect(figures, "detector_difference", DETECTOR_COPIES)
 
     def comparator_offsets(self, common_mode):
+        text = DETECTOR.read_text()
+        filters = {side: output_filter(text, output) for side, output in DETECTOR_OUTPUTS.items()}
         copies, saves, prints = [], [], []
         for index in range(COMPARATOR_COPIES):
+            feeds = [line for side, (devices, hold) in filters.items()
+                     for line in filter_feed(devices, DETECTOR_OUTPUTS[side], hold, f"{side}{index}")]
             copies.append(
                 f"bx{index} 0 x{index} i = 1e-9*v(step)/25e-9*(v(cmp{index}) > v(vdd)/2 ? -1 : 1)\n"
                 f"cx{index} x{index} 0 1n\n"
                 f"rx{index} x{index} 0 1t\n"
                 f"bp{index} p{index}_src 0 v = v(cm) + v(x{index})/2\n"
                 f"bn{index} n{index}_src 0 v = v(cm) - v(x{index})/2\n"
-                f"rp{index} p{index}_src p{index} 5.2k\n"
-                f"rn{index} n{index}_src n{index} 5.2k\n"
-                f"xc{index} p{index} n{index} clk cmp{index} clk_logic{index} vdd vss bocage_comparator")
+                + "\n".join(feeds) + "\n"
+                f"xc{index} p{index} n{index} clk cmp{index} clk_logic{index} iref vdd vss bocage_comparator")
             saves.append(f"v(x{index})")
             prints.append(f"meas tran trip{index} avg v(x{index}) from={COMPARATOR_AVERAGE[0]:.4g} "
                           f"to={COMPARATOR_AVERAGE[1]:.4g}\necho comparator_offset_{index} = $&trip{index}")
@@ -288,6 +296,75 @@ class Runs:
         start = CALIBRATION_STOP - CALIBRATION_PERIODS * PERIOD
         output = line_amplitude(time, data["rfout"], F_LO, start, CALIBRATION_STOP)
         return code, float(equations.dbm(output))
+
+
+def subcircuit_instances(text, cell):
+    """(name, nodes, model, parameters) of every instance inside subcircuit CELL."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    instances, inside, ports = [], False, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and words[1] == cell:
+            inside, ports = True, words[2:]
+        elif keyword == ".ends" and inside:
+            break
+        elif inside and keyword.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            parameters = [word for word in words[1:] if "=" in word]
+            instances.append((words[0], nodes[:-1], nodes[-1], parameters))
+    if ports is None:
+        raise ValueError(f"no subcircuit {cell}")
+    return ports, instances
+
+
+def output_filter(text, output, cell=DETECTOR_CELL):
+    """Resistors and capacitors between a detector output and its hold node.
+
+    The chain is followed from the output port through poly resistors until a
+    node that a transistor touches, which is the hold node. Returns the devices
+    in order from the output and the hold node's name.
+    """
+    ports, instances = subcircuit_instances(text, cell)
+    if output not in ports:
+        raise ValueError(f"{cell} has no port {output}")
+    resistors = [item for item in instances if "res_" in item[2]]
+    capacitors = [item for item in instances if "cap_" in item[2]]
+    transistors = [item for item in instances if "fet" in item[2]]
+    devices, node, previous = [], output, None
+    while not any(node in item[1] for item in transistors):
+        following = [item for item in resistors if node in item[1][:2] and item is not previous]
+        if len(following) != 1:
+            raise ValueError(f"{cell}: {len(following)} resistors continue the filter at {node}")
+        if node != output:
+            devices += [item for item in capacitors if node in item[1]]
+        previous = following[0]
+        devices.append(previous)
+        ends = previous[1][:2]
+        node = ends[1] if ends[0] == node else ends[0]
+    if not any("res_" in item[2] for item in devices) or not any("cap_" in item[2] for item in devices):
+        raise ValueError(f"{cell}: no resistor and capacitor between {output} and the hold node")
+    return devices, node
+
+
+def filter_feed(devices, output, hold, prefix):
+    """Instance lines of a filter copy, hold node renamed PREFIX_src and output PREFIX."""
+    names = {hold: f"{prefix}_src", output: prefix}
+    inner = {node for _, nodes, model, _ in devices if "res_" in model for node in nodes[:2]} - set(names)
+    names.update({node: f"{prefix}_{node}" for node in inner})
+    lines = []
+    for name, nodes, model, parameters in devices:
+        renamed = [names.get(node, node) for node in nodes]
+        lines.append(" ".join([f"{name}_{prefix}", *renamed, model, *parameters]))
+    return lines
 
 
 def moved_detector(previous, drain_guess):

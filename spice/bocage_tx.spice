@@ -14,7 +14,7 @@ xcore sum drain d0 d1 d2 d3 d4 iref det_bias det_ref detp detn vdd vss bocage_co
 xmatch vdd drain rfout vss bocage_match
 
 * comparator and logic clock
-xcmp detp detn clk cmp clk_logic vdd vss bocage_comparator
+xcmp detp detn clk cmp clk_logic iref vdd vss bocage_comparator
 
 * estimated wiring between the blocks
 cwsum sum vss 15f

@@ -7,7 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DAC = ROOT / "spice" / "bocage_dac.spice"
-BENCHES = ["bench/envdet.sp", "bench/trip.sp", "model/decks/detector_offset.sp"]
+BENCHES = ["bench/envdet.sp", "bench/trip.sp", "model/decks/detector_offset.sp",
+           "model/decks/comparator_offset.sp"]
 
 
 def reference_devices(text, prefix):
