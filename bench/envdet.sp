@@ -1,7 +1,7 @@
 * envdet bench: detector pair against drain amplitude and trial steps
 
 .param fc=2.405g
-.param a0=0.338
+.param a0=0.345
 .param h3=0.023
 .param h5=0.006
 .param tlevel=50n
@@ -11,9 +11,9 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 rbias det_bias bias_src 1k
-vbias bias_src 0 1.1
+vbias bias_src 0 1.25
 rref det_ref ref_src 1k
-vref ref_src 0 1.237
+vref ref_src 0 1.396
 
 * chip reference current through the DAC's reference fingers
 iref iref 0 10u

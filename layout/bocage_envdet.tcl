@@ -15,7 +15,7 @@ set diode_fingers 8
 set divider_side 14
 set hold_side 10.5
 set filter_side 10
-set feed_res_width 2.85
+set feed_res_width 5.73
 set feed_res_length 3
 set filter_res_width 0.69
 set filter_res_length 5.3
@@ -134,7 +134,7 @@ set diode_nets {main {na holdp} replica {nr holdn}}
 set index 1
 foreach role $diode_plan {
     set x [column_x $index]
-    set device [place_mos diode$index nfet $x $diode_row_y $diode_finger $diode_length $diode_half_fingers 1 0 _lvt]
+    set device [place_mos diode$index nfet $x $diode_row_y $diode_finger $diode_length $diode_half_fingers 1 0]
     set stripes [dict get $device stripes]
     set pad_y [lindex [lindex [dict get $device pads] 0] 1]
     wire_gates $device

@@ -12,36 +12,28 @@ xrail_hi_bypass chi vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrail_lo_bypass clo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * preamplifier tail
-* Four fingers of the DAC reference's form give 20 uA from the chip reference.
+* Two fingers of the DAC reference's form give 10 uA from the chip reference.
 * They sit on vdd, the reference's own rail, because on chi the latch's supply
 * current would modulate their Vsg through a decision.
 xptail0 ptail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xptail1 ptail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xptail2 ptail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xptail3 ptail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 cwibias ibias vss 4f
 
 * preamplifier
-* The pair never switches, so its channel charge stays put and the latch's kick
-* reaches the detector only through the small overlap capacitance.
-* The pair's n-well is tied to ptail, so its gate-to-well capacitance moves
-* with the common source. At l=0.5 the lvt pair gives less offset for its input
-* capacitance than at l=1. 240 by 0.5 um with the 4 um MIM puts about 0.2 pF on
-* each input, the detector's second filter capacitor.
-xpinp pa inp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=20 ad=34.8 as=38.28 pd=248.7 ps=273.57
-xpinn pb inn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=20 ad=34.8 as=38.28 pd=248.7 ps=273.57
-* 10 uA a side into 45 kohm puts the outputs near 0.47 V, where the pfet latch pair is fully on
-xrla pa vss vss sky130_fd_pr__res_high_po w=0.35 l=47
-xrlb pb vss vss sky130_fd_pr__res_high_po w=0.35 l=47
+* The pair's inversion charge moves with every trial step and drags the
+* replica's output, so the residual sets its area and current. Its well sits
+* on vdd, because tied to ptail the gate-to-well capacitance coupled the two
+* inputs about five times more strongly.
+xpinp pa inp ptail vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=99.48 ps=124.35
+xpinn pb inn ptail vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=99.48 ps=124.35
+* 100 kohm loads put the outputs between 0.36 and 0.54 V over the corners
+xrla pa vss vss sky130_fd_pr__res_high_po w=0.35 l=102
+xrlb pb vss vss sky130_fd_pr__res_high_po w=0.35 l=102
 cwinp inp vss 4f
 cwinn inn vss 4f
-* 36 fF on each input completes the detector's second filter section, whose
-* LO ripple read 0.106 dB at ff_cold with the preamplifier's gate alone.
-* 100 fF left 1.76 mV of trial-step residual at ss_hot.
+* 36 fF on each input completes the detector's second filter section
 xcinp inp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcinn inn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* estimated n-well of the pair to substrate
-cwellp ptail vss 80f
 cwptail ptail vss 6f
 cwpa pa vss 4f
 cwpb pb vss 4f
@@ -86,9 +78,9 @@ xtail tail clkg chi vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 
 cwtail tail vss 4f
 
 * latch input pair
-* The preamplifier inverts, so xa takes pb. Its gain, about 6 at tt, divides
-* this pair's offset. lvt devices, because a standard pfet with its gate at the
-* preamplifier's 0.5 V barely turned on at ss_cold and the latch never decided.
+* The preamplifier inverts, so xa takes pb. lvt devices, because a standard
+* pfet with its gate at the preamplifier's 0.45 V barely turned on at ss_cold
+* and the latch never decided.
 xinp xa pb tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xinn xb pa tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 cwxa xa vss 4f

@@ -13,17 +13,19 @@ xmn nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 p
 * The diode's own capacitance, about 55 fF, is the divider's lower arm. 14 um on
 * top puts 0.86 of the drain swing on the diode and about 55 fF on the drain.
 xcmt rf na sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* About 490 ohm, so na and the hold node settle within the trial after a
-* 3 dB step at 31 uA. The 2.85 um width holds the head and body mismatch of a
-* resistor that carries the whole diode current near 0.1 mV of offset.
-xrmb det_bias na vss sky130_fd_pr__res_high_po w=2.85 l=3
+* About 250 ohm, so na and the hold node settle within the trial after a
+* 3 dB step. The resistor carries the whole diode current, so it is drawn at
+* the widest width, where its head and body mismatch give well under 0.1 mV.
+xrmb det_bias na vss sky130_fd_pr__res_high_po w=5.73 l=3
 
 * main detector, diode and hold
-* 24 um2 of lvt diode, and W/L of 96 to keep its current peaks near weak
-* inversion, where the slope is steepest. Its Vt mismatch sets most of the
-* pair's offset. A longer diode cuts it but couples more of the RF at na onto
-* the hold node and loads the drain, so the slope in dB gains nothing.
-xdm na na holdp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* W/L of 96 keeps the current peaks near weak inversion, where the slope is
+* steepest. Its Vt mismatch sets most of the pair's offset, so it is a standard
+* nfet, whose matching constant is 0.6 of the lvt device's. Its higher Vt is
+* taken up by the references, 0.15 V above the lvt design's. A longer diode
+* matches better but couples more of the RF at na onto the hold node and loads
+* the drain, so the slope in dB gains nothing.
+xdm na na holdp vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 * 0.22 pF, larger than the current alone needs, because a smaller hold cap
 * takes more LO ripple through the diode's own capacitance
 xchm holdp vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
@@ -41,10 +43,10 @@ xrgm midm outp vss sky130_fd_pr__res_high_po w=0.69 l=5.3
 * replica detector, input divider
 * the top plate sits on vss so the replica sees the main divider's load
 xcrt vss nr sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrrb det_ref nr vss sky130_fd_pr__res_high_po w=2.85 l=3
+xrrb det_ref nr vss sky130_fd_pr__res_high_po w=5.73 l=3
 
 * replica detector, diode and hold
-xdr nr nr holdn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xdr nr nr holdn vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xchr holdn vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 xsr holdn nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 

@@ -37,8 +37,8 @@ vclk clk_src 0 pulse({vdd} 0 1n 100p 100p 12.4n 25n)
 rclk clk_src clk 50
 
 iref iref 0 10u
-vbias bias_src 0 1.1
-vref ref_src 0 1.237
+vbias bias_src 0 1.25
+vref ref_src 0 1.396
 rbias bias_src det_bias 1k
 rref ref_src det_ref 1k
 

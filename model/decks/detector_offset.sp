@@ -5,8 +5,8 @@
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vbias bias_src 0 1.1
-vref ref_src 0 1.237
+vbias bias_src 0 1.25
+vref ref_src 0 1.396
 
 * chip reference current through the DAC's reference fingers
 iref iref 0 10u
