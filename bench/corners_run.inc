@@ -35,7 +35,7 @@ rclk clk_src clk 50
 * chip reference and detector reference pair
 iref iref 0 10u
 vbias bias_src 0 1.25
-vref ref_src 0 1.390
+vref ref_src 0 1.396
 rbias bias_src det_bias 1k
 rref ref_src det_ref 1k
 

@@ -12,7 +12,7 @@ vss vss 0 0
 rbias det_bias bias_src 1k
 vbias bias_src 0 1.25
 rref det_ref ref_src 1k
-vref ref_src 0 1.390
+vref ref_src 0 1.396
 
 * chip reference current through the DAC's reference fingers
 iref iref 0 10u

@@ -8,15 +8,15 @@ set period 25.0
 # The flow's own session loads both libraries at once and takes the fast set,
 # which at the slow library is the tighter one for CMP.
 if {[info exists ::timing_corner] && $::timing_corner eq "slow"} {
-  # ss_cold on the schematic: clk_logic 3.76 ns after CLK, decision 1.86 to 2.12 ns
+  # ss_cold on the schematic: clk_logic 3.63 to 3.72 ns after CLK, decision 0.97 to 1.25 ns
   set clk_logic_delay 4.0
-  set decision_max 2.12
-  set decision_min 1.86
+  set decision_max 1.25
+  set decision_min 0.97
 } else {
-  # ff_cold on the schematic: clk_logic 1.67 ns after CLK, decision 0.79 to 0.88 ns
+  # ff_cold on the schematic: clk_logic 1.63 to 1.67 ns after CLK, decision 0.45 to 0.55 ns
   set clk_logic_delay 1.5
-  set decision_max 0.88
-  set decision_min 0.79
+  set decision_max 0.55
+  set decision_min 0.45
 }
 
 # logic clock, clk_logic from the comparator's clock buffer

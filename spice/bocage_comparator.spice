@@ -27,8 +27,8 @@ cwibias ibias vss 4f
 xpinp pa inp ptail vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=99.48 ps=124.35
 xpinn pb inn ptail vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=99.48 ps=124.35
 * 100 kohm loads put the outputs between 0.36 and 0.54 V over the corners
-xrla pa vss vss sky130_fd_pr__res_high_po w=0.35 l=102
-xrlb pb vss vss sky130_fd_pr__res_high_po w=0.35 l=102
+xrla pa vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrlb pb vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 cwinp inp vss 4f
 cwinn inn vss 4f
 * 36 fF on each input completes the detector's second filter section

@@ -11,7 +11,7 @@ iref iref 0 10u
 
 * bias the detector pair through 1 kohm each
 vbias bias_src 0 1.25
-vref ref_src 0 1.390
+vref ref_src 0 1.396
 rbias bias_src det_bias 1k
 rref ref_src det_ref 1k
 

@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbias bias_src 0 1.25
-vref ref_src 0 1.390
+vref ref_src 0 1.396
 
 * fixed code
 vd0 d0 0 @D0@

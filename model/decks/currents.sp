@@ -9,7 +9,7 @@ vdrain vdd drain 0
 vrfin rfin 0 0.5
 iref iref 0 10u
 vbias det_bias 0 1.25
-vref det_ref 0 1.390
+vref det_ref 0 1.396
 
 * code bits from one swept code
 vcode code 0 0
