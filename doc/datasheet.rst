@@ -59,7 +59,7 @@ Pins
      - 10 uA sunk by the chip's reference
    * - det_bias det_ref
      - in
-     - detector reference pair, DC through 1 kohm each. 1.1 V and 1.237 V set the trip.
+     - detector reference pair, DC through 1 kohm each. 1.25 V and 1.396 V set the trip.
    * - vdd vss
      - supply
      - 1.62 to 1.98 V
@@ -139,33 +139,33 @@ Each figure names its source. Extracted means the whole circuit on transistors w
      - source, bench
    * - output power after calibration
      - DC carrier, 2.405 GHz, 20 ns at the final code
-     - -6.38 (ss_cold)
-     - -5.37
-     - -5.37 (tt)
+     - -6.00 (ss_cold)
+     - -5.52
+     - -5.49 (ss_hot)
      - dBm
      - -7.5 to -4.5
      - extracted, corners
    * - output power after calibration, channel 26
      - DC carrier, 2.480 GHz, 20 ns at the final code
-     - -6.75 (ss_cold)
-     - -5.93
-     - -5.85 (ff_cold)
+     - -6.38 (ss_cold)
+     - -5.82
+     - -5.82 (tt)
      - dBm
      - -7.5 to -4.5
      - extracted, channel26
    * - wanted tone after calibration
      - 5 MHz quadrature tone, -12 dBm baseband
      -
-     - -5.63
+     - -5.51
      -
      - dBm
      - -7.5 to -4.5
      - extracted, typical
    * - output power at mid code
      - code 16, before calibration, 2.405 GHz
-     - -7.30 (ss_hot)
-     - -4.47
-     - -1.95 (ff_cold)
+     - -7.46 (ss_hot)
+     - -4.62
+     - -2.09 (ff_cold)
      - dBm
      -
      - extracted, corners
@@ -173,15 +173,15 @@ Each figure names its source. Extracted means the whole circuit on transistors w
      - DC carrier, 2.405 GHz
      - 3 (ff_cold)
      - 12
-     - 25 (ss_hot)
+     - 28 (ss_hot)
      -
      - 1 to 30, ss_hot 28 at most
      - extracted, corners
    * - calibrated code, channel 26
      - DC carrier, 2.480 GHz
      - 3 (ff_cold)
-     - 11
-     - 25 (ss_hot)
+     - 12
+     - 28 (ss_hot)
      -
      - 1 to 30, ss_hot 28 at most
      - extracted, channel26
@@ -189,166 +189,166 @@ Each figure names its source. Extracted means the whole circuit on transistors w
      - EN to the final code and DONE, 2.405 GHz
      - 139.5 (ff_cold)
      - 140.2
-     - 141.6 (ss_cold)
+     - 141.5 (ss_cold)
      - ns
      - at most 200
      - extracted, corners
    * - calibration time, channel 26
      - EN to the final code and DONE, 2.480 GHz
      - 139.5 (ff_cold)
-     - 140.2
-     - 141.6 (ss_cold)
+     - 140.3
+     - 141.5 (ss_cold)
      - ns
      - at most 200
      - extracted, channel26
    * - calibrated power, model
      - the model's own search
-     - -6.42 (ss_cold)
-     - -5.68
-     - -5.68 (ss_hot)
+     - -6.29 (ss_cold)
+     - -5.56
+     - -5.45 (ff_cold)
      - dBm
      -
      - model, model
    * - model minus transistors
      - calibrated power
-     - -0.082 (ff_cold)
-     - -0.037
-     - +0.270 (ss_cold)
+     - -0.330 (ss_cold)
+     - -0.067
+     - +0.341 (ff_cold)
      - dB
      - -0.5 to 0.5
      - model and extracted, model
    * - calibrated power, 3-sigma offset low
      - detector pair and comparator offset
-     - -7.04 (ss_cold)
-     - -6.28
-     - -6.21 (ff_cold)
+     - -6.57 (ss_cold)
+     - -5.83
+     - -5.83 (tt)
      - dBm
      - at least -7.5
      - model, model
    * - calibrated power, 3-sigma offset high
      - detector pair and comparator offset
-     - -5.61 (ss_cold)
-     - -5.15
-     - -4.93 (ff_cold)
+     - -6.29 (ss_cold)
+     - -5.56
+     - -5.45 (ff_cold)
      - dBm
      - at most -4.5
      - model, model
    * - offset sigma at the output
      - 20 detector pairs and 8 comparators, seeded
-     - 0.167 (ff_cold)
-     - 0.190
-     - 0.211 (ss_hot)
+     - 0.055 (ss_cold)
+     - 0.057
+     - 0.061 (ss_hot)
      - dB
      -
      - model, model
    * - trip at rfout
      - from the comparator's own decisions
-     - -6.64 (ss_cold)
-     - -5.95
-     - -5.85 (ff_cold)
+     - -6.66 (ss_cold)
+     - -6.05
+     - -6.00 (ff_cold)
      - dBm
      -
      - schematic, trip
    * - trip spread, sigma of 20 samples
      - tt and ss_cold
      -
-     - 0.133
-     - 0.150 (ss_cold)
+     - 0.106
+     - 0.113 (ss_cold)
      - dB
      - at most 0.1 (unmet)
      - schematic, trip
    * - detector slope
      - at the trip
-     - 20.6 (ss_hot)
-     - 22.1
-     - 23.5 (ff_cold)
+     - 21.5 (ss_hot)
+     - 22.6
+     - 23.4 (ff_cold)
      - mV/dB
      -
      - model, model
    * - detector residual at the strobe
      - after the 16 to 8 code step
-     - 0.10 (ff_cold)
-     - 0.32
-     - 0.87 (ss_hot)
+     - 0.18 (ff_cold)
+     - 0.40
+     - 0.91 (ss_hot)
      - mV
      - at most 1
      - schematic, envdet
    * - LO ripple at the comparator input
      - peak to peak through the slope
-     - 0.025 (ss_hot)
-     - 0.045
-     - 0.082 (ff_cold)
+     - 0.024 (ss_hot)
+     - 0.043
+     - 0.078 (ff_cold)
      - dB
      - at most 0.1
      - schematic, envdet
    * - output 1 dB compression
      - at the calibrated code
-     - -2.21 (ss_cold)
-     - +2.74
-     - +5.90 (ff_cold)
+     - -2.28 (ss_cold)
+     - +2.56
+     - +5.98 (ff_cold)
      - dBm
      - at least -4
      - model, model
    * - OIP3
      - at the calibrated code, tones at fLO +- fLO/48 each 6 dB below the carrier, worse product
-     - +6.39 (ss_cold)
-     - +10.55
-     - +12.24 (ff_cold)
+     - +6.18 (ss_cold)
+     - +9.97
+     - +13.04 (ff_cold)
      - dBm
      - at least +4 (+7 stretch, missed at ss_cold)
      - model, model
    * - output noise floor
      - estimate from .noise at a fixed operating point
-     - -159.1 (ff_cold)
-     - -156.5
+     - -158.8 (ff_cold)
+     - -156.4
      - -153.7 (ss_hot)
      - dBm/Hz
      -
      - model, model
    * - second harmonic
      - DC carrier at the final code, 2.405 GHz
-     - -84.0 (ss_hot)
-     - -69.8
-     - -64.0 (ff_cold)
+     - -87.4 (ss_hot)
+     - -70.1
+     - -64.1 (ff_cold)
      - dBm
      - at most -45
      - extracted, corners
    * - third harmonic and the quad's 3 fLO product
      - DC carrier at the final code, 2.405 GHz
-     - -54.8 (ss_cold)
-     - -54.0
-     - -53.8 (ss_hot)
+     - -54.1 (ss_cold)
+     - -53.9
+     - -53.3 (ss_hot)
      - dBm
      - at most -45
      - extracted, corners
    * - second harmonic, channel 26
      - DC carrier at the final code, 2.480 GHz
-     - -82.7 (ss_hot)
-     - -69.1
-     - -63.1 (ff_cold)
+     - -85.5 (ss_hot)
+     - -69.4
+     - -63.2 (ff_cold)
      - dBm
      - at most -45
      - extracted, channel26
    * - third harmonic and the quad's 3 fLO product, channel 26
      - DC carrier at the final code, 2.480 GHz
-     - -55.3 (ss_cold)
-     - -54.8
-     - -54.3 (ss_hot)
+     - -54.7 (ff_cold)
+     - -54.5
+     - -53.8 (ss_hot)
      - dBm
      - at most -45
      - extracted, channel26
    * - image
-     - 5 MHz tone; at the run's numerical floor
+     - 5 MHz tone
      -
-     - -105.4
+     - -80.3
      -
      - dBm
      -
      - extracted, typical
    * - LO line
-     - 5 MHz tone; at the run's numerical floor
+     - 5 MHz tone
      -
-     - -108.3
+     - -79.4
      -
      - dBm
      -
@@ -364,7 +364,7 @@ Each figure names its source. Extracted means the whole circuit on transistors w
    * - harmonics at 2(fLO + fBB) and 3(fLO + fBB)
      - 5 MHz tone
      -
-     - -72.6, -79.8
+     - -73.0, -80.4
      -
      - dBm
      - at most -45
@@ -372,32 +372,32 @@ Each figure names its source. Extracted means the whole circuit on transistors w
    * - LO-harmonic products at 3 fLO - fBB and 5 fLO + fBB
      - 5 MHz tone
      -
-     - -53.9, -99.9
+     - -53.6, -93.8
      -
      - dBm
      - at most -45
      - extracted, typical
    * - S22
      - 2.40 to 2.48 GHz, codes 0 and 31, worst
-     - -16.6 (ss_cold)
-     - -16.1
-     - -15.9 (ff_cold)
+     - -17.0 (tt)
+     - -17.0
+     - -16.1 (ss_hot)
      - dB
      - at most -8
      - extracted, sparam
    * - S22 with 50 fF more on the drain
      - 2.40 to 2.48 GHz, codes 0 and 31, worst
-     - -15.3 (ff_cold)
-     - -13.8
-     - -12.5 (ss_hot)
+     - -14.9 (ff_cold)
+     - -13.7
+     - -12.4 (ss_hot)
      - dB
      - at most -12
      - extracted, sparam (bocage_core)
    * - S22 with 50 fF less on the drain
      - 2.40 to 2.48 GHz, codes 0 and 31, worst
-     - -14.2 (ss_cold)
-     - -12.9
-     - -12.5 (ff_cold)
+     - -14.9 (ss_cold)
+     - -13.5
+     - -13.0 (ff_cold)
      - dB
      - at most -12
      - extracted, sparam (bocage_core)
@@ -412,30 +412,30 @@ Each figure names its source. Extracted means the whole circuit on transistors w
    * - supply power
      - at the calibrated code, 5 MHz tone
      -
-     - 9.8
+     - 10.2
      -
      - mW
      - at most 16
      - extracted, typical
    * - supply current, settled
      - mid code before enable
-     - 6.44 (ss_cold)
-     - 6.71
-     - 7.19 (ff_cold)
+     - 6.43 (ss_cold)
+     - 6.70
+     - 7.17 (ff_cold)
      - mA
      -
      - extracted, corners
    * - supply current at power-up, peak
      - 5 ns supply ramp
      - 7.9 (ss_cold)
-     - 11.1
-     - 12.8 (ff_cold)
+     - 11.2
+     - 13.0 (ff_cold)
      - mA
      -
      - extracted, corners
    * - peak device voltage
      - whole run from the supply ramp, every driver, DAC, switch and comparator device, both channels
-     - 1.61 (ss_hot)
+     - 1.64 (ss_hot)
      - 1.81
      - 1.96 (ff_cold)
      - V
@@ -451,17 +451,17 @@ Each figure names its source. Extracted means the whole circuit on transistors w
      - extracted, model
    * - gain span, code 0 to code 31
      - fitted power law
-     - 6.78 (ss_hot)
-     - 8.35
-     - 8.35 (tt)
+     - 6.59 (ss_hot)
+     - 8.27
+     - 8.27 (tt)
      - dB
      -
      - model, model
    * - LO leakage below the wanted tone
      - worst of 20 mismatch samples, 25 MHz tone, code 12
-     - 48.2
+     - 48.7
      -
-     - 53.9
+     - 54.3
      - dBc
      - at least 25 (30 stretch)
      - extracted, mismatch
@@ -483,7 +483,7 @@ Each figure names its source. Extracted means the whole circuit on transistors w
      - RTL in Icarus, logic
    * - setup slack of bocage_cal
      - 40 MHz, ss_n40C_1v60 library, 5% derate
-     - 0.119
+     - 0.117
      -
      -
      - ns
@@ -491,7 +491,7 @@ Each figure names its source. Extracted means the whole circuit on transistors w
      - routed sky130hd, flow
    * - hold slack of bocage_cal
      - 40 MHz, ff_n40C_1v95 library, 5% derate
-     - 0.328
+     - 0.331
      -
      -
      - ns
@@ -509,18 +509,18 @@ Each figure names its source. Extracted means the whole circuit on transistors w
 Unmet rows
 ----------
 
-The trip spread of the detector pair and comparator misses its 0.1 dB sigma row at tt and at ss_cold on the schematic (sigma 0.133 dB at tt and 0.150 dB at ss_cold, 0.40 and 0.45 dB 3-sigma). The low-pass output network lowered the drain swing at the trip, and with it the detector slope, from about 31 to 22 mV/dB, so the same offsets read about 40% larger in dB. Three attempts on the build before are recorded in doc/failures.rst. The model's own offset runs give a 3-sigma calibrated power of -7.04 to -4.93 dBm over the four corners, inside the -7.5 to -4.5 dBm window.
+The trip spread of the detector pair and comparator misses its 0.1 dB sigma row at tt and at ss_cold on the schematic (sigma 0.106 dB at tt and 0.113 dB at ss_cold, 0.32 and 0.34 dB 3-sigma). The preamplifier now takes its tail from the chip's reference and the detectors use standard nfet diodes, which took it down from 0.133 and 0.150 dB. The trial-step residual row bounds the preamplifier pair's area, and three attempts are recorded in doc/failures.rst. The model's own offset runs read about half that spread (0.055 to 0.061 dB) and give a 3-sigma calibrated power of -6.57 to -5.45 dBm over the four corners, which is optimistic by the same ratio.
 
-The OIP3 stretch row (+7 dBm, which gates nothing) is missed at ss_cold, where the model reads +6.39 dBm on the worse third-order product. The binding +4 dBm row holds at every corner.
+The OIP3 stretch row (+7 dBm, which gates nothing) is missed at ss_cold, where the model reads +6.18 dBm on the worse third-order product. The binding +4 dBm row holds at every corner.
 
 At ff_cold the search ends at code 3 on both channels, where one code is about 0.42 dB. The calibrated power there still lies inside the design target, but the model's agreement budget of one code, trip and fit reaches about 0.52 dB at that code (doc/model.rst).
 
 Linearity
 ---------
 
-The linearity sweeps run on transistors with the extracted core at the calibrated code, at tt (code 14) and at ss_cold (code 11), the corner with the least headroom. The records below were made on the high-pass match of the build before and have not been made again on the low-pass network, so they describe the driver's behaviour rather than this build's figures. The compression sweep steps a DC carrier from -16 to +12 dB about the nominal carrier in 2 dB steps of 10 ns. It gives an output 1 dB compression point of +3.05 dBm at tt and -0.28 dBm at ss_cold, 0.5 and 0.6 dB above the model's figures, so the model's compression row is the more cautious.
+The linearity sweeps run on transistors with the extracted core at the calibrated code, at tt (code 12) and at ss_cold (code 12), the corner with the least headroom (``make sweep-linearity``, doc/linearity/summary.csv). The compression sweep steps a DC carrier from -16 to +12 dB about the nominal level. Output 1 dB compression lies at +3.63 dBm at tt and -0.82 dBm at ss_cold, against the model's +2.56 and -2.28 dBm.
 
-The two-tone sweep sets each tone from -26 to +2 dB about the nominal carrier. The third-order products grow with a slope of 1.9 to 2.5 at tt and 2.2 to 2.4 at ss_cold, not 3, so no three levels follow a slope of 3 and the sweep gives no extrapolated intercept (doc/linearity/failed_tt.txt and failed_ss_cold.txt). The intercept computed at each level rises from +1.0 dBm at -26 dB to +11.1 dBm at -2 dB at tt, and from -1.6 dBm to +6.7 dBm at ss_cold. At -6 dB, the level of the model's two-tone run, the sweep reads +9.57 dBm at tt and +6.11 dBm at ss_cold, against the model's +9.83 and +6.70 dBm. You should therefore read the OIP3 row as the intercept at the operating level, and expect third-order products at low drive to lie above the line of slope 3 drawn through it.
+The two-tone sweep sets each tone from -26 to +2 dB about the nominal carrier, and each run settles for 32 ns and one tone period before the measured one. The worse third-order product grows with a slope of 2.96 at tt (from -18 to -10 dB) and 3.11 at ss_cold (from -22 to -14 dB), and the extrapolated OIP3 is +9.06 dBm at tt and +5.33 dBm at ss_cold, against the model's +9.97 and +6.18 dBm at the operating level. Below about -95 dBm the products lie at the runs' numerical floor. The two products are still uneven: the one below the lower tone lies up to 11.7 dB (tt, -10 dB) and 8.5 dB (ss_cold, -14 dB) above the other, and the better one grows with a slope of about 1.6 to 2.2. The main detector's conduction on the drain causes this (doc/failures.rst), and at about 31 uA per side it no longer sets the worse product's slope.
 
 Typical curves
 --------------
@@ -554,7 +554,7 @@ The figures are in doc/figures (made by ``make datasheet-plots`` from the record
 Layout
 ------
 
-The core measures 338.1 by 116.2 um. Its KLayout and Magic DRC are clean and LVS matches the schematic (159 devices, 14 ports), from ``signoff run signoff/bocage_core.toml``. layout/bocage_core.tcl draws it with the kit's device generators.
+The core measures 342.4 by 116.2 um. Its KLayout and Magic DRC are clean and LVS matches the schematic (159 devices, 14 ports), from ``signoff run signoff/bocage_core.toml``. layout/bocage_core.tcl draws it with the kit's device generators.
 
 .. figure:: layout.png
 

@@ -7,7 +7,8 @@ of that run. Cases C1 to C3 came from a second reading of the plan and the speci
 Cases D1 to D7 came from a review of the first cut's netlists and waveforms, and E1 to E6 from a
 reading of the changes that followed; they are in the second table. F1 to F5 came from a
 reading of the third build's changes (low-pass output network, channel 26, merged extraction)
-and are in the third table.
+and are in the third table. G1 to G8 came from a review of the third build as built, and H1 to H5
+from a reading of the plan for the LO buffer; they are in the last two tables.
 
 .. list-table::
    :header-rows: 1
@@ -22,22 +23,22 @@ and are in the third table.
      - Cascode gate at 0.65 VDD puts the input device in triode at 1.62 V, so the search rails at code 31 at both slow corners.
      - blocking
      - Cascode gate divider at 6/7 VDD with MIM bypass, input device (384 um) wide enough for its saturation voltage at ss_hot and code 31.
-     - corners bench prints ``mid_node_v`` and the code at ss_cold and ss_hot (codes 10 and 25 on the extracted core, passing). The model's op1db at ss_cold is -2.21 dBm (row ``op1db_least_headroom``, at least -4 dBm, met), and the fault ``drain_loss_decade`` takes it to -8.84 dBm. The headroom run at the slow_cold crossing and code 31, outside CI, read 0.13 dB of compression at -4 dBm output on the build before (doc/crossings.rst) and has not been run again.
+     - corners bench prints ``mid_node_v`` and the code at ss_cold and ss_hot (codes 12 and 28 on the extracted core, passing). The model's op1db at ss_cold is -2.28 dBm (row ``op1db_least_headroom``, at least -4 dBm, met), and the fault ``drain_loss_decade`` takes it to -8.84 dBm. The headroom run at the slow_cold crossing and code 31, outside CI, read 0.13 dB of compression at -4 dBm output on the build before (doc/crossings.rst) and has not been run again.
    * - R2
      - DAC span too small for ss_hot, so the search pins at code 31 and the output is open loop.
      - serious
      - I_LSB 0.25 mA, tt near the lower codes, search at least one code from each rail.
-     - corners and channel26 rows ``code_low`` and ``code_high`` (1 to 30) at four corners, passing (codes 3 to 25 on both channels on the extracted core), and ``code_reserve`` at ss_hot (25 at most 28). The model prints ``gain_alpha`` (0.49 to 0.61) and ``gain_span_db`` from code 0 to 31 (6.8 dB at ss_hot to 8.4 dB at tt).
+     - corners and channel26 rows ``code_low`` and ``code_high`` (1 to 30) at four corners, passing (codes 3 to 28 on both channels on the extracted core), and ``code_reserve`` and ``code_reserve_ch26`` at ss_hot (28 at most 28, met with no code to spare). The model prints ``gain_alpha`` (0.48 to 0.60) and ``gain_span_db`` from code 0 to 31 (6.6 dB at ss_hot to 8.3 dB at tt).
    * - R3
      - Detector tail at the strobe gives a false "above" after a large downward trial step.
      - serious
      - Strobe on the rising CLK edge, logic on clk_logic, about 21 ns a trial, detector settling checked at trial timing.
-     - envdet bench row ``det_residual`` (at most 1 mV) at four corners with the comparator as load, passing (0.87 mV worst, ss_hot).
+     - envdet bench row ``det_residual`` (at most 1 mV) at four corners with the comparator as load, passing (0.91 mV worst, ss_hot).
    * - R4
      - Match loss left out of the level plan, so the mid code lands 0.8 dB low.
      - serious
      - Level plan carries 280 ohm at the drain and 0.58 V peak for -6 dBm.
-     - corners bench ``pout_mid`` (-4.47 dBm) and the code (12) at tt on the extracted core. The model's fit at tt misses its nominal-level runs by at most 0.02 dB.
+     - corners bench ``pout_mid`` (-4.62 dBm) and the code (12) at tt on the extracted core. The model's fit at tt misses its nominal-level runs by at most 0.02 dB.
    * - R5
      - Device voltages above 1.98 V at ff_cold with the old cascode ratio, and switch gates up to 2.02 V.
      - serious
@@ -47,7 +48,7 @@ and are in the third table.
      - Power error budget exceeded on the low side.
      - serious
      - About 0.4 V peak on the diode, tt trip near -5.7 dBm, summed budget in the plan.
-     - ``pout_cal`` and ``pout_cal_ch26`` at four corners, passing (-6.75 to -5.37 dBm, extracted). The model prints the calibrated power at a 3-sigma offset both ways, -7.04 to -4.93 dBm over the corners (rows ``pout_3sigma_low`` and ``pout_3sigma_high``, met).
+     - ``pout_cal`` and ``pout_cal_ch26`` at four corners, passing (-6.38 to -5.49 dBm, extracted). The model prints the calibrated power at a 3-sigma offset both ways, -6.57 to -5.45 dBm over the corners (rows ``pout_3sigma_low`` and ``pout_3sigma_high``, met), from a sigma that reads about half the trip bench's (see E2).
    * - R7
      - cal_time as the start of the final band alone passes a search that is slow or never moves.
      - serious
@@ -114,7 +115,7 @@ Figures below come from the ``signoff run`` of both configurations in CI, and fr
      - Detector trips in the top 1.3 dB of the window, and 16 mV of untrimmed offset calibrates ss_hot to -4.39 dBm and ss_cold to -8.38 dBm.
      - blocking
      - Trip set with the reference pair (1.1 V and 1.304 V) at about 0.458 V of drain amplitude, lvt pfet comparator with a preamplifier at the detector's common mode, larger diodes and one mirror for both sinks.
-     - Trip bench (trip_dbm -5.95, -6.64, -5.98, -5.85 dBm, schematic) and the spread rows at tt and ss_cold, missed (0.40 and 0.45 dB 3-sigma, sigma 0.133 and 0.150 dB against 0.1 dB, pending, see F4). Rows ``pout_cal_margin`` and ``pout_cal_margin_ch26`` (-6.9 to -5.1 dBm) met on the extracted core (-5.37, -6.38, -5.67, -5.67 dBm at 2.405 GHz and -5.93, -6.75, -6.06, -5.85 dBm at 2.480 GHz). The model's calibrated power at a 3-sigma offset, low and high, is -6.28 and -5.15, -7.04 and -5.61, -6.26 and -5.06, -6.21 and -4.93 dBm (model, met).
+     - Trip bench (trip_dbm -6.05, -6.66, -6.00, -6.00 dBm, schematic) and the spread rows at tt and ss_cold, missed (0.32 and 0.34 dB 3-sigma, sigma 0.106 and 0.113 dB against 0.1 dB, pending, see F1 and F4). Rows ``pout_cal_margin`` and ``pout_cal_margin_ch26`` (-6.9 to -5.1 dBm) met on the extracted core (-5.52, -6.00, -5.49, -5.80 dBm at 2.405 GHz and -5.82, -6.38, -5.90, -6.00 dBm at 2.480 GHz). The model's calibrated power at a 3-sigma offset, low and high, is -5.83 and -5.56, -6.57 and -6.29, -5.87 and -5.49, -5.88 and -5.45 dBm (model, met).
    * - D2
      - The cascode gate comes up about 30 ns after the supply ramp, so the DAC lifts the bias node to VDD and the cascode sees 2.39 V at ff_cold.
      - serious
@@ -154,17 +155,17 @@ Figures below come from the ``signoff run`` of both configurations in CI, and fr
      - The model bench could not read the trip bench's samples.
      - serious
      - Offset computed inside the model bench at its own corner.
-     - The model bench runs 20 seeded detector pairs and 8 comparator copies at its own corner. Its offset sigma at the output is 0.190, 0.210, 0.211 and 0.167 dB, against 0.133 (tt) and 0.150 dB (ss_cold) from the trip bench's samples, which hold both sources in one run. The model's figure is the larger, so its 3-sigma calibrated power is the more pessimistic of the two.
+     - The model bench runs 20 seeded detector pairs and 8 comparator copies at its own corner. Its offset sigma at the output is 0.057, 0.055, 0.061 and 0.057 dB, against 0.106 (tt) and 0.113 dB (ss_cold) from the trip bench's samples, which hold both sources in one run. The model's figure is now the smaller, so its 3-sigma calibrated power is optimistic. Listed in ``signoff/pending`` (``model-offset-sigma``).
    * - E3
      - LO ripple at the comparator input of 0.19 to 0.24 dB.
      - serious
      - Larger hold and filter capacitors and a quiet comparator input.
-     - Row ``det_ripple`` (at most 0.1 dB), met (0.045, 0.027, 0.025, 0.082 dB), with the filter resistors lengthened for the low-pass network's slope (F4).
+     - Row ``det_ripple`` (at most 0.1 dB), met (0.043, 0.025, 0.024, 0.078 dB), with the detector's filter and feed resized with its current (F4).
    * - E4
      - One code can eat the model agreement row.
      - serious
      - Calibrated codes where a code is at most about 0.3 dB, the model's trip from a transistor trip run.
-     - Row ``model_agreement`` met (-0.037, +0.270, +0.095, -0.082 dB), with model and transistor codes 11 and 11, 10 and 9, 25 and 24, 3 and 3. Since the third build ff_cold calibrates to code 3, where one code is about 0.42 dB, so the budget of one code, trip and fit reaches about 0.52 dB there (doc/model.rst). The row holds because the model lands on the transistors' code at ff_cold. This is open and listed in ``signoff/pending`` (``review-e4``).
+     - Row ``model_agreement`` met (-0.067, -0.330, -0.134, +0.341 dB), with model and transistor codes 12 and 12, 11 and 12, 27 and 28, 4 and 3. Since the third build ff_cold calibrates to code 3, where one code is about 0.4 dB, so the budget of one code, trip and fit reaches about 0.5 dB there (doc/model.rst). The row holds with the model one code above the transistors at ff_cold. This is open and listed in ``signoff/pending`` (``review-e4``).
    * - E5
      - Offset checked at tt only, while ss_cold is three times more sensitive.
      - serious
@@ -179,7 +180,7 @@ Figures below come from the ``signoff run`` of both configurations in CI, and fr
 Review of the third build
 -------------------------
 
-The third build merges the extracted core's parallel fingers, replaces the high-pass match by a low-pass section with a second-harmonic trap, and calibrates channel 26 as well. Figures below come from the same ``signoff run`` of both configurations in CI as the tables above, unless a row names another run. F1, F2 and F4 concern the detector and comparator, which the next build resizes on this network, so they stand in ``signoff/pending`` until then.
+The third build merges the extracted core's parallel fingers, replaces the high-pass match by a low-pass section with a second-harmonic trap, and calibrates channel 26 as well. Figures below come from the same ``signoff run`` of both configurations in CI as the tables above, unless a row names another run. F1, F2 and F4 concern the detector and comparator, which were resized on this network afterwards, with the state given below.
 
 .. list-table::
    :header-rows: 1
@@ -193,13 +194,13 @@ The third build merges the extracted core's parallel fingers, replaces the high-
    * - F1
      - The preamplifier's tail is set by a resistor from the rail minus a Vsg, so its outputs sit at 0.10 to 0.18 V against the 0.45 V planned and its gain collapses, most at ss_cold.
      - serious
-     - Not built yet. The tail is to be fed from the chip's 10 uA reference and the loads sized for about 0.45 V at tt.
-     - Listed in ``signoff/pending`` (``review-f1``). The trip bench's spread rows stay missed (see D1).
+     - The tail is two fingers of the DAC reference's own form, mirrored from the chip's 10 uA reference on vdd, and 100 kohm loads set the outputs near 0.45 V. The pair is an lvt 96 by 1 um device with its well on vdd, sized against the trial-step residual (doc/failures.rst).
+     - Row ``preamp_cm`` (0.35 to 0.55 V) on the trip bench at four corners, met (0.444, 0.500, 0.532, 0.360 V), with the tail's Vsd printed beside it (``preamp_tail_vsd``: 0.62, 0.34, 0.50, 0.76 V). At the fast_hot_low crossing the trip bench read 0.483 V and 0.61 V (``signoff sim bench/crossings.toml trip --corner fast_hot_low``, schematic). The spread rows fell to 0.106 and 0.113 dB and stay missed (D1, F4).
    * - F2
      - Switching the detector off after calibration opens the loop and moves the output 0.15 to 0.5 dB.
      - serious
-     - The detector stays on the drain in every bench. Its loading is to be made small with its current and hold capacitance in the next build.
-     - Listed in ``signoff/pending`` (``review-f2``). The corners and channel26 benches measure the output with the detector on, after DONE.
+     - The detector stays on the drain in every bench. Its current went from about 45 to 31 uA per side. Its hold capacitor grew from 0.18 to 0.22 pF instead of shrinking, because a smaller one took more LO ripple through the diode's own capacitance (doc/failures.rst).
+     - Copies of the sweep's drive deck, one change a run, showed the detector's conduction as the cause of the uneven, slope-2 products (doc/failures.rst). The sweeps of this build read slopes of 2.96 (tt) and 3.11 (ss_cold) on the worse product (doc/linearity). The corners and channel26 benches measure the output with the detector on, after DONE.
    * - F3
      - The low-pass network takes gain that ss_hot does not have, so channel 26 rails the search.
      - serious
@@ -208,10 +209,105 @@ The third build merges the extracted core's parallel fingers, replaces the high-
    * - F4
      - At the new network's lower drain swing the detector slope falls, so the pair's and comparator's offsets read larger in dB, and det_ripple and det_residual lose their margin.
      - serious
-     - The slope fell to about 22 mV/dB. The filter resistors went from 5 to 6.2 um so that det_ripple and det_residual both hold with about 15% margin. Sizing the pair for 0.06 dB sigma is left to the next build.
-     - Rows ``det_ripple`` and ``det_residual`` (envdet, four corners). The pair's sizing is listed in ``signoff/pending`` (``review-f4``), and the spread rows stay missed.
+     - The slope is 21 to 23 mV/dB. The diodes are standard nfets, whose matching constant is 0.6 of the lvt device's, behind 250 ohm feeds, with the references 0.15 V higher. The pair reads 1.01 mV at DC over 200 copies and 1.30 mV at the trip over 20 samples (0.045 to 0.062 dB). The comparator reads 1.22 to 1.56 mV, not 1.1 mV, because a larger preamplifier pair fails the residual row.
+     - Rows ``det_ripple`` (0.078 dB worst, 22% margin) and ``det_residual`` (0.91 mV worst, 9% margin) on the envdet bench at four corners, and the trip bench's spread rows with 20 samples at tt and ss_cold, missed (0.106 and 0.113 dB). Listed in ``signoff/pending`` (``review-f4`` and the spread rows).
    * - F5
      - A closed-loop comparison of the merged and flat netlists flips a code whenever a trip lies near a code edge, and the CPU budget for one CI run must hold channel 26 too.
      - minor
      - The two netlists are compared open loop at each corner's code, once, by ``make compare-extraction`` outside CI (doc/extraction.rst). CI is budgeted at 100 CPU minutes.
      - doc/extraction.rst holds the recorded comparison at codes 12, 10, 25 and 3: output power within 2.2e-4 dB, supply current within 0.027%, S22 within 1.5e-5 dB and the detector difference within 7e-5 mV of the flat netlist, and the pair's offset sigma 8.7 to 9.4% below it over 200 seeded samples (a second set of seeds at tt put it 8.9% above), all inside their limits. The README gives each bench's CPU time on both netlists at tt, and two clean-clone CI runs took 17.5 and 16.3 minutes and 93.1 and 94.5 CPU minutes.
+
+Review of the third build as built
+----------------------------------
+
+G1 to G8 came from a reading of the third build's netlists and waveforms and its clean-clone CI. G7 and G8 touch the files of the trip-spread repair and are built with it. G1 to G6 belong to the LO buffer's build and stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - G1
+     - The mismatch bench's LO line is the wanted tone still settling, not LO leakage (50.4 dBc over 20 to 60 ns without mismatch, 93.0 dBc over 100 to 140 ns).
+     - serious
+     - Not built yet. The window is to start where the run without mismatch puts the settling at least 10 dB below the leakage of the samples, with the LO buffer in place.
+     - Listed in ``signoff/pending`` (``review-g1``). The mismatch bench still measures over 20 to 60 ns.
+   * - G2
+     - The range crossings and the linearity sweeps were last run on the high-pass network.
+     - serious
+     - The linearity sweeps were run again on this build (``doc/linearity``). The crossings are to be run again with the LO buffer's bench.
+     - ``make sweep-linearity`` at tt and ss_cold, recorded. The crossings are listed in ``signoff/pending`` (``review-g2``).
+   * - G3
+     - Channel 26 carries no offset figure, while ss_cold sits lowest on it.
+     - serious
+     - Not built yet. The model bench is to print the 3-sigma calibrated power on channel 26 as well.
+     - Listed in ``signoff/pending`` (``review-g3``).
+   * - G4
+     - The stability row's minimum sits at 0.1 GHz, where the driver plays no part.
+     - minor
+     - Not built yet. The sparam bench is to print the frequency of the minimum and the minimum where S21 is above -10 dB.
+     - Listed in ``signoff/pending`` (``review-g4``).
+   * - G5
+     - detector-reltol is open, and the mixer's balance capacitor comment names an input that is no longer there.
+     - minor
+     - Not built yet. The envdet bench at reltol 1e-5 is to be recorded beside the default.
+     - Listed in ``signoff/pending`` (``detector-reltol``).
+   * - G6
+     - The model bench's transistor calibration lands one code below the corners bench at three corners.
+     - minor
+     - Not built yet. The shortening that moves the code is to be found one change a run.
+     - Listed in ``signoff/pending`` (``review-g6``). The model bench prints both codes.
+   * - G7
+     - The envdet, trip and detector-offset benches bias the detectors through one nf=2 device in place of the DAC's two nf=1 reference fingers, and the model's comparator-offset deck feeds the comparator through a fixed 5.2 kohm.
+     - minor
+     - Every bench that stands in for the reference uses the DAC's two fingers, and tests/test_bench_reference.py fails if they differ. The comparator-offset deck reads the detector's output filter out of spice/bocage_envdet.spice and places the same devices in each copy (tests/test_comparator_feed.py).
+     - The envdet bench at tt read the same figures with either reference to five digits (``signoff sim signoff/bocage_tx.toml envdet --corner tt``, schematic, before and after). The review's own run moved the detector difference by at most 0.16 mV at the other corners.
+   * - G8
+     - Comments that no longer say what the circuit does.
+     - minor
+     - Corrected in the files this build touched: the comparator's loads, gain and bias, the trip bench's design trip and servo step, and the sum-node step in the model's decks. The driver's gain reserve, the match's rejection figure and the mixer's balance capacitor stay as they are until their files are next changed.
+     - Reading, at the next review. Listed in ``signoff/pending`` (``review-g8``) for the three comments left.
+
+Review of the changes for the fourth build
+------------------------------------------
+
+H1 to H5 came from a reading of the plan for the on-chip LO buffer with short decks of stand-in buffers. None is built yet, and each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - H1
+     - Slower gate edges take gain that ss_hot does not have (-5.07 dBm at 21 ps, -8.66 dBm at 71 ps, ss_hot, code 25, channel 26).
+     - serious
+     - The edge is to be set from measured gain-against-edge curves at ss_hot on both channels, keeping ss_hot at code 28 or lower.
+     - Listed in ``signoff/pending`` (``review-h1``).
+   * - H2
+     - A plain buffer fast enough draws 5 to 9 mW against the 6.2 mW left under the 16 mW row at tt.
+     - serious
+     - Switches, coupling capacitors, gate bias, buffer and driver gain are to be sized together from measured power and gain curves.
+     - Listed in ``signoff/pending`` (``review-h2``).
+   * - H3
+     - Each phase is wider than 25% by its path's rise-to-fall skew, which spreads 3.6 to 26.7 ps over the corners.
+     - serious
+     - The gap or overlap of adjacent phases at the switch's turn-on level is to be a design value held within 4 ps at every corner.
+     - Listed in ``signoff/pending`` (``review-h3``).
+   * - H4
+     - Duty at the AC-coupled gate's mean level reads wider by about half the edge over the period.
+     - serious
+     - Duty is to be judged at the switch's turn-on level and at mid-swing, the four phases equal within 0.5%.
+     - Listed in ``signoff/pending`` (``review-h4``).
+   * - H5
+     - When the LO starts after a static spell, the first pulses lift the gates to 2.26 V against ground at ff_cold.
+     - minor
+     - The corners bench is to start the LO from a settled static state, so that its peak device figures cover the restart.
+     - Listed in ``signoff/pending`` (``review-h5``).

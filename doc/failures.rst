@@ -129,7 +129,7 @@ The cause is the main detector's conduction. Its diode is driven with 0.86 of th
 
 With the detector's sink current and hold capacitance scaled together in a copy of the extracted core, the worse product grows from -18 to -10 dB with a slope of 2.45 (tt) and 2.84 (ss_cold) at full size, 3.13 and 2.97 at half size (30 uA per side and 90 fF), and 3.24 and 2.90 at a quarter size. At half size the lower product lies at most 6.4 dB above the upper one, and at a quarter size at most 2.6 dB. The level intercept of the worse product at -14 dB is +8.6 dBm at tt at full size, +10.7 dBm at half size and +11.3 dBm with the linear load, while at ss_cold it stays between +5.1 and +5.5 dBm. The driver itself therefore sets the intercept at ss_cold, and the +7 dBm stretch row is not reached there by a smaller detector alone.
 
-Below about -95 dBm the product lines follow no level law and move by up to 14 dB with reltol 1e-4 and a 1 ps step, so the sweep's -26 and -22 dB levels cannot give a slope at either corner. The intercept's window already moves up past such levels. The sweep's two-tone runs now settle for 32 ns and one tone period before the measured one, which puts the drift at least 11 dB below the products from -22 dB up. The detector redesign for a lower current and hold capacitance is the fix for the uneven products.
+Below about -95 dBm the product lines follow no level law and move by up to 14 dB with reltol 1e-4 and a 1 ps step, so the sweep's -26 and -22 dB levels cannot give a slope at either corner. The intercept's window already moves up past such levels. The sweep's two-tone runs now settle for 32 ns and one tone period before the measured one, which puts the drift at least 11 dB below the products from -22 dB up. The detector now runs at about 31 uA per side instead of about 45 uA (see below), and the sweeps made again on it find slopes of 3 +- 0.3 at both corners (``doc/linearity``).
 
 Model intercept from uneven products
 ------------------------------------
@@ -174,3 +174,73 @@ Layout of the larger Cc
 -----------------------
 
 Growing Cc from 16.8 um broke the driver's layout three times, each found by signoff's DRC and LVS of the core. The cascode gate's metal4 riser ran over Cc's bottom-plate contact and shorted cg to rfin. With the cap row taller, the divider's vdd tie ended below the upper row of bypass units and left the divider's top open. With a 27 um Cc the divider ran past the driver's right edge over the detector (capm.11 and metal3 spacing, and vdd shorted to vss through the substrate). cg now runs in metal3 under the caps to the first bypass unit's column, the vdd tie rises into the upper row, and the driver's right edge moves with the cap row.
+
+Preamplifier common mode from a resistor-set tail
+-------------------------------------------------
+
+The comparator's preamplifier took its tail current from a high_po resistor between the local rail and a pfet diode, so the current followed the rail minus a Vsg and the sheet resistance at once (about 6.8, 3.9 and 8.8 uA at tt, ss_cold and ff_cold). Its outputs sat at 0.10 to 0.18 V against the 0.45 V intended, and its gain fell to about 4, so the latch's offset reached the trip. No load value could hold the outputs within 0.35 to 0.55 V over that spread. The tail is now two fingers of the DAC reference's own form, mirrored from the chip's 10 uA reference on vdd, and 100 kohm loads put the outputs at 0.445, 0.499, 0.532 and 0.359 V (tt, ss_cold, ss_hot, ff_cold, trip bench, schematic). Row ``preamp_cm`` holds it within 0.35 to 0.55 V. The spread left comes from the poly sheet and its temperature coefficient, so the margin is about 10 to 20 mV at ss_hot and ff_cold.
+
+Preamplifier pair against the trial-step residual
+-------------------------------------------------
+
+The first comparator on the reference-fed tail used an lvt pair of 240 by 0.5 um with its well tied to the common source, 20 uA and 45 kohm loads. Its offset sigma was 1.53 mV at tt and 1.80 mV at ss_cold (20 servo copies), but the envdet bench's residual rose to 1.22, 1.77, 2.48 and 0.53 mV at tt, ss_cold, ss_hot and ff_cold against the 1 mV row (``signoff sim signoff/bocage_tx.toml envdet``, schematic). Stopping the comparator's clock left the residual at ss_hot at 2.42 mV, so kickback was not the cause. In a deck that steps the main hold node by 82 mV through the detector's output filter at ss_hot, the replica's comparator input followed by 10.9 mV and recovered over about 20 ns. With the pair's common source held by an ideal source (a diagnostic copy) it did not move at all. The pair's source follows the input common mode, which the main detector moves by half of every trial step, and the device that stays on couples that movement into the replica's high-impedance output. With the well tied to the source the gate-to-well capacitance added to that coupling. With the well on vdd it fell to 2.4 mV.
+
+A sweep of the pair and its current with the well on vdd (envdet at ss_hot with the resized detector, offset from 20 servo copies at tt) showed the residual growing with the pair's area and current, as its inversion charge does, while the offset falls with the area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair (um), tail, loads
+     - offset sigma at tt (mV)
+     - residual at ss_hot (mV)
+   * - 240 x 0.5, 20 uA, 45 kohm, well on the source
+     - 1.53
+     - 1.96
+   * - 240 x 0.5, 40 uA, 22 kohm
+     - 1.35
+     - 1.58
+   * - 192 x 1, 40 uA, 22 kohm
+     - 1.18
+     - 4.12
+   * - 96 x 1, 40 uA, 22 kohm
+     - 1.50
+     - 1.30
+   * - 96 x 1, 10 uA, 90 kohm
+     - 1.27
+     - 0.88
+   * - 96 x 1, 5 uA, 180 kohm
+     - 1.31
+     - 0.90
+   * - 240 x 0.35, 20 uA, 45 kohm
+     - 1.98
+     - 0.90
+
+The 5 uA design was too slow: its outputs settled with about 17 ns, and a +1 mV input 22 ns after a -5 mV one read low at every corner. The comparator now uses the 96 by 1 um pair with its well on vdd, 10 uA and 100 kohm, whose outputs settle in about 5 ns and resolve that sequence at every corner (gain 7.5 to 8.8). Its offset sigma is 1.22 to 1.53 mV at tt and 1.21 to 1.56 mV at ss_cold over three sets of 20 servo copies, each fed through the detector's output filter at the detector's common mode.
+
+Detector current against the residual and the ripple
+----------------------------------------------------
+
+Lowering the detector's current to take less uneven charge from the drain first failed the residual. With the 1 kohm feed the residual at tt went 0.31, 0.49, 0.66 and 1.09 mV for 45, 31, 25 and 18 uA per side, and 1.28 mV at 31 uA at ss_hot. The slow pole comes from the filter and comparator capacitance, charged through the diode, the feed, the pin's 1 kohm and both filter sections. Lowering the current and the hold capacitance together cost slope and ripple (18 uA with 72 fF: 19.1 mV/dB and 0.079 dB of ripple at tt; 9 uA: 16.3 mV/dB, 0.121 dB and 1.12 mV), because the diode's own capacitance couples the RF at its gate onto a smaller hold capacitor. The detector now runs at about 31 uA per side with a 0.22 pF hold capacitor, a 250 ohm feed (res_high_po 5.73 by 3 um) and 5.3 um filter sections. The envdet bench reads 0.37, 0.54, 0.88 and 0.16 mV of residual and 0.042, 0.025, 0.024 and 0.078 dB of ripple at tt, ss_cold, ss_hot and ff_cold (schematic). The residual at ss_hot keeps 12% of margin, not the 20% aimed for.
+
+Detector pair offset from the diode
+-----------------------------------
+
+With the wider feed in place, the pair's offset over 200 fixed-seed DC copies on the schematic was 1.46 mV at tt and 1.49 mV at ss_cold, almost all of it the lvt diodes' Vt. The kit's matching constant for nfet_01v8 is 3.36 mV um against 5.46 mV um for nfet_01v8_lvt, so both diodes are now standard nfets of the same size, and the references moved up by 0.15 V to take up the higher Vt (det_bias 1.25 V). The pair's offset is now 1.01 mV at tt and 1.04 mV at ss_cold over the same 200 copies, and 1.30 mV over the envdet bench's 20 samples at the trip with RF at tt. With ideal sinks the DC figure was 0.875 mV and with ideal feeds 0.868 mV, each within the spread of a 200-copy estimate, so the diode sets it.
+
+A larger diode did not help in dB. A 96 by 0.5 um diode with a 20 um divider capacitor read a trip spread of 0.097 dB at tt and 0.105 dB at ss_cold, but its slope fell to 19.2 mV/dB and the ripple at ff_cold rose to 0.132 dB against the 0.1 dB row, because its own capacitance couples more of the RF onto the hold node. A 20 um divider capacitor with the present diode raised the slope by 10% and cut the ripple, but the residual at ss_hot rose to 1.07 mV, since each trial step is then larger in mV.
+
+Trip spread on the low-pass network
+-----------------------------------
+
+With the reference-fed preamplifier, the standard nfet diodes and the wider feeds, the trip bench reads the spread given in the README at tt and ss_cold, down from 0.133 and 0.150 dB and still above the 0.1 dB rows. The attempts on this network, each on the schematic detector and comparator with the trip bench's 20 samples or the servo and DC copies above:
+
+1. The 240 by 0.5 um pair at 20 uA with the first resized detector (0.128 dB at tt and 0.133 dB at ss_cold with the old comparator). The comparator's offset fell to 1.53 mV, but the residual rose to 2.48 mV at ss_hot.
+2. The pair and its current swept against the residual (table above), with the standard nfet diodes. The best pair that holds the residual row gives 0.106 dB at tt and 0.113 dB at ss_cold. Doubling the pair to 192 by 1 um read 0.079 dB at tt and left 4 mV of residual.
+3. A 96 by 0.5 um diode with a 20 um divider, which read 0.097 dB at tt and 0.105 dB at ss_cold and failed the ripple row, and a 20 um divider alone, which failed the residual row. A three times wider latch pair moved the spread at tt from 0.097 to 0.096 dB, so the preamplifier pair sets the comparator's share.
+
+The residual row bounds the preamplifier's area and current, and the ripple and residual rows bound the slope and the diode, so the rows are not met together with this structure. The spread rows stay in ``signoff/pending`` with their best figures.
+
+Calibration at the reference's two settings
+-------------------------------------------
+
+With det_ref at 1.390 V, ss_cold calibrated to -6.85 dBm on channel 11 and -6.93 dBm on channel 26, outside the -6.9 dBm design target, while ss_hot on channel 26 still ended at code 28 (``signoff sim signoff/bocage_tx.toml corners channel26``, extracted core). At 1.396 V every corner lies between -6.38 and -5.49 dBm on both channels and ss_hot ends at code 28 on both. The trip at ss_hot sits about 0.3 dB higher against tt than with the lvt diodes, so the code reserve at ss_hot is now used up. Rows ``code_reserve`` and ``code_reserve_ch26`` (code 28 at most) hold with no code to spare.

@@ -64,12 +64,12 @@ The 3-sigma calibrated power moves the trip by three times the combined sigma of
 Agreement budget
 ----------------
 
-The model must agree with the transistors within 0.5 dB on calibrated power (row model_agreement). The budget is one code at the calibrated code, plus the trip error and the fit error at the nominal level. The trip is interpolated between two runs that bracket it, which leaves its error at the comparator mean's own uncertainty (about 0.8 mV over eight copies, 0.04 dB at the low-pass network's 22 mV/dB). The fit error at the nominal runs is 0.02 to 0.07 dB. One code is 0.15 to 0.3 dB at tt, ss_cold and ss_hot, but ff_cold now calibrates to code 3, where one code is about 0.42 dB (2.98 to 3.23 mA with a gain exponent of 0.60). There the sum reaches about 0.52 dB, over the row, and the row holds only because the model lands on the transistors' code. At ss_cold it lands one code above them and reads 0.27 dB high. When the model lands on the transistors' code, only the fit error remains.
+The model must agree with the transistors within 0.5 dB on calibrated power (row model_agreement). The budget is one code at the calibrated code, plus the trip error and the fit error at the nominal level. The trip is interpolated between two runs that bracket it, which leaves its error at the comparator mean's own uncertainty (about 0.8 mV over eight copies, 0.04 dB at the low-pass network's 22 mV/dB). The fit error at the nominal runs is 0.02 to 0.07 dB. One code is 0.15 to 0.3 dB at tt, ss_cold and ss_hot, but ff_cold now calibrates to code 3, where one code is about 0.42 dB (2.98 to 3.23 mA with a gain exponent of 0.60). There the sum reaches about 0.5 dB. On this build the model lands one code above the transistors at ff_cold (+0.34 dB) and one code below at ss_cold (-0.33 dB) and ss_hot (-0.13 dB). When the model lands on the transistors' code, only the fit error remains.
 
 Shortening
 ----------
 
-Both the nominal runs and the calibration start settled. The operating point sees every LO phase low, so the LO coupling caps are started at the charge that the LO's own mean holds (switch gates at 0.19 VDD), and the sum node, which floats with every switch off, at the 0.5 V baseband common mode. Without that start the driver gate is lifted for about 10 ns (see doc/failures.rst). The calibration runs with 6 ps steps, which moved its power 0.01 dB against 4 ps at tt with the same code.
+Both the nominal runs and the calibration start settled. The operating point sees every LO phase low, so the LO coupling caps are started at the charge that the LO's own mean holds (switch gates at 0.19 VDD), and the sum node, which floats with every switch off, at the 0.5 V baseband common mode. Without that start the driver gate is lifted for about 20 ns with the 1.8 pF Cc (see doc/failures.rst). The calibration runs with 6 ps steps, which moved its power 0.01 dB against 4 ps at tt with the same code.
 8 ps steps kept the code at all four corners and moved the power by at most 0.015 dB, but cut the time points by only 4%, because the truncation error, not the step limit, sets most steps. The calibration therefore stays at 6 ps.
 
 Results
@@ -92,86 +92,88 @@ Figures from the model bench in one clean-clone ``.ci/run``, fitted on the extra
      - 1.96, 9.64
      - 2.23, 10.05
    * - gain exponent alpha
-     - 0.609
-     - 0.571
-     - 0.490
-     - 0.598
+     - 0.603
+     - 0.559
+     - 0.476
+     - 0.597
    * - gain span, code 0 to 31 (dB)
-     - 8.35
-     - 7.90
-     - 6.78
-     - 7.82
+     - 8.27
+     - 7.73
+     - 6.59
+     - 7.80
    * - Rapp smoothness p
-     - 1.45
-     - 1.33
-     - 1.30
-     - 10.00
+     - 1.36
+     - 1.28
+     - 1.25
+     - 7.50
    * - fit error, worst point / nominal runs (dB)
-     - 0.104 / 0.016
-     - 0.132 / 0.032
-     - 0.059 / 0.023
-     - 0.148 / 0.065
+     - 0.067 / 0.015
+     - 0.103 / 0.025
+     - 0.045 / 0.023
+     - 0.098 / 0.063
    * - detector slope (mV/dB)
-     - 22.12
-     - 21.82
-     - 20.63
-     - 23.54
+     - 22.63
+     - 22.24
+     - 21.51
+     - 23.42
    * - comparator offset, mean of 8 (mV)
-     - 0.39
-     - 0.57
-     - 0.54
-     - 0.36
+     - -0.36
+     - -0.45
+     - -0.43
+     - -0.41
    * - trip (dBm)
      - -5.53
-     - -6.23
-     - -5.61
-     - -5.41
+     - -6.20
+     - -5.57
+     - -5.45
    * - calibrated code, model / transistors
-     - 11 / 11
-     - 10 / 9
-     - 25 / 24
-     - 3 / 3
+     - 12 / 12
+     - 11 / 12
+     - 27 / 28
+     - 4 / 3
    * - calibrated power, model / transistors (dBm)
-     - -5.68 / -5.65
-     - -6.42 / -6.69
-     - -5.68 / -5.78
-     - -5.75 / -5.66
+     - -5.56 / -5.49
+     - -6.29 / -5.96
+     - -5.61 / -5.48
+     - -5.45 / -5.80
    * - model minus transistors (dB)
-     - -0.037
-     - +0.270
-     - +0.095
-     - -0.082
+     - -0.067
+     - -0.330
+     - -0.134
+     - +0.341
    * - output 1 dB compression (dBm)
-     - +2.74
-     - -2.21
-     - +0.61
-     - +5.90
+     - +2.56
+     - -2.28
+     - +0.53
+     - +5.98
    * - OIP3, worse product (dBm)
-     - +10.55
-     - +6.39
-     - +9.06
-     - +12.24
+     - +9.97
+     - +6.18
+     - +8.74
+     - +13.04
    * - detector pair and comparator sigma (mV)
-     - 3.43, 2.41
-     - 3.69, 2.70
-     - 3.58, 2.47
-     - 3.21, 2.28
+     - 0.79, 1.02
+     - 0.79, 0.95
+     - 0.78, 1.04
+     - 0.79, 1.07
    * - offset sigma at the output (dB)
-     - 0.190
-     - 0.210
-     - 0.211
-     - 0.167
+     - 0.057
+     - 0.055
+     - 0.061
+     - 0.057
    * - calibrated power at a 3-sigma offset, low / high (dBm)
-     - -6.28 / -5.15
-     - -7.04 / -5.61
-     - -6.26 / -5.06
-     - -6.21 / -4.93
+     - -5.83 / -5.56
+     - -6.57 / -6.29
+     - -5.87 / -5.49
+     - -5.88 / -5.45
    * - output noise floor, estimate (dBm/Hz)
-     - -156.5
-     - -157.2
+     - -156.4
+     - -157.0
      - -153.7
-     - -159.1
+     - -158.8
 
-The trip here is the model's trip at the nominal carrier, fitted from the bench's own nominal runs. It differs from the trip bench's figure (-5.95, -6.64, -5.98, -5.85 dBm), which steps the drain level about the comparator's decisions with the detector and comparator schematics alone.
+The trip here is the model's trip at the nominal carrier, fitted from the bench's own nominal runs. It differs from the trip bench's figure (-6.05, -6.66, -6.00, -6.00 dBm), which steps the drain level about the comparator's decisions with the detector and comparator schematics alone.
 
-The OIP3 is the cubic fitted to one two-tone run at the operating level, with each tone 6 dB below the nominal carrier. In the build before, on the high-pass match, the product below the lower tone lay 6 to 22 dB above the one above the upper tone, so the cubic takes the worse one. The transistor sweeps (``make sweep-linearity``), made on that match, read the same products within 0.1 dB at that level and found that below compression the products grow with a slope of 1.9 to 2.5, not 3 (see the datasheet). They have not been made again on the low-pass network.
+The OIP3 is the cubic fitted to one two-tone run at the operating level, with each tone 6 dB below the nominal carrier, on the worse of the two third-order products, because the one below the lower tone lies above the other. The transistor sweeps of this build (``make sweep-linearity``) find the worse product growing with a slope of 2.96 at tt and 3.11 at ss_cold and extrapolate +9.06 and +5.33 dBm (see the datasheet), against the model's +9.97 and +6.18 dBm at the operating level.
+
+The offset sigma here (0.055 to 0.061 dB) comes from 20 DC copies of the detector pair and 8 servo copies of the comparator. The trip bench's 20 samples read 0.106 dB at tt and 0.113 dB at ss_cold, about twice as much, so the 3-sigma calibrated power above is optimistic by that ratio. The detector pair under RF at the trip read 1.30 mV over 20 samples at tt against 0.79 mV here at DC, and the comparator's servo copies read 1.22 to 1.56 mV with a longer schedule, so both parts of the model's sigma read low.

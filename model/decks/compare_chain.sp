@@ -60,7 +60,7 @@ rload rfout 0 50
 
 * start the sum node at the baseband common mode
 * With every switch off in the operating point the sum node floats near 0.29 V,
-* and its step to 0.5 V through Cc lifts the driver gate for about 10 ns.
+* and its step to 0.5 V through the 1.8 pF Cc lifts the driver gate for about 20 ns.
 .ic v(xtx.sum)=0.5 v(xtx.acgnd)=0.5
 
 .options method=gear maxord=2

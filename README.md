@@ -18,7 +18,7 @@ bocage-tx is a 2.4 GHz IEEE 802.15.4 transmit front end for SKY130. Two passive 
 
 ## Results
 
-The driver, the DAC and both detectors form the drawn core, bocage_core, which `layout/bocage_core.tcl` draws from the kit's device generators (picture in `doc/layout.png`, made by `layout/render.py`). Its KLayout and Magic DRC are clean, LVS matches (159 devices, 14 ports) and it measures 338.1 by 116.2 um. `make extract` merges the parallel fingers of Magic's flat netlist (472 MOS instances, 82 of them shorted dummies) into 120 instances with `layout/merge_fingers.py`, and every bench that holds the core simulates that netlist, which signoff's LVS and capacitance checks judge. The whole-circuit, mismatch, sparam and model benches simulate the extracted core, and fail without it. The envdet and trip benches use the detector and comparator schematics. The datasheet, `doc/datasheet.rst`, lists every figure with its conditions.
+The driver, the DAC and both detectors form the drawn core, bocage_core, which `layout/bocage_core.tcl` draws from the kit's device generators (picture in `doc/layout.png`, made by `layout/render.py`). Its KLayout and Magic DRC are clean, LVS matches (159 devices, 14 ports) and it measures 342.4 by 116.2 um. `make extract` merges the parallel fingers of Magic's flat netlist (472 MOS instances, 82 of them shorted dummies) into 120 instances with `layout/merge_fingers.py`, and every bench that holds the core simulates that netlist, which signoff's LVS and capacitance checks judge. The whole-circuit, mismatch, sparam and model benches simulate the extracted core, and fail without it. The envdet and trip benches use the detector and comparator schematics. The datasheet, `doc/datasheet.rst`, lists every figure with its conditions.
 
 The output network is lumped: Ld (4 nH, Q 8) feeds the drain, a low-pass L section (1.32 pF at the drain, 8.5 nH in series, Q 40) and a 3 pF DC block match it to 50 ohm, and a series L-C trap at rfout (3 nH and 354 fF, resonant at 4.885 GHz) takes the second harmonic down. The corners deck runs on channel 11 (2.405 GHz, bench `corners`) and on channel 26 (2.480 GHz, bench `channel26`).
 
@@ -26,52 +26,54 @@ The figures below come from the `signoff run` of both configurations in the last
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| output power after calibration, 2.405 GHz (dBm) | -7.5 to -4.5 | extracted | -5.37 | -6.38 | -5.67 | -5.67 |
-| output power after calibration, 2.480 GHz (dBm) | -7.5 to -4.5 | extracted | -5.93 | -6.75 | -6.06 | -5.85 |
+| output power after calibration, 2.405 GHz (dBm) | -7.5 to -4.5 | extracted | -5.52 | -6.00 | -5.49 | -5.80 |
+| output power after calibration, 2.480 GHz (dBm) | -7.5 to -4.5 | extracted | -5.82 | -6.38 | -5.90 | -6.00 |
 | design target on calibrated power, both channels (dBm) | -6.9 to -5.1 | extracted | met | met | met | met |
-| output power at mid code before calibration, 2.405 GHz (dBm) | reported | extracted | -4.47 | -5.13 | -7.30 | -1.95 |
-| calibrated code, 2.405 / 2.480 GHz | 1 to 30 (ss_hot 28 at most) | extracted | 12 / 11 | 10 / 10 | 25 / 25 | 3 / 3 |
-| calibration time, 2.405 GHz (ns) | at most 200 | extracted | 140.2 | 141.6 | 141.3 | 139.5 |
-| second harmonic, 2.405 / 2.480 GHz (dBm) | at most -45 | extracted | -69.8 / -69.1 | -73.5 / -72.6 | -84.0 / -82.7 | -64.0 / -63.1 |
-| third harmonic with the 3 fLO product, 2.405 / 2.480 GHz (dBm) | at most -45 | extracted | -54.0 / -54.8 | -54.8 / -55.3 | -53.8 / -54.3 | -54.0 / -54.7 |
-| S22, 2.40 to 2.48 GHz, codes 0 and 31 (dB) | at most -8 | extracted | -16.1 | -16.6 | -16.2 | -15.9 |
-| S22 with 50 fF more / less on the drain (dB) | at most -12 | extracted | -13.8 / -12.9 | -12.7 / -14.2 | -12.5 / -13.3 | -15.3 / -12.5 |
+| output power at mid code before calibration, 2.405 GHz (dBm) | reported | extracted | -4.62 | -5.30 | -7.46 | -2.09 |
+| calibrated code, 2.405 / 2.480 GHz | 1 to 30 (ss_hot 28 at most) | extracted | 12 / 12 | 12 / 12 | 28 / 28 | 3 / 3 |
+| calibration time, 2.405 GHz (ns) | at most 200 | extracted | 140.2 | 141.5 | 141.2 | 139.5 |
+| second harmonic, 2.405 / 2.480 GHz (dBm) | at most -45 | extracted | -70.1 / -69.4 | -74.5 / -73.5 | -87.4 / -85.5 | -64.1 / -63.2 |
+| third harmonic with the 3 fLO product, 2.405 / 2.480 GHz (dBm) | at most -45 | extracted | -53.9 / -54.5 | -54.1 / -54.6 | -53.3 / -53.8 | -54.0 / -54.7 |
+| S22, 2.40 to 2.48 GHz, codes 0 and 31 (dB) | at most -8 | extracted | -17.0 | -16.4 | -16.1 | -16.7 |
+| S22 with 50 fF more / less on the drain (dB) | at most -12 | extracted | -13.7 / -13.5 | -12.5 / -14.9 | -12.4 / -14.1 | -14.9 / -13.0 |
 | stability factor mu, 0.1 to 10 GHz | at least 1 | extracted | 1.0014 | 1.0014 | 1.0014 | 1.0014 |
-| peak device voltage over the whole run (V) | at most 1.98 | extracted | 1.81 | 1.70 | 1.61 | 1.96 |
-| supply current at power-up, peak / settled (mA) | reported | extracted | 11.1 / 6.7 | 7.9 / 6.4 | 9.6 / 6.5 | 12.8 / 7.2 |
-| detector residual at the strobe (mV) | at most 1 | schematic | 0.32 | 0.58 | 0.87 | 0.10 |
-| LO ripple at the comparator input (dB) | at most 0.1 | schematic | 0.045 | 0.027 | 0.025 | 0.082 |
-| trip at rfout from the comparator's decisions (dBm) | reported | schematic | -5.95 | -6.64 | -5.98 | -5.85 |
-| trip spread over 20 samples, sigma (dB) | at most 0.1 | schematic | 0.133 | 0.150 | | |
-| output 1 dB compression at the calibrated code (dBm) | at least -4 | model | +2.74 | -2.21 | +0.61 | +5.90 |
-| OIP3 at the calibrated code, worse product (dBm) | at least +4 (+7 stretch) | model | +10.55 | +6.39 | +9.06 | +12.24 |
-| model minus transistors, calibrated power (dB) | -0.5 to 0.5 | model, extracted | -0.037 | +0.270 | +0.095 | -0.082 |
-| calibrated code, model / transistors | reported | model, extracted | 11 / 11 | 10 / 9 | 25 / 24 | 3 / 3 |
-| calibrated power at a 3-sigma offset, low / high (dBm) | -7.5 to -4.5 | model | -6.28 / -5.15 | -7.04 / -5.61 | -6.26 / -5.06 | -6.21 / -4.93 |
-| offset sigma at the output (dB) | reported | model | 0.190 | 0.210 | 0.211 | 0.167 |
-| output noise floor, an estimate from .noise (dBm/Hz) | reported | model | -156.5 | -157.2 | -153.7 | -159.1 |
-| wanted tone after calibration, typical bench (dBm) | -7.5 to -4.5 | extracted | -5.63 | | | |
-| products of the tone at 2(fLO + fBB) / 3(fLO + fBB) / 3 fLO - fBB / 5 fLO + fBB (dBm) | at most -45 | extracted | -72.6 / -79.8 / -53.9 / -99.9 | | | |
-| supply power at the calibrated code (mW) | at most 16 | extracted | 9.8 | | | |
-| LO leakage, worst of 20 mismatch samples, mixers and driver at code 12 (dBc) | at least 25 (30 stretch) | extracted | 48.2 | | | |
+| peak device voltage over the whole run (V) | at most 1.98 | extracted | 1.81 | 1.70 | 1.64 | 1.96 |
+| supply current at power-up, peak / settled (mA) | reported | extracted | 11.2 / 6.7 | 7.9 / 6.4 | 9.6 / 6.5 | 13.0 / 7.2 |
+| detector residual at the strobe (mV) | at most 1 | schematic | 0.40 | 0.57 | 0.91 | 0.18 |
+| LO ripple at the comparator input (dB) | at most 0.1 | schematic | 0.043 | 0.025 | 0.024 | 0.078 |
+| trip at rfout from the comparator's decisions (dBm) | reported | schematic | -6.05 | -6.66 | -6.00 | -6.00 |
+| preamplifier output common mode at the trip (V) | 0.35 to 0.55 | schematic | 0.444 | 0.500 | 0.532 | 0.360 |
+| preamplifier tail Vsd at the trip (V) | reported | schematic | 0.62 | 0.34 | 0.50 | 0.76 |
+| trip spread over 20 samples, sigma (dB) | at most 0.1 | schematic | 0.106 | 0.113 | | |
+| output 1 dB compression at the calibrated code (dBm) | at least -4 | model | +2.56 | -2.28 | +0.53 | +5.98 |
+| OIP3 at the calibrated code, worse product (dBm) | at least +4 (+7 stretch) | model | +9.97 | +6.18 | +8.74 | +13.04 |
+| model minus transistors, calibrated power (dB) | -0.5 to 0.5 | model, extracted | -0.067 | -0.330 | -0.134 | +0.341 |
+| calibrated code, model / transistors | reported | model, extracted | 12 / 12 | 11 / 12 | 27 / 28 | 4 / 3 |
+| calibrated power at a 3-sigma offset, low / high (dBm) | -7.5 to -4.5 | model | -5.83 / -5.56 | -6.57 / -6.29 | -5.87 / -5.49 | -5.88 / -5.45 |
+| offset sigma at the output (dB) | reported | model | 0.057 | 0.055 | 0.061 | 0.057 |
+| output noise floor, an estimate from .noise (dBm/Hz) | reported | model | -156.4 | -157.0 | -153.7 | -158.8 |
+| wanted tone after calibration, typical bench (dBm) | -7.5 to -4.5 | extracted | -5.51 | | | |
+| products of the tone at 2(fLO + fBB) / 3(fLO + fBB) / 3 fLO - fBB / 5 fLO + fBB (dBm) | at most -45 | extracted | -73.0 / -80.4 / -53.6 / -93.8 | | | |
+| supply power at the calibrated code (mW) | at most 16 | extracted | 10.2 | | | |
+| LO leakage, worst of 20 mismatch samples, mixers and driver at code 12 (dBc) | at least 25 (30 stretch) | extracted | 48.7 | | | |
 | calibration logic, failed checks of 8538 / unknown output bits after reset | 0 / 0 | RTL | 0 / 0 | | | |
-| bocage_cal routed, violations / setup slack / hold slack (ns) | 0 / at least 0 / at least 0 | sky130hd | 0 / 0.119 / 0.328 | | | |
+| bocage_cal routed, violations / setup slack / hold slack (ns) | 0 / at least 0 / at least 0 | sky130hd | 0 / 0.117 / 0.331 | | | |
 
-The typical bench calibrates on the 5 MHz tone to code 11, one code below the corners bench's code 12 on the DC carrier at tt. Its spectrum lines at tt are -5.63 dBm wanted, -105.4 dBm image, -108.3 dBm LO and -58.1 dBm at fLO - 3 fBB, and the image and LO lines lie at the run's numerical floor. The quad's third LO-harmonic product at 3 fLO - fBB is now the largest spur at -53.9 dBm, against -28.7 dBm through the high-pass match of the build before. Over the 20 fixed-seed mismatch samples of the mismatch bench, LO leakage spreads from 48.2 to 53.9 dBc at code 12. That is lower than the 56.0 to 71.7 dBc of the build before. The cause was not isolated. Cc, which couples the sum node to the driver gate, grew threefold.
+The typical bench calibrates on the 5 MHz tone to code 12, the corners bench's code at tt. Its spectrum lines at tt are -5.51 dBm wanted, -80.3 dBm image, -79.4 dBm LO and -58.1 dBm at fLO - 3 fBB. The image and LO lines read about 25 dB higher than in the build before (-105.4 and -108.3 dBm, which lay at the run's numerical floor), and the cause was not isolated. The quad's third LO-harmonic product at 3 fLO - fBB is the largest spur at -53.6 dBm. Over the 20 fixed-seed mismatch samples of the mismatch bench, LO leakage spreads from 48.7 to 54.3 dBc at code 12. That window still holds the wanted tone's settling (design review G1).
 
-The low-pass section holds S22 with 50 fF either way only with a tank of about twice the capacitance, and it costs 1.2 dB of output per drain current against the high-pass match. Cc was grown from 0.57 to 1.8 pF to restore it, so ss_hot calibrates to code 25 on both channels (`doc/failures.rst`). ff_cold calibrates to code 3, where a code is about 0.4 dB. Every corner's calibrated power lies between -6.75 and -5.37 dBm on both channels, inside the -6.9 to -5.1 dBm design target. The trip at ss_cold sits about 0.7 dB below the other corners, which comes from the detector's transfer at -40 C and 1.62 V.
+The low-pass section holds S22 with 50 fF either way only with a tank of about twice the capacitance, and it costs 1.2 dB of output per drain current against the high-pass match. Cc was grown from 0.57 to 1.8 pF to restore it (`doc/failures.rst`). ff_cold calibrates to code 3, where a code is about 0.4 dB. Every corner's calibrated power lies between -6.38 and -5.49 dBm on both channels, inside the -6.9 to -5.1 dBm design target. The detector's standard nfet diodes put the trip at ss_hot about 0.3 dB higher against tt than the lvt diodes did, so ss_hot now calibrates to code 28 on both channels, the most that rows `code_reserve` and `code_reserve_ch26` allow. With the reference 6 mV lower, ss_cold fell below -6.9 dBm on channel 26 while ss_hot stayed at code 28, so the reference is 1.396 V.
 
-The trip spread is unmet at tt and ss_cold (sigma 0.133 and 0.150 dB, 3-sigma 0.40 and 0.45 dB, against 0.1 dB) and stands in `signoff/pending`. The new network's drain swing at the trip is 0.32 to 0.36 V, down from about 0.46 V, so the detector slope fell from about 31 to 22 mV/dB and the same offsets read about 40% larger in dB. The detector pair and preamplifier are resized for this slope in the next build. The model's own offset runs at each corner, on the extracted core, put the calibrated power at a 3-sigma offset between -7.04 and -4.93 dBm, inside the -7.5 to -4.5 dBm window. The range crossings in `doc/crossings.rst` were run on the build before and have not been run again on this one.
+The comparator's preamplifier now takes its 10 uA tail from the chip's reference, and its outputs sit at 0.36 to 0.53 V over the corners (row `preamp_cm`, 0.35 to 0.55 V). The detectors use standard nfet diodes behind 250 ohm feeds at about 31 uA per side, which brings the pair's offset to 1.01 mV at DC over 200 copies and 1.30 mV at the trip over 20 samples at tt. The trip spread fell from 0.133 and 0.150 dB to 0.106 and 0.113 dB sigma at tt and ss_cold, and is still unmet against 0.1 dB (`signoff/pending`). The residual row bounds the preamplifier pair, whose inversion charge drags the replica's output at every trial step, so the comparator stays at about 1.2 to 1.5 mV, and three attempts are recorded in `doc/failures.rst`. The model's own offset runs read about half the trip bench's spread (0.055 to 0.061 dB) and put the calibrated power at a 3-sigma offset between -6.57 and -5.45 dBm. That figure is optimistic by the same ratio and is listed in `signoff/pending`. The range crossings in `doc/crossings.rst` were run on the high-pass build and have not been run again on this one.
 
-The model bench fits the model at each corner from short runs on the extracted core and runs the same search as the logic. It calibrates once on transistors to compare, and agrees within 0.27 dB at ss_cold, where its code is one above the transistors' (`doc/model.rst`). Its compression staircase now reaches +12 dB above the nominal carrier, because at ff_cold the gain still rises at +9 dB. Its OIP3 is the cubic of one two-tone run at the operating level, fitted to the worse of the two third-order products. The OIP3 stretch row (+7 dBm) is missed at ss_cold (+6.39 dBm) and listed in `signoff/pending`.
+The model bench fits the model at each corner from short runs on the extracted core and runs the same search as the logic. It calibrates once on transistors to compare, and its transistor run now lands on the corners bench's code at every corner. The model agrees within 0.34 dB, one code away at ss_cold, ss_hot and ff_cold (`doc/model.rst`). Its compression staircase reaches +12 dB above the nominal carrier, because at ff_cold the gain still rises at +9 dB. Its OIP3 is the cubic of one two-tone run at the operating level, fitted to the worse of the two third-order products. The OIP3 stretch row (+7 dBm) is missed at ss_cold (+6.18 dBm) and listed in `signoff/pending`.
 
 The calibration logic's bench (Verilator 5.046) runs every target code over a range of detector offsets, CMP stuck low and high, EN dropped and RST_N asserted in mid-search, in 318 searches and 8538 checks. The reset test (Icarus Verilog 13.0) checks for unknown outputs after reset in 34 checks. The stock OpenROAD flow places and routes bocage_cal for sky130hd at 40 MHz with the clk_logic delay and the comparator's decision delay in its constraints (`flow/bocage_cal.sdc`).
 
-`make sweep-linearity` records transistor compression and two-tone sweeps at the calibrated code at tt and at ss_cold on the extracted core, outside CI, in `doc/linearity`. The records there were made on the high-pass match of the build before (tt at code 14, ss_cold at code 11) and have not been made again on this network. They found OP1dB +3.05 and -0.28 dBm, and third-order products that grow with a slope of 1.9 to 2.5 below compression, so they give no extrapolated intercept and record a failure (`doc/linearity/failed_tt.txt` and `failed_ss_cold.txt`, listed in `signoff/pending`).
+`make sweep-linearity` records transistor compression and two-tone sweeps at the calibrated code at tt and at ss_cold on the extracted core, outside CI, in `doc/linearity`. The uneven, slope-2 third-order products of the build before came from the main detector's conduction on the drain, not from settling (`doc/failures.rst`). With the detector at about 31 uA per side and a 32 ns settle, the sweeps of this build find the worse product growing with a slope of 2.96 at tt and 3.11 at ss_cold over three levels, and extrapolated intercepts of +9.06 and +5.33 dBm. The better product still lies 6 to 12 dB below the worse one and grows more slowly, so the detector still shapes it.
 
 ### Run time
 
-The clean-clone `.ci/run` that gave the figures above took 16.3 minutes on 8 cores and 94.5 CPU minutes (user and system time of the whole run, package installation, pytest, layout, flow and both configurations with their planted faults included), and the one before it, on the same benches with the mismatch bench at code 13, 17.5 minutes and 93.1 CPU minutes. The build before, which simulated Magic's flat netlist and had no channel 26, took 24.3 to 41.1 minutes and 159 to 270 CPU minutes. bocage_tx's benches took 13.2 minutes and its three planted faults 1.8 minutes. The machine's speed varies by up to 70% from hour to hour, so the same run can take more.
+The clean-clone `.ci/run` that gave the figures above took 10.8 minutes on 8 cores and 59.9 CPU minutes (user and system time of the whole run, package installation, pytest, layout, flow and both configurations with their planted faults included), within the 30-minute and 100 CPU-minute aims. The build before took 16.3 to 17.5 minutes and 93.1 to 94.5 CPU minutes in its two clean-clone runs. The machine's speed varies by up to 70% from hour to hour, so the same run can take more.
 
 Each bench was also run once at tt with `signoff sim` (CPU time of the command and its ngspice runs), on the merged netlist and, with `-D netlist=extracted`, on Magic's flat one, with the same figures. `doc/extraction.rst` holds the open-loop comparison of the two netlists at every corner.
 
@@ -110,7 +112,7 @@ You also need Magic, Netgen and KLayout for the layout and its checks, Icarus Ve
 | cmp | out | comparator decision, high when the drain swing is above the reference |
 | clk_logic | out | clk delayed 1.5 to 4 ns by the clock buffer, clocks bocage_cal |
 | iref | in | 10 uA sunk by the chip's reference |
-| det_bias det_ref | in | detector reference pair, DC through 1 kohm each (1.1 V and 1.237 V in every bench) |
+| det_bias det_ref | in | detector reference pair, DC through 1 kohm each (1.25 V and 1.396 V in every bench) |
 | vdd vss | supply | 1.62 to 1.98 V |
 
 ## Calibration
