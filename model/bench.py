@@ -298,8 +298,8 @@ class Runs:
         return code, float(equations.dbm(output))
 
 
-def subcircuit_instances(text, cell):
-    """(name, nodes, model, parameters) of every instance inside subcircuit CELL."""
+def logical_lines(text):
+    """SPICE lines with comments dropped and continuation lines joined."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].strip()
@@ -309,8 +309,13 @@ def subcircuit_instances(text, cell):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def subcircuit_instances(text, cell):
+    """(name, nodes, model, parameters) of every instance inside subcircuit CELL."""
     instances, inside, ports = [], False, None
-    for line in lines:
+    for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and words[1] == cell:

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from model.bench import logical_lines
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench" / "corners_run.inc"
 
@@ -14,19 +16,6 @@ TOP_INSTANCE = "xtx"
 # instance x1 inside it is named x1_n.
 DRAWN = {"bocage_core"}
 GROUND = {"vss": "vss"}
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def read_subcircuits():
