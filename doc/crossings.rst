@@ -119,3 +119,8 @@ The input device has the least headroom at slow_cold with the code at 31, where 
      - 2.27
 
 At -4 dBm output the driver is compressed by 0.13 dB (``compression_at_target_db``), and it reaches 1 dB near +1.2 dBm, so the input device stays in saturation at the top code with the cascode gate at 6/7 VDD.
+
+Comparator preamplifier at fast_hot_low
+---------------------------------------
+
+The trip bench joined the crossings with the preamplifier's reference-fed tail, whose output common mode is a project row (0.35 to 0.55 V). It ran once at fast_hot_low on this build, with the detector and comparator schematics (``signoff sim bench/crossings.toml trip --corner fast_hot_low --samples 0``). The preamplifier's outputs sat at 0.483 V with 0.61 V across the tail, and the trip lay at -5.74 dBm. The other benches and crossings were not run again on this build.
