@@ -139,10 +139,6 @@ let peak = devpeak(v(xtx.xcmp.ptail), v(iref), v(vdd))
 echo "comparator xtx.xcmp.xptail0 $&peak" >> device_peaks.txt
 let peak = devpeak(v(xtx.xcmp.ptail), v(iref), v(vdd))
 echo "comparator xtx.xcmp.xptail1 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.ptail), v(iref), v(vdd))
-echo "comparator xtx.xcmp.xptail2 $&peak" >> device_peaks.txt
-let peak = devpeak(v(xtx.xcmp.ptail), v(iref), v(vdd))
-echo "comparator xtx.xcmp.xptail3 $&peak" >> device_peaks.txt
 let peak = devpeak(v(xtx.xcmp.pa), v(xtx.detp), v(xtx.xcmp.ptail))
 echo "comparator xtx.xcmp.xpinp $&peak" >> device_peaks.txt
 let peak = devpeak(v(xtx.xcmp.pb), v(xtx.detn), v(xtx.xcmp.ptail))
