@@ -73,7 +73,7 @@ The calibration logic's bench (Verilator 5.046) runs every target code over a ra
 
 ### Run time
 
-The clean-clone `.ci/run` that gave the figures above took 10.8 minutes on 8 cores and 59.9 CPU minutes (user and system time of the whole run, package installation, pytest, layout, flow and both configurations with their planted faults included), within the 30-minute and 100 CPU-minute aims. The build before took 16.3 to 17.5 minutes and 93.1 to 94.5 CPU minutes in its two clean-clone runs. The machine's speed varies by up to 70% from hour to hour, so the same run can take more.
+The clean-clone `.ci/run` that gave the figures above took 10.8 minutes on 8 cores and 59.9 CPU minutes, and a second one on the final tree, with the same figures, 10.2 minutes and 58.5 CPU minutes (user and system time of the whole run, package installation, pytest, layout, flow and both configurations with their planted faults included), within the 30-minute and 100 CPU-minute aims. The build before took 16.3 to 17.5 minutes and 93.1 to 94.5 CPU minutes in its two clean-clone runs. The machine's speed varies by up to 70% from hour to hour, so the same run can take more.
 
 Each bench was also run once at tt with `signoff sim` (CPU time of the command and its ngspice runs), on the merged netlist and, with `-D netlist=extracted`, on Magic's flat one, with the same figures. `doc/extraction.rst` holds the open-loop comparison of the two netlists at every corner.
 
