@@ -1,8 +1,12 @@
 """Comparator copies fed through the detector's own output filters."""
 
+from pathlib import Path
+
 import pytest
 
 from model import bench
+
+ROOT = Path(__file__).resolve().parents[1]
 
 DETECTOR = """* test detector
 .subckt bocage_envdet rf det_bias det_ref ibias outp outn vdd vss
@@ -39,8 +43,7 @@ def test_detector_without_filter_fails():
 
 def test_project_detector_feeds_both_sides():
     print("reading both output filters of the project's detector")
-    text = (bench.DETECTOR if bench.DETECTOR.is_absolute() else
-            bench.Path(__file__).resolve().parents[1] / bench.DETECTOR).read_text()
+    text = (ROOT / bench.DETECTOR).read_text()
     for output in bench.DETECTOR_OUTPUTS.values():
         devices, _ = bench.output_filter(text, output)
         assert any("res_" in device[2] for device in devices)
