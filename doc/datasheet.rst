@@ -6,7 +6,7 @@ bocage-tx datasheet
 Description
 -----------
 
-bocage-tx upconverts a quadrature baseband to the 2.4 GHz band and drives 50 ohm at -6 dBm. Two passive NMOS switch quads, driven by a four-phase 25% LO, sum the I and Q baseband at the gate of a cascode driver. A 5-bit binary-weighted current DAC sets the driver's bias. At start-up the calibration logic (bocage_cal) runs a successive-approximation search on the DAC code. Each trial compares the drain swing, seen by a diode envelope detector, against a reference translated by a matched replica detector. A StrongARM comparator decides once per clock. The loop measures the quantity it controls, so the output holds its level over supply, temperature and process without trimming.
+bocage-tx upconverts a quadrature baseband to the 2.4 GHz band and drives 50 ohm at -6 dBm. Two passive NMOS switch quads, driven by a four-phase 25% LO, sum the I and Q baseband at the gate of a cascode driver. A 5-bit binary-weighted current DAC sets the driver's bias. At start-up the calibration logic (bocage_cal) runs a successive-approximation search on the DAC code. Each trial compares the drain swing, seen by a diode envelope detector, against a reference translated by a matched replica detector. A StrongARM comparator decides once per clock. The loop measures the quantity it controls, so a calibration sets the same output level at any supply, temperature and process without trimming.
 
 The drawn core (bocage_core) contains the driver, the DAC and both detectors. The drain inductor, the low-pass output section and its second-harmonic trap at rfout are lumped parts outside it, and the mixers, LO gate bias and comparator are schematic blocks. The output section puts capacitance on the drain and a series inductor to rfout, so the carrier's harmonics and the mixers' LO-harmonic products are filtered rather than passed.
 
@@ -35,7 +35,7 @@ Pins
      - range and use
    * - bbip bbin bbqp bbqn
      - in
-     - baseband lines, 0.50 V common mode, each driven through 50 ohm. Nominal level is -12 dBm available per channel (0.112 V EMF peak per line).
+     - baseband lines, 0.50 V common mode, each driven through 50 ohm. Nominal level is -12 dBm available per channel (0.112 V EMF peak per line). With lo90 a quarter LO period after lo0, I = cos and Q = -sin (bbqp - bbqn) put the wanted line at fLO + fBB.
    * - lo0 lo90 lo180 lo270
      - in
      - four-phase 25% duty LO at the channel frequency, 0 to VDD with 25 ps edges, each through 50 ohm
@@ -103,14 +103,14 @@ The corners used for every figure below are tt (1.80 V, 27 C), ss_cold (1.62 V, 
 Operation
 ---------
 
-In normal operation the LO and the baseband run, EN is high and DONE is high. The DAC code found at start-up stays on d0 to d4, so the output power does not move while data is sent. The driver runs class A at the calibrated current. The comparator keeps strobing, but bocage_cal ignores CMP once DONE is high.
+In normal operation the LO and the baseband run, EN is high and DONE is high. The DAC code found by the last calibration stays on d0 to d4, so the output power does not step while data is sent. The level holds only near the temperature and supply of that calibration. The driver runs class A at the calibrated current. The comparator keeps strobing, but bocage_cal ignores CMP once DONE is high.
 
 Supply power at tt is 9.8 mW at the calibrated code with the 5 MHz tone, and the driver draws most of it. The LO drive is supplied from outside and is not counted.
 
 Calibration
 -----------
 
-Calibrate once after power-up, with the LO and a constant-envelope baseband at nominal level running (a DC carrier on I, or the modulated tone). The sequence is:
+Calibrate after power-up, and again (drop EN and raise it) whenever the temperature or supply has moved since the last calibration. With the code held, a move across the temperature range takes the output out of the -7.5 to -4.5 dBm window. Each calibration needs the LO and a constant-envelope baseband at nominal level running (a DC carrier on I, or the modulated tone). The sequence is:
 
 1. Hold RST_N low while the supply comes up. The code is 16 and DONE is low.
 2. Start the LO and the carrier and let them run for at least 80 ns, so the LO gate bias and the detector settle.
@@ -118,7 +118,7 @@ Calibrate once after power-up, with the LO and a constant-envelope baseband at n
 4. The first clk_logic edge that sees EN starts the search at code 16. Each of the next five edges reads CMP for the current bit (CMP high clears it) and sets the next lower bit. DONE rises with the final code, about 140 ns after EN.
 5. Keep EN high. Dropping EN aborts a search or discards its result and restores code 16.
 
-A search without a carrier sees no drain swing, keeps every bit and ends at code 31, so the output then runs about 3 dB high. The search ends at the highest code whose output lies below the trip, so the calibrated power sits up to one code (0.2 to 0.4 dB) below the trip.
+A search without a carrier sees no drain swing, keeps every bit and ends at code 31, so the output then runs about 3 dB high. Because the drain swing has not fully settled at each strobe, the search can end a code above or below the highest code whose output lies below the trip.
 
 Electrical characteristics
 --------------------------
@@ -266,7 +266,7 @@ Each figure names its source. Extracted means the whole circuit on transistors w
      -
      - model, model
    * - detector residual at the strobe
-     - after the 16 to 8 code step
+     - detector and comparator alone, ideal drain-amplitude step the size of the 16 to 8 code step
      - 0.18 (ff_cold)
      - 0.40
      - 0.91 (ss_hot)
@@ -510,6 +510,8 @@ Unmet rows
 ----------
 
 The trip spread of the detector pair and comparator misses its 0.1 dB sigma row at tt and at ss_cold on the schematic (sigma 0.106 dB at tt and 0.113 dB at ss_cold, 0.32 and 0.34 dB 3-sigma). The preamplifier now takes its tail from the chip's reference and the detectors use standard nfet diodes, which took it down from 0.133 and 0.150 dB. The trial-step residual row bounds the preamplifier pair's area, and three attempts are recorded in doc/failures.rst. The model's own offset runs read about half that spread (0.055 to 0.061 dB) and give a 3-sigma calibrated power of -6.57 to -5.45 dBm over the four corners, which is optimistic by the same ratio.
+
+The detector residual row holds for the detector and comparator alone on an ideal drain-amplitude step. In the whole circuit the DAC and driver have not settled at the strobe, and the residual there exceeds 1 mV.
 
 The OIP3 stretch row (+7 dBm, which gates nothing) is missed at ss_cold, where the model reads +6.18 dBm on the worse third-order product. The binding +4 dBm row holds at every corner.
 

@@ -271,6 +271,11 @@ G1 to G8 came from a reading of the third build's netlists and waveforms and its
      - minor
      - Corrected in the files this build touched: the comparator's loads, gain and bias, the trip bench's design trip and servo step, and the sum-node step in the model's decks. The driver's gain reserve, the match's rejection figure and the mixer's balance capacitor stay as they are until their files are next changed.
      - Reading, at the next review. Listed in ``signoff/pending`` (``review-g8``) for the three comments left.
+   * - G9
+     - Datasheet and README overstated held-code level over temperature, the search's end code, the residual row's scope; no quadrature sign.
+     - serious
+     - Both corrected; the driver's settling comment waits for its file's next change (review-g8).
+     - Reading of both documents.
 
 Review of the changes for the fourth build
 ------------------------------------------

@@ -39,7 +39,7 @@ The figures below come from the `signoff run` of both configurations in the last
 | stability factor mu, 0.1 to 10 GHz | at least 1 | extracted | 1.0014 | 1.0014 | 1.0014 | 1.0014 |
 | peak device voltage over the whole run (V) | at most 1.98 | extracted | 1.81 | 1.70 | 1.64 | 1.96 |
 | supply current at power-up, peak / settled (mA) | reported | extracted | 11.2 / 6.7 | 7.9 / 6.4 | 9.6 / 6.5 | 13.0 / 7.2 |
-| detector residual at the strobe (mV) | at most 1 | schematic | 0.40 | 0.57 | 0.91 | 0.18 |
+| detector residual at the strobe, detector and comparator alone on an ideal drain-amplitude step the size of the 16 to 8 code step (mV) | at most 1 | schematic | 0.40 | 0.57 | 0.91 | 0.18 |
 | LO ripple at the comparator input (dB) | at most 0.1 | schematic | 0.043 | 0.025 | 0.024 | 0.078 |
 | trip at rfout from the comparator's decisions (dBm) | reported | schematic | -6.05 | -6.66 | -6.00 | -6.00 |
 | preamplifier output common mode at the trip (V) | 0.35 to 0.55 | schematic | 0.444 | 0.500 | 0.532 | 0.360 |
@@ -60,6 +60,8 @@ The figures below come from the `signoff run` of both configurations in the last
 | bocage_cal routed, violations / setup slack / hold slack (ns) | 0 / at least 0 / at least 0 | sky130hd | 0 / 0.117 / 0.331 | | | |
 
 The typical bench calibrates on the 5 MHz tone to code 12, the corners bench's code at tt. Its spectrum lines at tt are -5.51 dBm wanted, -80.3 dBm image, -79.4 dBm LO and -58.1 dBm at fLO - 3 fBB. The image and LO lines read about 25 dB higher than in the build before (-105.4 and -108.3 dBm, which lay at the run's numerical floor), and the cause was not isolated. The quad's third LO-harmonic product at 3 fLO - fBB is the largest spur at -53.6 dBm. Over the 20 fixed-seed mismatch samples of the mismatch bench, LO leakage spreads from 48.7 to 54.3 dBc at code 12. That window still holds the wanted tone's settling (design review G1).
+
+The detector residual row holds for the detector and comparator alone on an ideal drain-amplitude step. In the whole circuit the DAC and driver have not settled at the strobe, and the residual there exceeds 1 mV.
 
 The low-pass section holds S22 with 50 fF either way only with a tank of about twice the capacitance, and it costs 1.2 dB of output per drain current against the high-pass match. Cc was grown from 0.57 to 1.8 pF to restore it (`doc/failures.rst`). ff_cold calibrates to code 3, where a code is about 0.4 dB. Every corner's calibrated power lies between -6.38 and -5.49 dBm on both channels, inside the -6.9 to -5.1 dBm design target. The detector's standard nfet diodes put the trip at ss_hot about 0.3 dB higher against tt than the lvt diodes did, so ss_hot now calibrates to code 28 on both channels, the most that rows `code_reserve` and `code_reserve_ch26` allow. With the reference 6 mV lower, ss_cold fell below -6.9 dBm on channel 26 while ss_hot stayed at code 28, so the reference is 1.396 V.
 
@@ -104,7 +106,7 @@ You also need Magic, Netgen and KLayout for the layout and its checks, Icarus Ve
 
 | pin | direction | level |
 |---|---|---|
-| bbip bbin bbqp bbqn | in | baseband, 0.50 V common mode, each line driven through 50 ohm |
+| bbip bbin bbqp bbqn | in | baseband, 0.50 V common mode, each line driven through 50 ohm. With lo90 a quarter LO period after lo0, I = cos and Q = -sin (bbqp - bbqn) put the wanted line at fLO + fBB |
 | lo0 lo90 lo180 lo270 | in | four-phase 25% duty LO, 0 to VDD, 25 ps edges, each through 50 ohm |
 | rfout | out | 50 ohm RF output |
 | clk | in | 40 MHz, 0 to VDD, 100 ps edges, through 50 ohm |
@@ -123,5 +125,7 @@ Two conditions must hold for a valid search:
 
 - The LO and a constant-envelope baseband at nominal level must run for at least 80 ns before EN rises and stay until DONE. A search without a carrier sees no drain swing, keeps every bit and ends at code 31.
 - EN and the release of RST_N must be launched on the falling CLK edge, half a period away from the clk_logic edges that sample them. bocage_cal has no synchroniser.
+
+The held code keeps the level only near the temperature and supply of the last calibration. Calibrate again (drop EN and raise it) whenever either has moved: with the code held, a move across the temperature range takes the output out of the -7.5 to -4.5 dBm window. Because the drain swing has not fully settled at each strobe, the search can end a code above or below the highest code whose output lies below the trip.
 
 The typical bench and the model's shortened calibration start the LO gate bias and the summing node at their settled voltages, so they raise EN at 1 ns. This shortens the runs and is not a way to operate the product. The corners bench follows the full sequence from the supply ramp.
