@@ -33,7 +33,7 @@ from a reading of the plan for the LO buffer; they are in the last two tables.
      - Detector tail at the strobe gives a false "above" after a large downward trial step.
      - serious
      - Strobe on the rising CLK edge, logic on clk_logic, about 21 ns a trial, detector settling checked at trial timing.
-     - envdet bench row ``det_residual`` (at most 1 mV) at four corners with the comparator as load, passing (0.91 mV worst, ss_hot).
+     - envdet bench row ``det_residual`` (at most 1 mV) at four corners with the comparator as load and an ideal drain step, passing (0.91 mV worst, ss_hot). With the DAC and driver in the loop the code step leaves 6.27 mV at the strobe at tt (doc/failures.rst), listed in ``signoff/pending`` (``strobe-settling``).
    * - R4
      - Match loss left out of the level plan, so the mid code lands 0.8 dB low.
      - serious
@@ -220,7 +220,7 @@ The third build merges the extracted core's parallel fingers, replaces the high-
 Review of the third build as built
 ----------------------------------
 
-G1 to G8 came from a reading of the third build's netlists and waveforms and its clean-clone CI. G7 and G8 touch the files of the trip-spread repair and are built with it. G1 to G6 belong to the LO buffer's build and stand in ``signoff/pending`` until then.
+G1 to G8 came from a reading of the third build's netlists and waveforms and its clean-clone CI. G7 and G8 touch the files of the trip-spread repair and are built with it. G1 to G5 belong to the LO buffer's build and stand in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -259,8 +259,8 @@ G1 to G8 came from a reading of the third build's netlists and waveforms and its
    * - G6
      - The model bench's transistor calibration lands one code below the corners bench at three corners.
      - minor
-     - Not built yet. The shortening that moves the code is to be found one change a run.
-     - Listed in ``signoff/pending`` (``review-g6``). The model bench prints both codes.
+     - The model's transistor run now calibrates to the corners bench's code at every corner. Which shortening moved the code before was not isolated.
+     - The model bench prints both codes: 12, 12, 28 and 3, equal to the corners bench's, in the clean-clone run of this tree.
    * - G7
      - The envdet, trip and detector-offset benches bias the detectors through one nf=2 device in place of the DAC's two nf=1 reference fingers, and the model's comparator-offset deck feeds the comparator through a fixed 5.2 kohm.
      - minor

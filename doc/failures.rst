@@ -244,3 +244,10 @@ Calibration at the reference's two settings
 -------------------------------------------
 
 With det_ref at 1.390 V, ss_cold calibrated to -6.85 dBm on channel 11 and -6.93 dBm on channel 26, outside the -6.9 dBm design target, while ss_hot on channel 26 still ended at code 28 (``signoff sim signoff/bocage_tx.toml corners channel26``, extracted core). At 1.396 V every corner lies between -6.38 and -5.49 dBm on both channels and ss_hot ends at code 28 on both. The trip at ss_hot sits about 0.3 dB higher against tt than with the lvt diodes, so the code reserve at ss_hot is now used up. Rows ``code_reserve`` and ``code_reserve_ch26`` (code 28 at most) hold with no code to spare.
+
+Code step not settled at the next strobe
+----------------------------------------
+
+The envdet bench steps an ideal drain amplitude, so its residual row leaves out the DAC and the driver. In a copy of the corners bench at tt with bocage_cal replaced by sources that hold code 16 and step to code 8 at 215 ns (150 ps edges, extracted core, DC carrier), the detector difference went from 22.19 mV to -25.26 mV settled (-25.27 mV at 345 ns, -25.26 mV at 395 ns), and 22.5 ns after the step, where the next strobe falls, it read -18.99 mV: 6.27 mV, 13% of the step, against the 1 mV the residual row allows for the detector alone. It read 4.0 mV 27.5 ns after the step and 1.6 mV 47.5 ns after. Over the 5 ns before that strobe the driver gate still held 7.3% of its step and the supply current 5.3% of its. The driver netlist's comment expects about 1 percent on the gate from 2 kohm against about 2.4 pF; what else slows the gate and the drain current was not isolated.
+
+So a trial can read a code step's tail as part of its own level, and the search can end a code above or below the highest code whose output lies below the trip. The calibrated power rows hold at every corner on both channels. No fix is made yet; the datasheet states the behaviour, and the item stands in ``signoff/pending`` (``strobe-settling``).
